@@ -1,0 +1,69 @@
+# ============================================================================
+# Makefile   KUNAR build, tests and sign-off
+# ============================================================================
+
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+RTL      := rtl/kunar_digital.sv
+COSIM    := build/rtl/kunar_digital_cosim.vvp
+
+.PHONY: all rtl inputs tables test test-python test-logic check signoff clean
+
+# ----------------------------------------------------------------------------
+# Whole converter at typical
+# ----------------------------------------------------------------------------
+
+all: rtl inputs
+	$(SIGNOFF) sim signoff/kunar.toml adc_dc --corner tt | tee build/adc_dc_tt.log
+	@grep -E "^codes:|code_error_lsb|wakeup_error_lsb|power_mw" build/signoff/kunar.sim.adc_dc/spec/adc_dc/tt/run.log
+
+# ----------------------------------------------------------------------------
+# Built from source
+# ----------------------------------------------------------------------------
+
+rtl: $(COSIM)
+
+$(COSIM): rtl/kunar_digital_cosim.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+inputs: benches/adc_dc_input.inc
+
+benches/adc_dc_input.inc: scripts/staircase.py
+	$(PYTHON) scripts/staircase.py $@
+
+tables:
+	$(PYTHON) scripts/gmid.py
+	$(PYTHON) scripts/comparator_table.py
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: test-python test-logic
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-logic: rtl
+	mkdir -p build/rtl
+	set -e; for fclk in 5000 10000; do \
+	  iverilog -g2012 -P tb_kunar_digital.FCLK_KHZ=$$fclk -o build/rtl/tb_$$fclk.vvp \
+	    tests/rtl/tb_kunar_digital.sv $(RTL); \
+	  vvp -n build/rtl/tb_$$fclk.vvp | tee build/rtl/tb_$$fclk.log; \
+	  grep -q "^failures = 0$$" build/rtl/tb_$$fclk.log; \
+	done
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+check: rtl inputs tables test signoff
+
+signoff: rtl inputs
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,113 @@
+# ============================================================================
+# adc_dc.py   codes, end-point linearity and wake-up error of adc_dc
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import staircase  # noqa: E402
+
+BITS = ["v(q7)", "v(q6)", "v(q5)", "v(q4)", "v(q3)", "v(q2)", "v(q1)", "v(q0)"]
+COLUMNS = ["time", "v(vinp)", "v(vinn)", "v(valid)"] + BITS
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if header != COLUMNS:
+        raise MeasureError(f"unexpected columns in {path}: {header}")
+    try:
+        data = np.array([[float(value) for value in line.split()]
+                         for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"garbled line in {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or len(data) < 10:
+        raise MeasureError(f"too little data in {path}")
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def value_at(waves, name, time):
+    times = waves["time"]
+    if time < times[0] or time > times[-1]:
+        raise MeasureError(f"{name} is not simulated at {time * 1e9:.1f} ns")
+    return float(np.interp(time, times, waves[name]))
+
+
+def code_of_sample(waves, sample, vdd):
+    """Code of the sample taken at edge k, read half a period after D is registered."""
+    time = (sample + staircase.LATENCY + 0.5) * staircase.PERIOD
+    levels = [value_at(waves, bit, time) for bit in BITS]
+    for level in levels:
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise MeasureError(f"output bit at {level:.3f} V at {time * 1e9:.1f} ns")
+    return sum((1 << (7 - index)) for index, level in enumerate(levels) if level > vdd / 2)
+
+
+def input_of_sample(waves, sample):
+    time = sample * staircase.PERIOD - 2e-9
+    return value_at(waves, "v(vinp)", time) - value_at(waves, "v(vinn)", time)
+
+
+def endpoint_error(volts, codes):
+    """Worst code distance from the line through the first and last points, in LSB."""
+    volts = np.asarray(volts, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    slope = (codes[-1] - codes[0]) / (volts[-1] - volts[0])
+    ideal = 1.0 / staircase.LSB
+    if not 0.5 * ideal < slope < 2.0 * ideal:
+        # a converter with no gain or the wrong sign has no useful end-point line
+        line = (volts + 0.8) / staircase.LSB - 0.5
+    else:
+        line = codes[0] + slope * (volts - volts[0])
+    return float(np.max(np.abs(codes - line))), float(slope / ideal)
+
+
+def measure(waves, vdd):
+    first = staircase.FIRST_LEVEL_SAMPLE
+    samples = range(first, first + staircase.LEVELS)
+    volts = [input_of_sample(waves, sample) for sample in samples]
+    codes = [code_of_sample(waves, sample, vdd) for sample in samples]
+    error, gain = endpoint_error(volts, codes)
+    wake = code_of_sample(waves, staircase.WAKE_SAMPLE, vdd)
+    settled = code_of_sample(waves, staircase.SETTLED_SAMPLE, vdd)
+    return {
+        "codes": codes,
+        "code_error_lsb": error,
+        "endpoint_gain": gain,
+        "wake_code": wake,
+        "settled_code": settled,
+        "wakeup_error_lsb": float(abs(wake - settled)),
+    }
+
+
+def main(argv):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(argv[1]) if len(argv) > 1 else folder / "adc_dc.txt"
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        result = measure(read_waveforms(path), vdd)
+    except MeasureError as error:
+        print(f"adc_dc: {error}", file=sys.stderr)
+        return 1
+    print("codes: " + " ".join(str(code) for code in result["codes"]))
+    print(f"wake_code = {result['wake_code']}")
+    print(f"settled_code = {result['settled_code']}")
+    print(f"endpoint_gain = {result['endpoint_gain']:.4f}")
+    print(f"code_error_lsb = {result['code_error_lsb']:.3f}")
+    print(f"wakeup_error_lsb = {result['wakeup_error_lsb']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
