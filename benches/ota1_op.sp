@@ -1,0 +1,71 @@
+**************************************************************************
+* ota1_op.sp   OTA1 operating point, amplify configuration
+**************************************************************************
+
+**************************************************************************
+* Supplies and references
+**************************************************************************
+VDD   VDD   0     {vdd}
+VREFP REFP  0     1.3
+VREFN REFN  0     0.5
+VCM   VCMS  0     0.9
+RCM   VCMS  VCM   10
+VENS  ENS   0     PULSE(0 {vdd} 100n 0.5n 0.5n 10u 20u)
+REN   ENS   EN    50
+VPSB  PSB   0     {vdd}
+
+* kunar_bias stand-ins: 5 uA sink and the VCMI contract on a bench replica
+IB    IB    0     5u
+XREP  RG    RG    VDD   VDD   sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+IREP  RG    0     10u
+EVCMI VCMIS 0     VOL='V(RG) - 0.3'
+RVCMI VCMIS VCMI  10
+
+**************************************************************************
+* Amplify network, d = 0
+**************************************************************************
+XDUT  SN SP OUTP OUTN CMC IB 0 PSB EN VDD 0 kunar_ota1
+* Cs halves to VREFP and VREFN, Cf to the output
+CSPA  SP    REFP  125f
+CSPB  SP    REFN  125f
+CFP   SP    OUTP  250f
+CSNA  SN    REFP  125f
+CSNB  SN    REFN  125f
+CFN   SN    OUTN  250f
+* bench only: summing nodes returned to VCMI, 0.5 us against 4 us of run
+RSP   SP    VCMI  1meg
+RSN   SN    VCMI  1meg
+* bench only: steady state of the SC CMFB, CMC = IB + (Vocm - VCM)
+ECMC  CMC   0     VOL='V(IB) + (V(OUTP) + V(OUTN))/2 - V(VCM)'
+* estimated next-stage load
+CLP   OUTP  0     0.45p
+CLN   OUTN  0     0.45p
+
+.control
+set num_threads=1
+save v(VDD) v(xdut.vref) v(OUTP) v(OUTN) v(SP) v(SN) v(IB) v(VCMI) v(xdut.tail) v(xdut.d1p) v(xdut.d1n) v(xdut.s1p)
++ @m.xdut.xmt.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmt.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xm3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm3n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vdsat] vdd#branch
+tran 2n 4u
+let vsd = v(VDD) - v(xdut.tail)
+let headroom = vsd - @m.xdut.xmt.msky130_fd_pr__pfet_01v8[vdsat]
+let first = abs(@m.xdut.xmt.msky130_fd_pr__pfet_01v8[id])
+let second = abs(@m.xdut.xm3p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xm3n.msky130_fd_pr__pfet_01v8[id])
+let ocm = (v(OUTP) + v(OUTN))/2
+let supply = -vdd#branch
+meas tran tail_headroom_v find headroom at=3.9u
+meas tran tail_vsd_v find vsd at=3.9u
+meas tran first_stage_ua find first at=3.9u
+meas tran second_stage_ua find second at=3.9u
+meas tran output_cm_v find ocm at=3.9u
+meas tran supply_ua find supply at=3.9u
+meas tran vcmi_v find v(VCMI) at=3.9u
+meas tran ib_v find v(IB) at=3.9u
+meas tran d1p_v find v(xdut.d1p) at=3.9u
+meas tran s1p_v find v(xdut.s1p) at=3.9u
+meas tran vdsat_load find @m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vdsat] at=3.9u
+meas tran sp_v find v(SP) at=3.9u
+meas tran vref_v find v(xdut.vref) at=3.9u
+meas tran diff_v find v(OUTP) at=3.9u
+.endc
+.end

@@ -1,0 +1,120 @@
+**************************************************************************
+* ota3_loop.sp   OTA3 differential and common-mode return ratios
+**************************************************************************
+
+**************************************************************************
+* Supplies and references
+**************************************************************************
+VDD   VDD   0     {vdd}
+VREFP REFPS 0     1.3
+RREFP REFPS REFP  10
+VREFN REFNS 0     0.5
+RREFN REFNS REFN  10
+VCM   VCMS  0     0.9
+RCM   VCMS  VCM   10
+VEN   EN    0     {vdd}
+VLO   LO    0     0
+
+* kunar_bias stand-ins: 5 uA sink and the VCMI contract on a bench replica
+IB    IB    0     5u
+XREP  RG    RG    VDD   VDD   sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+IREP  RG    0     10u
+EVCMI VCMIS 0     VOL='V(RG) - 0.3'
+RVCMI VCMIS VCMI  10
+
+**************************************************************************
+* OTA3 with its loop probes
+**************************************************************************
+XDUT  BP BN OUTP OUTN BC IB LO VDD EN VDD 0 kunar_ota3
+* differential probe, B at the OTA pin, A at the summing node
+VZP   BP    SN    DC 0 AC 1
+VZN   BN    SP    DC 0 AC 1 180
+IZP   0     BP    DC 0 AC 0
+IZN   0     BN    DC 0 AC 0
+* common-mode probe, B at CMC, A at the sense capacitors
+VZC   BC    CA    DC 0 AC 0
+IZC   0     BC    DC 0 AC 0
+
+**************************************************************************
+* Amplify network, d = 0
+**************************************************************************
+* Cs halves through the DAC switches, Cf through its transmission gate
+XCSPA SP    DPA   sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
+XCSPB SP    DPB   sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
+XCFP  SP    FP    sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+XCSNA SN    DNA   sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
+XCSNB SN    DNB   sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
+XCFN  SN    FN    sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+XDPA  DPA   LO    REFP  VDD   sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDPB  DPB   VDD   REFN  0     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
+XDNA  DNA   LO    REFP  VDD   sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNB  DNB   VDD   REFN  0     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
+XFPN  FP    VDD   OUTP  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFPP  FP    LO    OUTP  VDD   sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFNN  FN    VDD   OUTN  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFNP  FN    LO    OUTN  VDD   sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* estimated summing-node and output wiring
+CWSP  SP    0     10f
+CWSN  SN    0     10f
+CWOP  OUTP  0     20f
+CWON  OUTN  0     20f
+* bench only: summing nodes held at VCMI at DC, open above 1 Hz
+LSP   SP    VCMI  1e12
+LSN   SN    VCMI  1e12
+
+**************************************************************************
+* CMFB in the amplify phase
+**************************************************************************
+XCCP  OUTP  CA    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
+XCCN  OUTN  CA    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
+XCRP  OUTP  CA    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
+XCRN  OUTN  CA    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
+* bench only: the refresh of both Cr averaged over a period, a resistor of
+* 1/(fclk 2 Cr) from the level that the refresh restores
+ESRV  SRV   0     VOL='V(IB) + (V(OUTP) + V(OUTN))/2 - V(VCM)'
+RSRV  SRV   CA    {1/(fclk*62.5f)}
+
+**************************************************************************
+* Next stage in its sampling phase
+**************************************************************************
+* stage 4 with static sampling-phase levels and two comparator inputs
+* estimated at 20 fF each, a heavier load than the flash after stage 6
+IB2   IB2   0     5u
+XNEXT OUTP OUTN R2P R2N LO VDD LO VDD VDD LO VDD LO LO VDD LO VDD EN IB2 VCMI VCM
++ REFP REFN VDD 0 kunar_mdac3
+CKP   OUTP  0     40f
+CKN   OUTN  0     40f
+
+.control
+set num_threads=1
+save v(SN) v(SP) v(BP) v(BN) v(CA) v(BC) vzp#branch vzn#branch vzc#branch v(OUTP) v(OUTN)
+
+* differential, voltage then current injection
+ac dec 20 10 10g
+let tv = -(v(SN) - v(SP))/(v(BP) - v(BN))
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+alter @izp[acmag] = 1
+alter @izn[acmag] = 1
+alter @izn[acphase] = 180
+ac dec 20 10 10g
+let ia = vzp#branch - vzn#branch
+let ti = ia/(2 - ia)
+let tdiff = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+wrdata loop_diff.dat tdiff
+
+* common mode, voltage then current injection
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+alter @vzc[acmag] = 1
+ac dec 20 10 10g
+let tvc = -v(CA)/v(BC)
+alter @vzc[acmag] = 0
+alter @izc[acmag] = 1
+ac dec 20 10 10g
+let ic = vzc#branch
+let tic = ic/(1 - ic)
+let tcm = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
+wrdata loop_cm.dat tcm
+.endc
+.end
