@@ -65,8 +65,13 @@ LSN   SN    VCMI  1e12
 **************************************************************************
 * CMFB in the amplify phase
 **************************************************************************
-XCCP  OUTP  CA    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
-XCCN  OUTN  CA    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
+XCCP  CSP   CA    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
+XCCN  CSN   CA    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
+* sense plates through their preset transmission gates, on
+XQ4N  CSP   VDD   OUTP  0     sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ4P  CSP   LO    OUTP  VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ5N  CSN   VDD   OUTN  0     sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ5P  CSN   LO    OUTN  VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCRP  OUTP  CA    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
 XCRN  OUTN  CA    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
 * bench only: the refresh of both Cr averaged over a period, a resistor of

@@ -140,10 +140,10 @@ XR4N  PARB  PAR   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.15 
 * Switched-capacitor CMFB
 **************************************************************************
 * sense Cc, two units a side
-XCCP1 OUTP  CMC   sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
-XCCP2 OUTP  CMC   sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
-XCCN1 OUTN  CMC   sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
-XCCN2 OUTN  CMC   sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+XCCP1 CSP   CMC   sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+XCCP2 CSP   CMC   sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+XCCN1 CSN   CMC   sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+XCCN2 CSN   CMC   sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 * refresh Cr, one unit a side
 XCRP  RTP   RBP   sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 XCRN  RTN   RBN   sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
@@ -163,11 +163,17 @@ XK7N  RTN   REF   VCM   VSS   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 
 XK7P  RTN   REFB  VCM   VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XK8N  RBN   REF   IB    VSS   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK8P  RBN   REFB  IB    VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sense plates leave the outputs while PRE is high, so that the preset
+* never ties an OTA output to the ladder tap
+XQ4N  CSP   PREB  OUTP  VSS   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ4P  CSP   PRE   OUTP  VDD   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ5N  CSN   PREB  OUTN  VSS   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ5P  CSN   PRE   OUTN  VDD   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * preset: Cc across VCM and IB while PRE is high
-XQ1N  OUTP  PRE   VCM   VSS   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ1P  OUTP  PREB  VCM   VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQ2N  OUTN  PRE   VCM   VSS   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ2P  OUTN  PREB  VCM   VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ1N  CSP   PRE   VCM   VSS   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ1P  CSP   PREB  VCM   VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ2N  CSN   PRE   VCM   VSS   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ2P  CSN   PREB  VCM   VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQ3N  CMC   PRE   IB    VSS   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQ3P  CMC   PREB  IB    VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
