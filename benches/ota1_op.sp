@@ -14,12 +14,13 @@ VENS  ENS   0     PULSE(0 {vdd} 100n 0.5n 0.5n 10u 20u)
 REN   ENS   EN    50
 VPSB  PSB   0     {vdd}
 
-* kunar_bias stand-ins: 5 uA sink and the VCMI contract on a bench replica
-IB    IB    0     5u
-XREP  RG    RG    VDD   VDD   sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-IREP  RG    0     10u
-EVCMI VCMIS 0     VOL='V(RG) - 0.3'
-RVCMI VCMIS VCMI  10
+* bias block, the other five outputs into OTA-like diodes
+XBIAS EN    IB    IB2   IB3   IB4   IB5   IB6   VCMI  VDD   0     kunar_bias
+XD2   IB2   IB2   VDD   VDD   sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XD3   IB3   IB3   VDD   VDD   sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XD4   IB4   IB4   VDD   VDD   sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XD5   IB5   IB5   VDD   VDD   sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XD6   IB6   IB6   VDD   VDD   sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
 **************************************************************************
 * Amplify network, d = 0
@@ -49,10 +50,10 @@ save v(VDD) v(xdut.vref) v(OUTP) v(OUTN) v(SP) v(SN) v(IB) v(VCMI) v(xdut.tail) 
 tran 2n 4u
 let vsd = v(VDD) - v(xdut.tail)
 let headroom = vsd - @m.xdut.xmt.msky130_fd_pr__pfet_01v8[vdsat]
-let first = abs(@m.xdut.xmt.msky130_fd_pr__pfet_01v8[id])
-let second = abs(@m.xdut.xm3p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xm3n.msky130_fd_pr__pfet_01v8[id])
+let first = 1e6*abs(@m.xdut.xmt.msky130_fd_pr__pfet_01v8[id])
+let second = 1e6*(abs(@m.xdut.xm3p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xm3n.msky130_fd_pr__pfet_01v8[id]))
 let ocm = (v(OUTP) + v(OUTN))/2
-let supply = -vdd#branch
+let supply = -1e6*vdd#branch
 meas tran tail_headroom_v find headroom at=3.9u
 meas tran tail_vsd_v find vsd at=3.9u
 meas tran first_stage_ua find first at=3.9u

@@ -19,22 +19,22 @@ class MeasureError(Exception):
     pass
 
 
-def read_waveforms(path):
+def read_waveforms(path, columns=COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no waveform file {path}")
     lines = path.read_text().split("\n")
     header = lines[0].split()
-    if header != COLUMNS:
+    if header != columns:
         raise MeasureError(f"unexpected columns in {path}: {header}")
     try:
         data = np.array([[float(value) for value in line.split()]
                          for line in lines[1:] if line.strip()])
     except ValueError as error:
         raise MeasureError(f"garbled line in {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or len(data) < 10:
+    if data.ndim != 2 or data.shape[1] != len(columns) or len(data) < 10:
         raise MeasureError(f"too little data in {path}")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return {name: data[:, index] for index, name in enumerate(columns)}
 
 
 def value_at(waves, name, time):

@@ -1,0 +1,76 @@
+KUNAR output common-mode recovery of every stage from a forced error
+
+.include converter.inc
+
+* Input held at the wake-up level, code 180
+Vinp vinp_src 0 1.0640625
+Vinn vinn_src 0 0.7359375
+
+* Bench only: every stage output is tied to 0.9 V + cm_step for 10 ns, 5 ns
+* after the sampling edge of sample 10, then released
+.param cm_step = 0.3
+Vforce  force    0  pwl(0 0 2005n 0 2005.2n 1 2015n 1 2015.2n 0)
+Vcm     cm_force 0  {0.9 + cm_step}
+.model force_switch sw vt=0.5 vh=0 ron=10 roff=1e12
+Sf1p xadc.r1p cm_force force 0 force_switch
+Sf1n xadc.r1n cm_force force 0 force_switch
+Sf2p xadc.r2p cm_force force 0 force_switch
+Sf2n xadc.r2n cm_force force 0 force_switch
+Sf3p xadc.r3p cm_force force 0 force_switch
+Sf3n xadc.r3n cm_force force 0 force_switch
+Sf4p xadc.r4p cm_force force 0 force_switch
+Sf4n xadc.r4n cm_force force 0 force_switch
+Sf5p xadc.r5p cm_force force 0 force_switch
+Sf5n xadc.r5n cm_force force 0 force_switch
+Sf6p xadc.r6p cm_force force 0 force_switch
+Sf6n xadc.r6n cm_force force 0 force_switch
+
+* Bench only: output common mode of each stage
+Ecm1 cm1 0 vol='(v(xadc.r1p) + v(xadc.r1n))/2'
+Ecm2 cm2 0 vol='(v(xadc.r2p) + v(xadc.r2n))/2'
+Ecm3 cm3 0 vol='(v(xadc.r3p) + v(xadc.r3n))/2'
+Ecm4 cm4 0 vol='(v(xadc.r4p) + v(xadc.r4n))/2'
+Ecm5 cm5 0 vol='(v(xadc.r5p) + v(xadc.r5n))/2'
+Ecm6 cm6 0 vol='(v(xadc.r6p) + v(xadc.r6n))/2'
+
+.control
+set num_threads=1
+save v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6)
+tran 0.5n 2.7u
+
+* Each stage at the end of its amplify phase of sample 10, against sample 9
+meas tran cm1_before avg v(cm1) from=1894n to=1895n
+meas tran cm1_after  avg v(cm1) from=2094n to=2095n
+let err1 = (cm1_after - cm1_before)*1e3
+echo "cm_error_stage1_mv = $&err1"
+meas tran cm2_before avg v(cm2) from=1994n to=1995n
+meas tran cm2_after  avg v(cm2) from=2194n to=2195n
+let err2 = (cm2_after - cm2_before)*1e3
+echo "cm_error_stage2_mv = $&err2"
+meas tran cm3_before avg v(cm3) from=2094n to=2095n
+meas tran cm3_after  avg v(cm3) from=2294n to=2295n
+let err3 = (cm3_after - cm3_before)*1e3
+echo "cm_error_stage3_mv = $&err3"
+meas tran cm4_before avg v(cm4) from=2194n to=2195n
+meas tran cm4_after  avg v(cm4) from=2394n to=2395n
+let err4 = (cm4_after - cm4_before)*1e3
+echo "cm_error_stage4_mv = $&err4"
+meas tran cm5_before avg v(cm5) from=2294n to=2295n
+meas tran cm5_after  avg v(cm5) from=2494n to=2495n
+let err5 = (cm5_after - cm5_before)*1e3
+echo "cm_error_stage5_mv = $&err5"
+meas tran cm6_before avg v(cm6) from=2394n to=2395n
+meas tran cm6_after  avg v(cm6) from=2594n to=2595n
+let err6 = (cm6_after - cm6_before)*1e3
+echo "cm_error_stage6_mv = $&err6"
+let errors = vector(6)
+let errors[0] = abs(err1)
+let errors[1] = abs(err2)
+let errors[2] = abs(err3)
+let errors[3] = abs(err4)
+let errors[4] = abs(err5)
+let errors[5] = abs(err6)
+let worst = vecmax(errors)
+echo "cm_error_mv = $&worst"
+.endc
+.end

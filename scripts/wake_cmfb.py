@@ -1,0 +1,69 @@
+# ============================================================================
+# wake_cmfb.py   wake-up code and output common modes after a forced CMFB
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import adc_dc  # noqa: E402
+import staircase  # noqa: E402
+
+STAGES = 6
+RESIDUES = [f"v(xadc.r{stage}{side})" for stage in range(1, STAGES + 1) for side in "pn"]
+COLUMNS = adc_dc.COLUMNS + RESIDUES
+SETTLED_SAMPLE = staircase.WAKE_SAMPLE + 3
+
+
+def end_of_amplify(sample, stage):
+    """Stage k amplifies sample s over the half period that starts (k - 1) halves after it."""
+    return sample * staircase.PERIOD + stage * staircase.PERIOD / 2 - 5e-9
+
+
+def common_mode(waves, stage, time):
+    return (adc_dc.value_at(waves, f"v(xadc.r{stage}p)", time)
+            + adc_dc.value_at(waves, f"v(xadc.r{stage}n)", time)) / 2
+
+
+def measure(waves, vdd):
+    wake = adc_dc.code_of_sample(waves, staircase.WAKE_SAMPLE, vdd)
+    settled = adc_dc.code_of_sample(waves, SETTLED_SAMPLE, vdd)
+    errors = []
+    for stage in range(1, STAGES + 1):
+        first = common_mode(waves, stage, end_of_amplify(staircase.WAKE_SAMPLE, stage))
+        final = common_mode(waves, stage, end_of_amplify(SETTLED_SAMPLE, stage))
+        errors.append(1e3 * (first - final))
+    worst = int(np.argmax(np.abs(errors)))
+    return {
+        "wake_code": wake,
+        "settled_code": settled,
+        "wakeup_error_lsb": float(abs(wake - settled)),
+        "cm_errors_mv": errors,
+        "cm_error_mv": float(abs(errors[worst])),
+        "cm_worst_stage": worst + 1,
+    }
+
+
+def main(argv):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(argv[1]) if len(argv) > 1 else folder / "wake_cmfb.txt"
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        result = measure(adc_dc.read_waveforms(path, COLUMNS), vdd)
+    except adc_dc.MeasureError as error:
+        print(f"wake_cmfb: {error}", file=sys.stderr)
+        return 1
+    print("cm_errors_mv: " + " ".join(f"{error:.1f}" for error in result["cm_errors_mv"]))
+    print(f"wake_code = {result['wake_code']}")
+    print(f"settled_code = {result['settled_code']}")
+    print(f"wakeup_error_lsb = {result['wakeup_error_lsb']:.3f}")
+    print(f"cm_error_mv = {result['cm_error_mv']:.2f}")
+    print(f"cm_worst_stage = {result['cm_worst_stage']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
