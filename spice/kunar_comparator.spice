@@ -26,14 +26,14 @@ xm_tail   tail  CK    VSS   VSS  sky130_fd_pr__nfet_01v8  w=4.0  l=0.15  ad=1.16
 * OA falls when side A wins
 xm_na     oa    ob    da    VSS  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xm_nb     ob    oa    db    VSS  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm_pa     oa    ob    VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm_pb     ob    oa    VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm_pa     oa    ob    VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.0  l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm_pb     ob    oa    VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.0  l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * reset switches, the internal nodes recharge well within half a period
-xm_roa    oa    CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.6  l=0.15  ad=0.17  as=0.17  pd=1.78  ps=1.78
-xm_rob    ob    CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.6  l=0.15  ad=0.17  as=0.17  pd=1.78  ps=1.78
-xm_rda    da    CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.6  l=0.15  ad=0.17  as=0.17  pd=1.78  ps=1.78
-xm_rdb    db    CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.6  l=0.15  ad=0.17  as=0.17  pd=1.78  ps=1.78
+xm_roa    oa    CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.6  l=0.18  ad=0.17  as=0.17  pd=1.78  ps=1.78
+xm_rob    ob    CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.6  l=0.18  ad=0.17  as=0.17  pd=1.78  ps=1.78
+xm_rda    da    CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.6  l=0.18  ad=0.17  as=0.17  pd=1.78  ps=1.78
+xm_rdb    db    CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.6  l=0.18  ad=0.17  as=0.17  pd=1.78  ps=1.78
 
 *==============================================================================
 * Output buffers

@@ -62,51 +62,51 @@ XOSP  OUTP  PSB   OUTN  VDD   sky130_fd_pr__pfet_01v8_lvt w=3      l=0.35 ad=0.8
 * DAC switches
 **************************************************************************
 * P side: half A to VREFP when DL, half B to VREFP when DH
-XDAPP AP    GAPP  VREFP VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XDAPP AP    GAPP  VREFP VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XDAPN AP    GAPN  VREFN VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
-XDBPP BP    GBPP  VREFP VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XDBPP BP    GBPP  VREFP VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XDBPN BP    GBPN  VREFN VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
 * N side: half A to VREFN when DL, half B to VREFN when DH
-XDANP AN    GANP  VREFP VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XDANP AN    GANP  VREFP VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XDANN AN    GANN  VREFN VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
-XDBNP BN    GBNP  VREFP VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XDBNP BN    GBNP  VREFP VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XDBNN BN    GBNN  VREFN VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
 
 **************************************************************************
 * DAC gating with PA
 **************************************************************************
 * PMOS gates: NAND(PA, d), low selects VREFP
-XG1P1 GAPP  PA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XG1P2 GAPP  DL    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XG1P1 GAPP  PA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XG1P2 GAPP  DL    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XG1N1 GAPP  PA    G1M   VSS   sky130_fd_pr__nfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XG1N2 G1M   DL    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XG2P1 GBPP  PA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XG2P2 GBPP  DH    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XG2P1 GBPP  PA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XG2P2 GBPP  DH    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XG2N1 GBPP  PA    G2M   VSS   sky130_fd_pr__nfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XG2N2 G2M   DH    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XG3P1 GANP  PA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XG3P2 GANP  DLB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XG3P1 GANP  PA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XG3P2 GANP  DLB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XG3N1 GANP  PA    G3M   VSS   sky130_fd_pr__nfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XG3N2 G3M   DLB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XG4P1 GBNP  PA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XG4P2 GBNP  DHB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XG4P1 GBNP  PA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XG4P2 GBNP  DHB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XG4N1 GBNP  PA    G4M   VSS   sky130_fd_pr__nfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XG4N2 G4M   DHB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 * NMOS gates: NOR(PAB, d), high selects VREFN
-XG5P1 G5M   PAB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XG5P2 GAPN  DL    G5M   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XG5P1 G5M   PAB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XG5P2 GAPN  DL    G5M   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XG5N1 GAPN  PAB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
 XG5N2 GAPN  DL    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
-XG6P1 G6M   PAB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XG6P2 GBPN  DH    G6M   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XG6P1 G6M   PAB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XG6P2 GBPN  DH    G6M   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XG6N1 GBPN  PAB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
 XG6N2 GBPN  DH    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
-XG7P1 G7M   PAB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XG7P2 GANN  DLB   G7M   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XG7P1 G7M   PAB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XG7P2 GANN  DLB   G7M   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XG7N1 GANN  PAB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
 XG7N2 GANN  DLB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
-XG8P1 G8M   PAB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XG8P2 GBNN  DHB   G8M   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XG8P1 G8M   PAB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XG8P2 GBNN  DHB   G8M   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XG8N1 GBNN  PAB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
 XG8N2 GBNN  DHB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
 
@@ -114,17 +114,17 @@ XG8N2 GBNN  DHB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.1
 * CMFB phases
 **************************************************************************
 * refresh REF = PS or PRE, parallel PAR = PA and not PRE
-XR1P1 REF   PSB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XR1P2 REF   PREB  VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XR1P1 REF   PSB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XR1P2 REF   PREB  VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XR1N1 REF   PSB   R1M   VSS   sky130_fd_pr__nfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XR1N2 R1M   PREB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XR2P  REFB  REF   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XR2P  REFB  REF   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XR2N  REFB  REF   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
-XR3P1 R3M   PAB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XR3P2 PAR   PRE   R3M   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XR3P1 R3M   PAB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XR3P2 PAR   PRE   R3M   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XR3N1 PAR   PAB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
 XR3N2 PAR   PRE   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
-XR4P  PARB  PAR   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XR4P  PARB  PAR   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XR4N  PARB  PAR   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
 
 **************************************************************************

@@ -74,12 +74,12 @@ XMHP  D1P   PSB   D1N   VDD   sky130_fd_pr__pfet_01v8_lvt w=3      l=0.35 nf=1  
 **************************************************************************
 * Power-down
 **************************************************************************
-XMEP  ENB   EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMEP  ENB   EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMEN  ENB   EN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 nf=1  ad=0.15  as=0.15  pd=1.58  ps=1.58
 * PMOS gates to VDD
-XMK1  IB    EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMK2  CMC   EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMK3  DA    EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5    l=0.15 nf=1  ad=0.15  as=0.15  pd=1.58  ps=1.58
+XMK1  IB    EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMK2  CMC   EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.18 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMK3  DA    EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5    l=0.18 nf=1  ad=0.15  as=0.15  pd=1.58  ps=1.58
 * NMOS gates to VSS
 XMK4  D1P   ENB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 nf=1  ad=0.15  as=0.15  pd=1.58  ps=1.58
 XMK5  D1N   ENB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 nf=1  ad=0.15  as=0.15  pd=1.58  ps=1.58

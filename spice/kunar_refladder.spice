@@ -17,7 +17,7 @@ xm_sw4    top   enb   VREFP VDD  sky130_fd_pr__pfet_01v8_lvt  w=10.0 l=0.35  ad=
 
 * enable inverter, gate load only
 xm_en_n   enb   EN    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
-xm_en_p   enb   EN    VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xm_en_p   enb   EN    VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.18  ad=0.24  as=0.24  pd=2.26  ps=2.26
 
 *==============================================================================
 * Ladder
