@@ -1,0 +1,169 @@
+bias_startup: kunar_bias enable and supply ramp
+**********************************************************************
+* bias_startup.sp   bias start-up from enable and from power-on
+**********************************************************************
+
+*---------------------------------------------------------------------
+* Enable case, VDD present, EN rises at 1 us
+*---------------------------------------------------------------------
+VDDE   vdde  0     {vdd}
+VDDEL  vddel 0     {vdd}
+VEN    ens   0     pwl(0 0 1u 0 1.0005u {vdd})
+REN    ens   ene   50
+XE     ene ie1 ie2 ie3 ie4 ie5 ie6 vcmie vdde 0 kunar_bias
+
+* Each IB pin sees the stage-1 OTA bias diode (pfet_01v8 W = 3.5 um,
+* L = 0.5 um) through an ammeter, with 0.2 pF for the mirror gates and
+* the CMFB refresh capacitors on that node (estimate).
+VAE1   le1   ie1   0
+VAE2   le2   ie2   0
+VAE3   le3   ie3   0
+VAE4   le4   ie4   0
+VAE5   le5   ie5   0
+VAE6   le6   ie6   0
+XLE1   le1 le1 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XLE2   le2 le2 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XLE3   le3 le3 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XLE4   le4 le4 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XLE5   le5 le5 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XLE6   le6 le6 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+CLE1   le1   vddel 0.2p
+CLE2   le2   vddel 0.2p
+CLE3   le3   vddel 0.2p
+CLE4   le4   vddel 0.2p
+CLE5   le5   vddel 0.2p
+CLE6   le6   vddel 0.2p
+
+* top-plate switches of six MDACs on VCMI (estimate)
+CVE1   vcmie 0     0.1p
+CVE2   vcmie 0     0.1p
+CVE3   vcmie 0     0.1p
+CVE4   vcmie 0     0.1p
+CVE5   vcmie 0     0.1p
+CVE6   vcmie 0     0.1p
+
+*---------------------------------------------------------------------
+* Power-on case, 10 us supply ramp, EN tied high
+*---------------------------------------------------------------------
+VDDP   vddp  0     pwl(0 0 10u {vdd})
+REP    vddp  enp   50
+XP     enp ip1 ip2 ip3 ip4 ip5 ip6 vcmip vddp 0 kunar_bias
+
+VAP1   lp1   ip1   0
+VAP2   lp2   ip2   0
+VAP3   lp3   ip3   0
+VAP4   lp4   ip4   0
+VAP5   lp5   ip5   0
+VAP6   lp6   ip6   0
+XLP1   lp1 lp1 vddp vddp sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XLP2   lp2 lp2 vddp vddp sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XLP3   lp3 lp3 vddp vddp sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XLP4   lp4 lp4 vddp vddp sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XLP5   lp5 lp5 vddp vddp sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XLP6   lp6 lp6 vddp vddp sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+CLP1   lp1   vddp  0.2p
+CLP2   lp2   vddp  0.2p
+CLP3   lp3   vddp  0.2p
+CLP4   lp4   vddp  0.2p
+CLP5   lp5   vddp  0.2p
+CLP6   lp6   vddp  0.2p
+
+CVP1   vcmip 0     0.1p
+CVP2   vcmip 0     0.1p
+CVP3   vcmip 0     0.1p
+CVP4   vcmip 0     0.1p
+CVP5   vcmip 0     0.1p
+CVP6   vcmip 0     0.1p
+
+*---------------------------------------------------------------------
+* VCMI references, pfet_01v8 W = 4 um L = 0.5 um at 8 uA
+*---------------------------------------------------------------------
+* The OTA input pairs have their bulk on the tail, so the first reference
+* does too. The second, with its bulk at VDD, is the stricter reading
+* and is printed beside it.
+VRS    rs    0     {vdd-0.3}
+VRB    rb    0     {vdd}
+XREF   rg  rg  rs rs sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+IREF   rg    0     8u
+XREFB  rgb rgb rs rb sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+IREFB  rgb   0     8u
+
+.control
+set num_threads=1
+save i(vdde) i(vae1) i(vae2) i(vae3) i(vae4) i(vae5) i(vae6)
++ i(vap1) i(vap2) i(vap3) i(vap4) i(vap5) i(vap6) v(vcmie) v(vcmip) v(rg) v(rgb)
+tran 1n 40u 0 5n
+
+*---------------------------------------------------------------------
+* Power-down current, EN low
+*---------------------------------------------------------------------
+meas tran pd_pin avg i(vdde) from=0.5u to=0.95u
+let pd_out = 0
+foreach k 1 2 3 4 5 6
+  meas tran pd_o$k avg i(vae$k) from=0.5u to=0.95u
+  let pd_out = pd_out + pd_o$k
+end
+let powerdown_current_ua = (pd_out - pd_pin) * 1e6
+
+*---------------------------------------------------------------------
+* Enable, 500 ns after EN against the mean of 30 to 40 us
+*---------------------------------------------------------------------
+let enable_error_pct = 0
+let outputs = 0
+foreach k 1 2 3 4 5 6
+  meas tran ie_at$k find i(vae$k) at=1.5u
+  meas tran ie_fin$k avg i(vae$k) from=30u to=40u
+  let err = abs(ie_at$k - ie_fin$k) / abs(ie_fin$k) * 100
+  if err > enable_error_pct
+    let enable_error_pct = err
+  end
+  let outputs = outputs + ie_fin$k
+end
+meas tran pin_fin avg i(vdde) from=30u to=40u
+let supply_current_ua = (outputs - pin_fin) * 1e6
+let ib_ua = ie_fin1 * 1e6
+
+meas tran ve_at find v(vcmie) at=1.5u
+meas tran ve_fin avg v(vcmie) from=30u to=40u
+meas tran ve_max max v(vcmie) from=1u to=40u
+let vcmi_error_mv = abs(ve_at - ve_fin) * 1000
+let vcmi_overshoot_mv = (ve_max - ve_fin) * 1000
+let vcmi_v = ve_fin
+
+*---------------------------------------------------------------------
+* Power-on, 2 us after the ramp ends
+*---------------------------------------------------------------------
+let power_on_error_pct = 0
+foreach k 1 2 3 4 5 6
+  meas tran ip_at$k find i(vap$k) at=12u
+  meas tran ip_fin$k avg i(vap$k) from=30u to=40u
+  let err = abs(ip_at$k - ip_fin$k) / abs(ip_fin$k) * 100
+  if err > power_on_error_pct
+    let power_on_error_pct = err
+  end
+end
+meas tran vp_at find v(vcmip) at=12u
+meas tran vp_fin avg v(vcmip) from=30u to=40u
+let vcmi_power_on_error_mv = abs(vp_at - vp_fin) * 1000
+
+*---------------------------------------------------------------------
+* VCMI against its references
+*---------------------------------------------------------------------
+meas tran vref_fin avg v(rg) from=30u to=40u
+meas tran vrefb_fin avg v(rgb) from=30u to=40u
+let vcmi_contract_error_mv = (ve_fin - vref_fin) * 1000
+let vcmi_bulk_vdd_error_mv = (ve_fin - vrefb_fin) * 1000
+
+echo "enable_error_pct = $&enable_error_pct"
+echo "power_on_error_pct = $&power_on_error_pct"
+echo "ib_ua = $&ib_ua"
+echo "vcmi_v = $&vcmi_v"
+echo "vcmi_error_mv = $&vcmi_error_mv"
+echo "vcmi_overshoot_mv = $&vcmi_overshoot_mv"
+echo "vcmi_power_on_error_mv = $&vcmi_power_on_error_mv"
+echo "vcmi_contract_error_mv = $&vcmi_contract_error_mv"
+echo "vcmi_bulk_vdd_error_mv = $&vcmi_bulk_vdd_error_mv"
+echo "supply_current_ua = $&supply_current_ua"
+echo "powerdown_current_ua = $&powerdown_current_ua"
+.endc
+.end
