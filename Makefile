@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := rtl/kunar_digital.sv
 COSIM    := build/rtl/kunar_digital_cosim.vvp
 
-.PHONY: all rtl inputs tables test test-python test-logic check signoff clean
+.PHONY: all rtl inputs tables comparator-offset-table test test-python test-logic check signoff clean
 
 # ----------------------------------------------------------------------------
 # Whole converter at typical
@@ -36,7 +36,10 @@ benches/adc_dc_input.inc: scripts/staircase.py
 
 tables:
 	$(PYTHON) scripts/gmid.py
-	$(PYTHON) scripts/comparator_table.py
+	$(PYTHON) scripts/comparator_table.py --skip-offset --jobs 3
+
+comparator-offset-table:
+	$(PYTHON) scripts/comparator_table.py --jobs 3
 
 # ----------------------------------------------------------------------------
 # Tests
