@@ -41,36 +41,27 @@ tran 0.5n 2.7u
 * Each stage at the end of its amplify phase of sample 10, against sample 9
 meas tran cm1_before avg v(cm1) from=1894n to=1895n
 meas tran cm1_after  avg v(cm1) from=2094n to=2095n
-let err1 = (cm1_after - cm1_before)*1e3
-echo "cm_error_stage1_mv = $&err1"
 meas tran cm2_before avg v(cm2) from=1994n to=1995n
 meas tran cm2_after  avg v(cm2) from=2194n to=2195n
-let err2 = (cm2_after - cm2_before)*1e3
-echo "cm_error_stage2_mv = $&err2"
 meas tran cm3_before avg v(cm3) from=2094n to=2095n
 meas tran cm3_after  avg v(cm3) from=2294n to=2295n
-let err3 = (cm3_after - cm3_before)*1e3
-echo "cm_error_stage3_mv = $&err3"
 meas tran cm4_before avg v(cm4) from=2194n to=2195n
 meas tran cm4_after  avg v(cm4) from=2394n to=2395n
-let err4 = (cm4_after - cm4_before)*1e3
-echo "cm_error_stage4_mv = $&err4"
 meas tran cm5_before avg v(cm5) from=2294n to=2295n
 meas tran cm5_after  avg v(cm5) from=2494n to=2495n
-let err5 = (cm5_after - cm5_before)*1e3
-echo "cm_error_stage5_mv = $&err5"
 meas tran cm6_before avg v(cm6) from=2394n to=2395n
 meas tran cm6_after  avg v(cm6) from=2594n to=2595n
-let err6 = (cm6_after - cm6_before)*1e3
-echo "cm_error_stage6_mv = $&err6"
-let errors = vector(6)
-let errors[0] = abs(err1)
-let errors[1] = abs(err2)
-let errors[2] = abs(err3)
-let errors[3] = abs(err4)
-let errors[4] = abs(err5)
-let errors[5] = abs(err6)
-let worst = vecmax(errors)
-echo "cm_error_mv = $&worst"
+echo "cm1_before = $&cm1_before" > common_modes.txt
+echo "cm1_after = $&cm1_after" >> common_modes.txt
+echo "cm2_before = $&cm2_before" >> common_modes.txt
+echo "cm2_after = $&cm2_after" >> common_modes.txt
+echo "cm3_before = $&cm3_before" >> common_modes.txt
+echo "cm3_after = $&cm3_after" >> common_modes.txt
+echo "cm4_before = $&cm4_before" >> common_modes.txt
+echo "cm4_after = $&cm4_after" >> common_modes.txt
+echo "cm5_before = $&cm5_before" >> common_modes.txt
+echo "cm5_after = $&cm5_after" >> common_modes.txt
+echo "cm6_before = $&cm6_before" >> common_modes.txt
+echo "cm6_after = $&cm6_after" >> common_modes.txt
 .endc
 .end

@@ -3,38 +3,21 @@
 # ============================================================================
 
 import os
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import echoed  # noqa: E402
+from echoed import MeasureError  # noqa: E402
 
 VREF = 0.8
 NAMES = ["vin9", "vin10", "vin11", "vin12", "r9", "r10", "r11", "r12",
          "r9_60", "r10_60", "r9_70", "r10_70", "r9_80", "r10_80",
          "d9h", "d9l", "d10h", "d10l"]
-LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_values(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no residue file {path}")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = LINE.match(line)
-        if not match:
-            raise MeasureError(f"unparsed line in {path}: {line!r}")
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise MeasureError(f"not a number in {path}: {line!r}") from None
-    missing = [name for name in NAMES if name not in values]
-    if missing:
-        raise MeasureError(f"missing in {path}: {', '.join(missing)}")
-    return values
+    return echoed.read_values(path, NAMES)
 
 
 def pair_error_pct(vin_positive, vin_negative, residue_positive, residue_negative):
