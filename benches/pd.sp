@@ -51,6 +51,10 @@ Clg13 F1 0 5f
 Clg14 F2 0 5f
 Clg15 F3 0 5f
 
+* Gear integration: the trapezoidal rule rings point to point in the supply
+* current of an ideal source on the internal capacitors, which hides the decay
+.option method=gear
+
 .control
 set num_threads=1
 save i(vdd) i(vrefp) i(vrefn)
