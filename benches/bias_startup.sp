@@ -151,7 +151,7 @@ let vcmi_power_on_error_mv = abs(vp_at - vp_fin) * 1000
 *---------------------------------------------------------------------
 meas tran vref_fin avg v(rg) from=30u to=40u
 meas tran vrefb_fin avg v(rgb) from=30u to=40u
-let vcmi_contract_error_mv = (ve_fin - vref_fin) * 1000
+let vcmi_target_error_mv = (ve_fin - vref_fin) * 1000
 let vcmi_bulk_vdd_error_mv = (ve_fin - vrefb_fin) * 1000
 
 echo "enable_error_pct = $&enable_error_pct"
@@ -161,7 +161,7 @@ echo "vcmi_v = $&vcmi_v"
 echo "vcmi_error_mv = $&vcmi_error_mv"
 echo "vcmi_overshoot_mv = $&vcmi_overshoot_mv"
 echo "vcmi_power_on_error_mv = $&vcmi_power_on_error_mv"
-echo "vcmi_contract_error_mv = $&vcmi_contract_error_mv"
+echo "vcmi_target_error_mv = $&vcmi_target_error_mv"
 echo "vcmi_bulk_vdd_error_mv = $&vcmi_bulk_vdd_error_mv"
 echo "supply_current_ua = $&supply_current_ua"
 echo "powerdown_current_ua = $&powerdown_current_ua"

@@ -15,7 +15,7 @@ RCM   VCMS  VCM   10
 VEN   EN    0     {vdd}
 VLO   LO    0     0
 
-* kunar_bias stand-ins: 5 uA sink and the VCMI contract on a bench replica
+* kunar_bias stand-ins: 5 uA sink and the VCMI target on a bench replica
 IB    IB    0     5u
 XREP  RG    RG    VDD   VDD   sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 IREP  RG    0     10u

@@ -73,7 +73,9 @@ The following table holds the ten findings of the first review.
      - medium
      - PRE connects every CMFB capacitor across VCM and the PMOS bias node for
        the first three periods after EN. The sense plates leave the OTA outputs
-       during the preset (see ``failures/mdac-preset-drives-ladder.rst``).
+       during the preset (see ``failures/mdac-preset-drives-ladder.rst``), and
+       Cr is twice Cc so that the error left when the outputs return falls to a
+       third each period (``failures/mdac-cmfb-wake-drift.rst``).
      - wake_cmfb_code and wake_cmfb_common_mode, each with every CMFB node
        forced to 0 V and to VDD by .ic, at every corner.
    * - 6
