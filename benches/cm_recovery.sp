@@ -7,9 +7,9 @@ Vinp vinp_src 0 1.0640625
 Vinn vinn_src 0 0.7359375
 
 * Bench only: every stage output is tied to 0.9 V + cm_step for 10 ns, 5 ns
-* after the sampling edge of sample 10, then released
+* after the sampling edge of sample 6, then released
 .param cm_step = 0.3
-Vforce  force    0  pwl(0 0 2005n 0 2005.2n 1 2015n 1 2015.2n 0)
+Vforce  force    0  pwl(0 0 1205n 0 1205.2n 1 1215n 1 1215.2n 0)
 Vcm     cm_force 0  {0.9 + cm_step}
 .model force_switch sw vt=0.5 vh=0 ron=10 roff=1e12
 Sf1p xadc.r1p cm_force force 0 force_switch
@@ -36,21 +36,21 @@ Ecm6 cm6 0 vol='(v(xadc.r6p) + v(xadc.r6n))/2'
 .control
 set num_threads=1
 save v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6)
-tran 0.5n 2.7u
+tran 0.5n 1.9u
 
-* Each stage at the end of its amplify phase of sample 10, against sample 9
-meas tran cm1_before avg v(cm1) from=1894n to=1895n
-meas tran cm1_after  avg v(cm1) from=2094n to=2095n
-meas tran cm2_before avg v(cm2) from=1994n to=1995n
-meas tran cm2_after  avg v(cm2) from=2194n to=2195n
-meas tran cm3_before avg v(cm3) from=2094n to=2095n
-meas tran cm3_after  avg v(cm3) from=2294n to=2295n
-meas tran cm4_before avg v(cm4) from=2194n to=2195n
-meas tran cm4_after  avg v(cm4) from=2394n to=2395n
-meas tran cm5_before avg v(cm5) from=2294n to=2295n
-meas tran cm5_after  avg v(cm5) from=2494n to=2495n
-meas tran cm6_before avg v(cm6) from=2394n to=2395n
-meas tran cm6_after  avg v(cm6) from=2594n to=2595n
+* Each stage at the end of its amplify phase of sample 6, against sample 5
+meas tran cm1_before avg v(cm1) from=1094n to=1095n
+meas tran cm1_after  avg v(cm1) from=1294n to=1295n
+meas tran cm2_before avg v(cm2) from=1194n to=1195n
+meas tran cm2_after  avg v(cm2) from=1394n to=1395n
+meas tran cm3_before avg v(cm3) from=1294n to=1295n
+meas tran cm3_after  avg v(cm3) from=1494n to=1495n
+meas tran cm4_before avg v(cm4) from=1394n to=1395n
+meas tran cm4_after  avg v(cm4) from=1594n to=1595n
+meas tran cm5_before avg v(cm5) from=1494n to=1495n
+meas tran cm5_after  avg v(cm5) from=1694n to=1695n
+meas tran cm6_before avg v(cm6) from=1594n to=1595n
+meas tran cm6_after  avg v(cm6) from=1794n to=1795n
 echo "cm1_before = $&cm1_before" > common_modes.txt
 echo "cm1_after = $&cm1_after" >> common_modes.txt
 echo "cm2_before = $&cm2_before" >> common_modes.txt

@@ -9,7 +9,7 @@ Vinn vinn_src 0 pulse(1.29 0.51 20n 0.5n 0.5n {1/fclk-0.5n} {2/fclk})
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(r1p) v(r1n) v(p2e) v(d1h) v(d1l)
-tran 0.1n 2.7u
+tran 0.5n 2.7u
 let vind = v(vinp) - v(vinn)
 let residue = v(r1p) - v(r1n)
 

@@ -8,15 +8,15 @@ Vinn vinn_src 0 0.9
 .control
 set num_threads=1
 save v(r1p) v(r1n) v(p2e) v(d1h) v(d1l)
-tran 0.1n 2.0u
+tran 0.5n 1.4u
 let residue = v(r1p) - v(r1n)
 
-* Residue of sample 9 at the end of its amplify phase, d = 0, gain 2
-meas tran t9  when v(p2e)=0.9 fall=1 td=1850n
-meas tran r9  find residue at=$&t9
-meas tran d9h find v(d1h) at=1850n
-meas tran d9l find v(d1l) at=1850n
-let offset_mv = r9/2*1e3
+* Residue of sample 6 at the end of its amplify phase, d = 0, gain 2
+meas tran t6  when v(p2e)=0.9 fall=1 td=1250n
+meas tran r6  find residue at=$&t6
+meas tran d6h find v(d1h) at=1250n
+meas tran d6l find v(d1l) at=1250n
+let offset_mv = r6/2*1e3
 echo "offset_mv = $&offset_mv"
 .endc
 .end

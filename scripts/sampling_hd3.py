@@ -13,7 +13,7 @@ import spectrum  # noqa: E402
 
 SAMPLES = 64
 CYCLES = 31
-SKIPPED = 8
+SKIPPED = 6
 COLUMNS = ["time", "v(held)", "v(p1e)"]
 
 
