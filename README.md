@@ -22,12 +22,37 @@ clock stopped and delivers valid codes 1 us after EN rises.
 
 ## 1. Results
 
-The table gives the figures of the converter as built so far. Every figure is
-from the schematic (no block is drawn yet), simulated in ngspice through
-`signoff`, and names the run that made it; `signoff/pending` lists what is not
-met or not built.
+The table gives the figures of the converter as built so far. They come from
+one `signoff run signoff/kunar.toml` in a fresh clone with the stock ngspice 45
+build. No block is drawn yet, so every figure is from the schematic.
+`signoff/pending` lists what is not met or not built, among them the model rows
+(SNDR, agreement), the logic bench and the flow.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Stage-1 residue gain error (static and settling) | at most 0.4 % | 0.164 % | ss_cold, -40 C (9 points) |
+| DC linearity, 16-level staircase, end-point line | at most 1 LSB | 0.001 LSB | tt, ss_cold, ff_hot |
+| First sample 1 us after EN against its settled code | at most 1 LSB | 0 LSB | tt, ss_cold, ff_hot |
+| Input-referred offset, 3 sigma of 30 mismatch samples | within +/-12 mV | -6.98 mV | tt |
+| Power at 5 MS/s, supply and references | at most 2.5 mW | 1.02 mW | tt |
+| Power-down current, clock stopped, after operation | at most 5 uA | 0.083 uA | ff_hot |
+| OTA1 / OTA2 / OTA3 differential phase margin | at least 60 deg | 71.9 / 69.8 / 64.1 deg | ff_hot, 85 C (worst of 9) |
+| OTA1 / OTA2 / OTA3 common-mode phase margin | at least 45 deg | 64.7 / 78.9 / 86.8 deg | ff_hot, 27 C (worst of 9) |
+| Bias current error 500 ns after EN | at most 1 % | 0.23 % | tt, -40 C (worst of 9) |
+| Bias current error 2 us after a 10 us supply ramp | at most 1 % | 0.00 % | every point |
+| Output common mode one phase after a forced 0.3 V error | at most 10 mV | 7.9 mV | tt (worst of 6) |
+| Wake-up code with every CMFB capacitor at 0 V or VDD | at most 1 LSB | 0 LSB | every corner |
+| Output common mode at the wake-up sample, CMFB forced | at most 10 mV | 6.9 mV | ss_cold |
+| OTA1 tail Vsd - Vdsat | at least 0.1 V | 0.130 V | ff_hot |
+| Peak on-resistance of every low-threshold gate | at most 10 kohm | 6.96 kohm | ss_cold |
+| Stage-1 input gates of one side, peak / peak less lowest | 300 / 200 ohm | 213 / 190 ohm | ss_cold |
+| Third harmonic held by the stage-1 array, 2.42 MHz | at most -60 dBc | -67.1 dBc | ss_cold |
+
+At typical the staircase codes are 8, 24, 40, ... 248, exactly the code of
+each input, and the converter draws 0.99 mW in ngspice plus 0.03 mW budgeted for
+the logic, which d_cosim does not simulate. The staircase run takes about ten
+CPU-minutes a corner with the stock ngspice build while eight runs share the
+machine, and the whole CI run about 17 minutes on eight cores.
 
 ## 2. Files
 
