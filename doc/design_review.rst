@@ -89,15 +89,16 @@ The following table holds the ten findings of the first review.
      - A single-pole settling budget leaves 0.42 % to 0.55 % error at
        ss, 1.7 V, 85 C with 60 deg of margin.
      - medium
-     - OTA1 crosses unity loop gain at 28 MHz at ss, 85 C with about 80 deg of
-       margin, and the stage-1 load includes (1 - beta) Cf and stage 2.
+     - OTA1 crosses unity loop gain at 27.7 MHz at ss_cold, 85 C with 77 deg of
+       margin (ota1_loop), and its load includes (1 - beta) Cf and stage 2.
      - stage1_gain_error at every corner and at -40, 27 and 85 C; mdac1_gain
        also prints the error 60, 70 and 80 ns into amplify.
    * - 8
      - VCMI = 0.45 V leaves OTA1's tail 0.05 V to 0.10 V at ss_cold.
      - medium
      - VCMI comes from an open-loop replica of the input pair in kunar_bias
-       and falls to about 0.2 V at ss_cold.
+       and falls to 0.205 V at ss_cold, where the tail keeps 0.18 V above
+       Vdsat (ota1_op).
      - ota1_tail_headroom, with the real bias block.
    * - 9
      - A layout fault cannot be judged in a configuration of kind models.
