@@ -17,7 +17,7 @@ COSIM    := build/rtl/kunar_digital_cosim.vvp
 
 all: rtl inputs
 	$(SIGNOFF) sim signoff/kunar.toml adc_dc --corner tt | tee build/adc_dc_tt.log
-	@grep -E "^codes:|code_error_lsb|wakeup_error_lsb|power_mw" build/signoff/kunar.sim.adc_dc/spec/adc_dc/tt/run.log
+	@cat build/signoff/kunar.sim.adc_dc/spec/adc_dc/tt/post.log
 
 # ----------------------------------------------------------------------------
 # Built from source
