@@ -2,21 +2,18 @@
 # adc_dc.py   codes, end-point linearity and wake-up error of adc_dc
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measurement  # noqa: E402
 import staircase  # noqa: E402
+from measurement import MeasureError  # noqa: E402
 
 BITS = ["v(q7)", "v(q6)", "v(q5)", "v(q4)", "v(q3)", "v(q2)", "v(q1)", "v(q0)"]
 COLUMNS = ["time", "v(vinp)", "v(vinn)", "v(valid)"] + BITS
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_waveforms(path, columns=COLUMNS):
@@ -91,22 +88,18 @@ def measure(waves, vdd):
     }
 
 
+def report(result):
+    return ["codes: " + " ".join(str(code) for code in result["codes"]),
+            f"wake_code = {result['wake_code']}",
+            f"settled_code = {result['settled_code']}",
+            f"endpoint_gain = {result['endpoint_gain']:.4f}",
+            f"code_error_lsb = {result['code_error_lsb']:.3f}",
+            f"wakeup_error_lsb = {result['wakeup_error_lsb']:.3f}"]
+
+
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[1]) if len(argv) > 1 else folder / "adc_dc.txt"
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        result = measure(read_waveforms(path), vdd)
-    except MeasureError as error:
-        print(f"adc_dc: {error}", file=sys.stderr)
-        return 1
-    print("codes: " + " ".join(str(code) for code in result["codes"]))
-    print(f"wake_code = {result['wake_code']}")
-    print(f"settled_code = {result['settled_code']}")
-    print(f"endpoint_gain = {result['endpoint_gain']:.4f}")
-    print(f"code_error_lsb = {result['code_error_lsb']:.3f}")
-    print(f"wakeup_error_lsb = {result['wakeup_error_lsb']:.3f}")
-    return 0
+    return measurement.run(argv, "adc_dc.txt",
+                           lambda path, vdd: measure(read_waveforms(path), vdd), report)
 
 
 if __name__ == "__main__":

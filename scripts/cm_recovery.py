@@ -2,12 +2,11 @@
 # cm_recovery.py   worst output common-mode error after a forced step
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import echoed  # noqa: E402
+import measurement  # noqa: E402
 
 STAGES = 6
 NAMES = [f"cm{stage}_{when}" for stage in range(1, STAGES + 1) for when in ("before", "after")]
@@ -20,18 +19,15 @@ def measure(values):
     return {"errors_mv": errors, "cm_error_mv": abs(errors[worst]), "cm_worst_stage": worst + 1}
 
 
+def report(result):
+    return ["cm_errors_mv: " + " ".join(f"{error:.2f}" for error in result["errors_mv"]),
+            f"cm_error_mv = {result['cm_error_mv']:.3f}",
+            f"cm_worst_stage = {result['cm_worst_stage']}"]
+
+
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[1]) if len(argv) > 1 else folder / "common_modes.txt"
-    try:
-        result = measure(echoed.read_values(path, NAMES))
-    except echoed.MeasureError as error:
-        print(f"cm_recovery: {error}", file=sys.stderr)
-        return 1
-    print("cm_errors_mv: " + " ".join(f"{error:.2f}" for error in result["errors_mv"]))
-    print(f"cm_error_mv = {result['cm_error_mv']:.3f}")
-    print(f"cm_worst_stage = {result['cm_worst_stage']}")
-    return 0
+    return measurement.run(argv, "common_modes.txt",
+                           lambda path, vdd: measure(measurement.read_values(path, NAMES)), report)
 
 
 if __name__ == "__main__":

@@ -2,23 +2,20 @@
 # sampling_hd3.py   distortion of the charge held at each sampling instant
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measurement  # noqa: E402
 import spectrum  # noqa: E402
+from measurement import MeasureError  # noqa: E402
 
 SAMPLES = 64
 CYCLES = 31
 SKIPPED = 6
 COLUMNS = ["time", "v(held)", "v(p1e)"]
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read(path):
@@ -50,23 +47,17 @@ def held_samples(time, held, phase, vdd):
     return np.array(values)
 
 
+def measure(path, vdd):
+    samples = held_samples(*read(path), vdd)
+    return {"held_peak_v": float(np.max(np.abs(samples))),
+            "hd2_dbc": spectrum.harmonic_dbc(samples, CYCLES, 2),
+            "hd3_dbc": spectrum.harmonic_dbc(samples, CYCLES, 3),
+            "sndr_db": spectrum.sndr_db(samples, CYCLES)}
+
+
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[1]) if len(argv) > 1 else folder / "sampling_hd3.txt"
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        samples = held_samples(*read(path), vdd)
-        hd2 = spectrum.harmonic_dbc(samples, CYCLES, 2)
-        hd3 = spectrum.harmonic_dbc(samples, CYCLES, 3)
-        sndr = spectrum.sndr_db(samples, CYCLES)
-    except (MeasureError, spectrum.SpectrumError) as error:
-        print(f"sampling_hd3: {error}", file=sys.stderr)
-        return 1
-    print(f"held_peak_v = {np.max(np.abs(samples)):.4f}")
-    print(f"hd2_dbc = {hd2:.2f}")
-    print(f"hd3_dbc = {hd3:.2f}")
-    print(f"sndr_db = {sndr:.2f}")
-    return 0
+    return measurement.run(argv, "sampling_hd3.txt", measure,
+                           lambda result: [f"{name} = {value:.4f}" for name, value in result.items()])
 
 
 if __name__ == "__main__":

@@ -3,11 +3,16 @@
 # ============================================================================
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measurement import MeasureError  # noqa: E402
 
-class SpectrumError(Exception):
+
+class SpectrumError(MeasureError):
     pass
 
 

@@ -2,13 +2,12 @@
 # stage1_gain.py   stage-1 residue gain error from the mdac1_gain residues
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import echoed  # noqa: E402
-from echoed import MeasureError  # noqa: E402
+import measurement  # noqa: E402
+from measurement import MeasureError  # noqa: E402
 
 VREF = 0.8
 NAMES = ["vin9", "vin10", "vin11", "vin12", "r9", "r10", "r11", "r12",
@@ -17,7 +16,7 @@ NAMES = ["vin9", "vin10", "vin11", "vin12", "r9", "r10", "r11", "r12",
 
 
 def read_values(path):
-    return echoed.read_values(path, NAMES)
+    return measurement.read_values(path, NAMES)
 
 
 def pair_error_pct(vin_positive, vin_negative, residue_positive, residue_negative):
@@ -42,17 +41,9 @@ def measure(values, vdd):
 
 
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[1]) if len(argv) > 1 else folder / "residues.txt"
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        result = measure(read_values(path), vdd)
-    except MeasureError as error:
-        print(f"stage1_gain: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return measurement.run(argv, "residues.txt",
+                           lambda path, vdd: measure(read_values(path), vdd),
+                           lambda result: [f"{name} = {value:.4f}" for name, value in result.items()])
 
 
 if __name__ == "__main__":

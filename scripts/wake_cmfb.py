@@ -2,7 +2,6 @@
 # wake_cmfb.py   wake-up code and output common modes after a forced CMFB
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import adc_dc  # noqa: E402
+import measurement  # noqa: E402
 import staircase  # noqa: E402
 
 STAGES = 6
@@ -47,22 +47,18 @@ def measure(waves, vdd):
     }
 
 
+def report(result):
+    return ["cm_errors_mv: " + " ".join(f"{error:.1f}" for error in result["cm_errors_mv"]),
+            f"wake_code = {result['wake_code']}",
+            f"settled_code = {result['settled_code']}",
+            f"wakeup_error_lsb = {result['wakeup_error_lsb']:.3f}",
+            f"cm_error_mv = {result['cm_error_mv']:.2f}",
+            f"cm_worst_stage = {result['cm_worst_stage']}"]
+
+
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[1]) if len(argv) > 1 else folder / "wake_cmfb.txt"
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        result = measure(adc_dc.read_waveforms(path, COLUMNS), vdd)
-    except adc_dc.MeasureError as error:
-        print(f"wake_cmfb: {error}", file=sys.stderr)
-        return 1
-    print("cm_errors_mv: " + " ".join(f"{error:.1f}" for error in result["cm_errors_mv"]))
-    print(f"wake_code = {result['wake_code']}")
-    print(f"settled_code = {result['settled_code']}")
-    print(f"wakeup_error_lsb = {result['wakeup_error_lsb']:.3f}")
-    print(f"cm_error_mv = {result['cm_error_mv']:.2f}")
-    print(f"cm_worst_stage = {result['cm_worst_stage']}")
-    return 0
+    return measurement.run(argv, "wake_cmfb.txt",
+                           lambda path, vdd: measure(adc_dc.read_waveforms(path, COLUMNS), vdd), report)
 
 
 if __name__ == "__main__":
