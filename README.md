@@ -52,7 +52,7 @@ At typical the staircase codes are 8, 24, 40, ... 248, exactly the code of
 each input, and the converter draws 0.99 mW in ngspice plus 0.03 mW budgeted for
 the logic, which d_cosim does not simulate. The staircase run takes about ten
 CPU-minutes a corner with the stock ngspice build while eight runs share the
-machine, and the whole CI run about 17 minutes on eight cores.
+machine, and the whole CI run 17 to 19 minutes on eight cores.
 
 ## 2. Files
 
