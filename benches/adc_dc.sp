@@ -1,6 +1,7 @@
 KUNAR whole converter, 16-level staircase after wake-up
 
 .include converter.inc
+.include converter_clock.inc
 .include adc_dc_input.inc
 .include kunar_logic.inc
 

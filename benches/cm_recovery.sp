@@ -1,6 +1,7 @@
 KUNAR output common-mode recovery of every stage from a forced error
 
 .include converter.inc
+.include converter_clock.inc
 
 * Input held at the wake-up level, code 180
 Vinp vinp_src 0 1.0640625

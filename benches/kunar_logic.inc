@@ -1,21 +1,6 @@
 * kunar_logic.inc   kunar_digital in Icarus through d_cosim, with its bridges
 
-* Logic input load estimate, 5 fF a decision net
-Clg_d1h D1H 0 5f
-Clg_d1l D1L 0 5f
-Clg_d2h D2H 0 5f
-Clg_d2l D2L 0 5f
-Clg_d3h D3H 0 5f
-Clg_d3l D3L 0 5f
-Clg_d4h D4H 0 5f
-Clg_d4l D4L 0 5f
-Clg_d5h D5H 0 5f
-Clg_d5l D5L 0 5f
-Clg_d6h D6H 0 5f
-Clg_d6l D6L 0 5f
-Clg_f1  F1  0 5f
-Clg_f2  F2  0 5f
-Clg_f3  F3  0 5f
+Vrst   rst_n   0  pwl(0 0 5n 0 5.5n {vdd})
 
 Alogic_in [clk en rst_n D1H D1L D2H D2L D3H D3L D4H D4L D5H D5L D6H D6L F3 F2 F1]
 + [lclk len lrst l1h l1l l2h l2l l3h l3l l4h l4l l5h l5l l6h l6l lf3 lf2 lf1] logic_in

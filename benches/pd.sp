@@ -1,14 +1,6 @@
 KUNAR power-down current after operation, clock stopped
 
-.include ../spice/kunar_subadc.spice
-.include ../spice/kunar_flash.spice
-.include ../spice/kunar_analog.spice
-
-Vdd    vdd     0  {vdd}
-Vrefp  refp_s  0  1.3
-Vrefn  refn_s  0  0.5
-Rrefp  refp_s  vrefp  10
-Rrefn  refn_s  vrefn  10
+.include converter.inc
 
 * Ten periods of conversion, EN falls at 2.05 us, the clock stays low after
 Vclk   clk_s   0  pwl(
@@ -29,27 +21,6 @@ Ren    en_s    en  50
 
 Vinp   vinp_src  0  1.05
 Vinn   vinn_src  0  0.75
-Rinp   vinp_src  vinp  50
-Rinn   vinn_src  vinn  50
-
-* Decision outputs on the logic input estimate
-Xadc vinp vinn vrefp vrefn clk en
-+    D1H D1L D2H D2L D3H D3L D4H D4L D5H D5L D6H D6L F1 F2 F3 vdd 0  kunar_analog
-Clg1 D1H 0 5f
-Clg2 D1L 0 5f
-Clg3 D2H 0 5f
-Clg4 D2L 0 5f
-Clg5 D3H 0 5f
-Clg6 D3L 0 5f
-Clg7 D4H 0 5f
-Clg8 D4L 0 5f
-Clg9 D5H 0 5f
-Clg10 D5L 0 5f
-Clg11 D6H 0 5f
-Clg12 D6L 0 5f
-Clg13 F1 0 5f
-Clg14 F2 0 5f
-Clg15 F3 0 5f
 
 * Gear integration: the trapezoidal rule rings point to point in the supply
 * current of an ideal source on the internal capacitors, which hides the decay

@@ -1,6 +1,7 @@
 KUNAR wake-up with every CMFB capacitor forced to a rail
 
 .include converter.inc
+.include converter_clock.inc
 .include kunar_logic.inc
 
 * Input held at the wake-up level, code 180
