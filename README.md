@@ -40,7 +40,7 @@ build. No block is drawn yet, so every figure is from the schematic.
 | OTA1 / OTA2 / OTA3 common-mode phase margin | at least 45 deg | 64.7 / 78.9 / 86.8 deg | ff_hot, 27 C (worst of 9) |
 | Bias current error 500 ns after EN | at most 1 % | 0.23 % | tt, -40 C (worst of 9) |
 | Bias current error 2 us after a 10 us supply ramp | at most 1 % | 0.00 % | every point |
-| Output common mode one phase after a forced 0.3 V error | at most 10 mV | 7.9 mV | tt (worst of 6) |
+| Output common mode one phase after a forced 0.3 V error | at most 10 mV | 8.0 mV | tt (worst of 6) |
 | Wake-up code with every CMFB capacitor at 0 V or VDD | at most 1 LSB | 0 LSB | every corner |
 | Output common mode at the wake-up sample, CMFB forced | at most 10 mV | 6.9 mV | ss_cold |
 | OTA1 tail Vsd - Vdsat | at least 0.1 V | 0.130 V | ff_hot |
