@@ -25,7 +25,7 @@ XD6   IB6   IB6   VDD   VDD   sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.0
 **************************************************************************
 * Amplify network, d = 0
 **************************************************************************
-XDUT  SN SP OUTP OUTN CMC IB 0 PSB EN VDD 0 kunar_ota1
+XDUT  SN SP OUTP OUTN CMC VG VG IB 0 PSB EN VDD 0 kunar_ota1
 * Cs halves to VREFP and VREFN, Cf to the output
 CSPA  SP    REFP  125f
 CSPB  SP    REFN  125f

@@ -25,7 +25,7 @@ RVCMI VCMIS VCMI  10
 **************************************************************************
 * OTA3 with its loop probes
 **************************************************************************
-XDUT  BP BN OUTP OUTN BC IB LO VDD EN VDD 0 kunar_ota3
+XDUT  BP BN OUTP OUTN BC VG VG IB LO VDD EN VDD 0 kunar_ota3
 * differential probe, B at the OTA pin, A at the summing node
 VZP   BP    SN    DC 0 AC 1
 VZN   BN    SP    DC 0 AC 1 180

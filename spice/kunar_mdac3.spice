@@ -4,7 +4,7 @@
 .subckt kunar_mdac3 INP INN OUTP OUTN DH DHB DL DLB PS PSB PSE PSEB PA PAB
 + PRE PREB EN IB VCMI VCM VREFP VREFN VDD VSS
 
-XOTA  SN    SP    OUTP  OUTN  CMC   IB    PS    PSB   EN    VDD   VSS   kunar_ota3
+XOTA  SN    SP    OUTP  OUTN  CMC   VG    VG    IB    PS    PSB   EN    VDD   VSS   kunar_ota3
 
 **************************************************************************
 * Capacitor array

@@ -1,7 +1,7 @@
 **************************************************************************
 * kunar_ota1.spice   stage-1 two-stage Miller OTA
 **************************************************************************
-.subckt kunar_ota1 INP INN OUTP OUTN CMC IB PS PSB EN VDD VSS
+.subckt kunar_ota1 INP INN OUTP OUTN CMC VGD VGL IB PS PSB EN VDD VSS
 
 **************************************************************************
 * Bias
@@ -27,14 +27,15 @@ XMIN  D1N   INN   TAIL  TAIL  sky130_fd_pr__pfet_01v8     w=24     l=1    nf=4  
 XMCP  D1P   VCAS  S1P   VSS   sky130_fd_pr__nfet_01v8     w=4      l=0.5  nf=2  ad=0.58  as=0.58  pd=5.16  ps=5.16
 XMCN  D1N   VCAS  S1N   VSS   sky130_fd_pr__nfet_01v8     w=4      l=0.5  nf=2  ad=0.58  as=0.58  pd=5.16  ps=5.16
 * loads 15 uA, eight fingers of the control diode, long for matching
-XMLP  S1P   VG    VSS   VSS   sky130_fd_pr__nfet_01v8     w=8      l=2    nf=8  ad=1.16  as=1.16  pd=18.3  ps=18.3
-XMLN  S1N   VG    VSS   VSS   sky130_fd_pr__nfet_01v8     w=8      l=2    nf=8  ad=1.16  as=1.16  pd=18.3  ps=18.3
+XMLP  S1P   VGL   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8      l=2    nf=8  ad=1.16  as=1.16  pd=18.3  ps=18.3
+XMLN  S1N   VGL   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8      l=2    nf=8  ad=1.16  as=1.16  pd=18.3  ps=18.3
 
 **************************************************************************
 * First-stage common mode
 **************************************************************************
 * The outputs are averaged by a split-gate pair against the replica level,
-* and the difference steers the load gates VG (one inversion).
+* and the difference steers the load gates (one inversion). The drive VGD
+* and the load gates VGL are joined by the MDAC, so a bench can break the loop.
 XMST  STAIL VREF  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.8    l=0.5  nf=1  ad=0.23  as=0.23  pd=2.18  ps=2.18
 XMSA1 DA    D1P   STAIL VSS   sky130_fd_pr__nfet_01v8_lvt w=1      l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMSA2 DA    D1N   STAIL VSS   sky130_fd_pr__nfet_01v8_lvt w=1      l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -42,8 +43,8 @@ XMSB1 DB    VREF  STAIL VSS   sky130_fd_pr__nfet_01v8_lvt w=1      l=1    nf=1  
 XMSB2 DB    VREF  STAIL VSS   sky130_fd_pr__nfet_01v8_lvt w=1      l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMSPA DA    DA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMSPB DB    DB    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMSPC VG    DA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.5  nf=2  ad=0.29  as=0.29  pd=3.16  ps=3.16
-XMSN  VG    VG    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1      l=2    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMSPC VGD   DA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=2      l=0.5  nf=2  ad=0.29  as=0.29  pd=3.16  ps=3.16
+XMSN  VGD   VGD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1      l=2    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 **************************************************************************
 * Second stage
@@ -83,7 +84,7 @@ XMK3  DA    EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5    l=0.18 nf=1  
 * NMOS gates to VSS
 XMK4  D1P   ENB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 nf=1  ad=0.15  as=0.15  pd=1.58  ps=1.58
 XMK5  D1N   ENB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 nf=1  ad=0.15  as=0.15  pd=1.58  ps=1.58
-XMK6  VG    ENB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 nf=1  ad=0.15  as=0.15  pd=1.58  ps=1.58
+XMK6  VGL   ENB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 nf=1  ad=0.15  as=0.15  pd=1.58  ps=1.58
 XMK7  VREF  ENB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 nf=1  ad=0.15  as=0.15  pd=1.58  ps=1.58
 XMK8  VCAS  ENB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 nf=1  ad=0.15  as=0.15  pd=1.58  ps=1.58
 
