@@ -204,20 +204,22 @@ class Mos:
     fingers: list = field(default_factory=list)   # x centre of each finger
 
 
-def mosfet(cell, model, x, y, w, l, nf=1, sides=None):
+def mosfet(cell, model, x, y, w, l, nf=1, sides=None, nets=None):
     """A row of nf gate fingers of width w/nf on one diffusion.
 
     (x, y) is the diffusion's lower-left corner. Column 0, 2, 4 ... are one
     terminal and 1, 3, 5 ... the other; the caller names them. sides holds
     't' or 'b' for each finger, the side of its gate strap (all 't' by
-    default); neighbouring fingers on one side share a strap, so fingers
-    of different gate nets on one side need l of at least 0.33 um. Each
+    default). Neighbouring fingers on one side share a strap unless nets,
+    a gate net for each finger, tells them apart; two straps side by side
+    need l of at least 0.33 um. Each
     column gets li, mcon and a met1 strip over the diffusion; its point is
     0.16 um above the diffusion's foot, where a via to met2 fits.
     """
     kind, lvt = MODELS[model]
     wf = snap(w / nf)
     sides = sides or "t" * nf
+    nets = nets or [None] * nf
     pitch = SD + l
     x1 = x + (nf + 1) * SD + nf * l
     top = y + wf
@@ -252,7 +254,7 @@ def mosfet(cell, model, x, y, w, l, nf=1, sides=None):
     i = 0
     while i < nf:
         j = i
-        while j + 1 < nf and sides[j + 1] == sides[i]:
+        while j + 1 < nf and sides[j + 1] == sides[i] and nets[j + 1] == nets[i]:
             j += 1
         side = sides[i]
         sy0 = top + GAP if side == "t" else y - GAP - STRAP
