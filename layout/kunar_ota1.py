@@ -25,19 +25,19 @@ import devices as dev  # noqa: E402
 
 #        port     layer   x        y
 PORTS = [
-    ("INP",  "m3", 39.280, 75.910),
-    ("INN",  "m3", 38.280, 75.910),
-    ("OUTP", "m3", 50.280, 75.910),
-    ("OUTN", "m3", 80.180, 75.910),
-    ("CMC",  "m3", 30.280, 75.910),
-    ("VGD",  "m3", 47.280, 75.910),
-    ("VGL",  "m3", 48.280, 75.910),
-    ("IB",   "m3", 37.280, 75.910),
-    ("PS",   "m3", 40.280, 75.910),
-    ("PSB",  "m3", 41.280, 75.910),
-    ("EN",   "m3", 35.280, 75.910),
-    ("VDD",  "m3", 28.280, 75.910),
-    ("VSS",  "m3", 29.280, 75.910),
+    ("INP",  "m3", 12.620, 73.660),
+    ("INN",  "m3",  7.980, 73.660),
+    ("OUTP", "m3", 26.220, 73.660),
+    ("OUTN", "m3", 27.110, 73.660),
+    ("CMC",  "m3", 17.150, 73.660),
+    ("VGD",  "m3", 32.050, 73.660),
+    ("VGL",  "m3", 15.230, 73.660),
+    ("IB",   "m3", 11.200, 73.660),
+    ("PS",   "m3",  8.835, 73.660),
+    ("PSB",  "m3", 13.485, 73.660),
+    ("EN",   "m3", 18.135, 73.660),
+    ("VDD",  "m3", 30.190, 73.660),
+    ("VSS",  "m3",  0.890, 73.660),
 ]
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,9 +64,9 @@ RES_L      = 6.0
 # Row contents
 # ----------------------------------------------------------------------------
 
-def device(name, model, l, wf, columns, gates):
+def device(name, model, l, wf, columns, gates, sides=None):
     return {"name": name, "model": model, "l": l, "wf": wf,
-            "columns": columns, "gates": gates}
+            "columns": columns, "gates": gates, "sides": sides}
 
 
 def interleave(name, model, l, wf, pattern, source, letters, dummy):
@@ -84,6 +84,11 @@ def interleave(name, model, l, wf, pattern, source, letters, dummy):
         else:
             columns.append(letters[fingers[k - 1]][0])
     return device(name, model, l, wf, columns, gates)
+
+
+def island(net, *items):
+    """PMOS devices in their own well inside an NMOS row."""
+    return {"island": net, "items": list(items), "wf": max(item["wf"] for item in items)}
 
 
 N, NL, P, PL = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
@@ -109,7 +114,6 @@ ROWS = [
         device("XMCN", N, 0.5, 2.0, ["D1N", "S1N", "D1N"], ["VCAS", "VCAS"]),
         device("XMCP2", N, 0.5, 2.0, ["D1P", "S1P"], ["VCAS"]),
         device("XMB2", N, 0.5, 2.0, ["VREF", "VSS"], ["VREF"]),
-        device("XMST", N, 0.5, 0.8, ["STAIL", "VSS"], ["VREF"]),
         device("XMSN", N, 2.0, 1.0, ["VGD", "VSS"], ["VGD"]),
         device("XMB4", N, 4.0, 0.5, ["VCAS", "VSS"], ["VCAS"]),
     ]},
@@ -122,6 +126,12 @@ ROWS = [
         device("XMK67", N, 0.15, 0.5, ["VGL", "VSS", "VREF"], ["ENB", "ENB"]),
         device("XMK8", N, 0.15, 0.5, ["VCAS", "VSS"], ["ENB"]),
         device("XMEN", N, 0.15, 0.5, ["ENB", "VSS"], ["EN"]),
+        device("XMST", N, 0.5, 0.8, ["STAIL", "VSS"], ["VREF"]),
+        # diode loads gated from below, so that DA and DB stay in one channel
+        island("VDD",
+               device("XMSP", P, 0.5, 1.0, ["DA", "VDD", "VGD", "VDD"], ["DA"] * 3, "bbb"),
+               device("XMSPB", P, 0.5, 1.0, ["DB", "VDD"], ["DB"], "b"),
+               device("XMK3", P, 0.18, 0.5, ["DA", "VDD"], ["EN"])),
     ]},
     # input pair in its own well on TAIL
     {"well": "TAIL", "tap": "TAIL", "items": [
@@ -133,12 +143,9 @@ ROWS = [
         device("XMT", P, 0.5, 3.5,
                ["IB", "VDD", "TAIL", "VDD", "TAIL", "VDD", "TAIL", "VDD", "VREF"], ["IB"] * 8),
         device("XMB3", P, 0.5, 1.75, ["VCAS", "VDD"], ["IB"]),
-        device("XMSP", P, 0.5, 1.0, ["DA", "VDD", "VGD", "VDD"], ["DA"] * 3),
-        device("XMSPB", P, 0.5, 1.0, ["DB", "VDD"], ["DB"]),
         device("XMHP", PL, 0.35, 3.0, ["D1P", "D1N"], ["PSB"]),
         device("XMK12", P, 0.18, 1.0, ["IB", "VDD", "CMC"], ["EN", "EN"]),
         device("XMEP", P, 0.18, 1.0, ["ENB", "VDD"], ["EN"]),
-        device("XMK3", P, 0.18, 0.5, ["DA", "VDD"], ["EN"]),
     ]},
     # second-stage loads
     {"well": "VDD", "tap": "VDD", "items": [
@@ -152,25 +159,41 @@ ROWS = [
 # Rows
 # ----------------------------------------------------------------------------
 
+def place_device(cell, item, x, y, terminals):
+    nf = len(item["gates"])
+    mos = dev.mosfet(cell, item["model"], x, y, item["wf"] * nf, item["l"], nf,
+                     sides=item["sides"], nets=item["gates"])
+    for (cx, cy), net in zip(mos.columns, item["columns"]):
+        terminals.append(("down", cx, cy, net, "m1"))
+    for gx, gy, side, fingers in mos.gates:
+        net = item["gates"][fingers[0]]
+        terminals.append(("up" if side == "t" else "down", gx, gy, net, "li"))
+    return mos.box[2]
+
+
 def place_row(cell, row, y, terminals):
     """Draws one row with its taps; returns its right edge."""
     height = max(item["wf"] for item in row["items"])
     kind = "n" if row["well"] else "p"
-    x = 0.0
-    taps = []
     tap_h = max(height, 0.5)
+    taps = []
+    x = 0.0
     taps.append(dev.tap(cell, kind, x, y, x + TAP_W, y + tap_h))
     x += TAP_W + DEVICE_GAP
     for item in row["items"]:
-        nf = len(item["gates"])
-        mos = dev.mosfet(cell, item["model"], x, y, item["wf"] * nf, item["l"], nf,
-                         nets=item["gates"])
-        for (cx, cy), net in zip(mos.columns, item["columns"]):
-            terminals.append(("down", cx, cy, net, "m1"))
-        for gx, gy, side, fingers in mos.gates:
-            net = item["gates"][fingers[0]]
-            terminals.append(("up" if side == "t" else "down", gx, gy, net, "li"))
-        x = mos.box[2] + DEVICE_GAP
+        if "island" in item:
+            left = x + 0.6
+            x = left + dev.WELL_OVER
+            tx, ty = dev.tap(cell, "n", x, y, x + TAP_W, y + tap_h)
+            terminals.append(("down", tx, y + 0.25, item["island"], "m1"))
+            x += TAP_W + DEVICE_GAP
+            for part in item["items"]:
+                x = place_device(cell, part, x, y, terminals) + DEVICE_GAP
+            dev.well(cell, left, y - dev.WELL_OVER, x - DEVICE_GAP + dev.WELL_OVER,
+                     y + tap_h + dev.WELL_OVER)
+            x += 0.6
+        else:
+            x = place_device(cell, item, x, y, terminals) + DEVICE_GAP
     taps.append(dev.tap(cell, kind, x, y, x + TAP_W, y + tap_h))
     right = x + TAP_W
     for tx, ty in taps:
@@ -242,27 +265,47 @@ def kunar_ota1(lib):
         for term in terms:
             terminals.append((index,) + term)
 
-    # trunks
+    # trunks over the rows, each near the middle of its terminals
+    ports = [name for name, *_ in PORTS]
+    top = dev.snap(top_tracks + 0.75)
     nets_channels = {}
     for index, ys in enumerate(track_y):
         for zone, net in ys:
-            nets_channels.setdefault(net, set()).add((index, zone))
-    ports = [name for name, *_ in PORTS]
+            nets_channels.setdefault(net, set()).add(index)
+    segments = []
+    for index, direction, x, y, net, level in terminals:
+        channel = index if direction == "down" else index + 1
+        ty = track_y[channel][("upper" if direction == "down" else "lower", net)]
+        segments.append((x, min(y, ty), max(y, ty)))
     trunk_nets = [net for net in nets_channels
-                  if len(nets_channels[net]) > 1 or net in ports]
-    for net in ("D1P", "D1N"):
-        if net not in trunk_nets:
-            trunk_nets.append(net)
-    trunk_nets = [n for n in trunk_nets if n not in ("OUTP", "OUTN")]
-    trunk_nets.sort(key=lambda n: (n not in ("VSS", "VDD"), n))
-    trunk_x = {}
-    x = right + 1.5
-    for net in trunk_nets + ["OUTP"]:
-        trunk_x[net] = dev.snap(x)
-        x += TRUNK
-    cap_x = dev.snap(trunk_x["OUTP"] + TRUNK_W / 2 + 1.6)
-    capn_x = dev.snap(cap_x + CAP_SIDE + 2.0)
-    trunk_x["OUTN"] = dev.snap(capn_x + CAP_SIDE + 1.6 + TRUNK_W / 2)
+                  if len(track_keys(track_y, net)) > 1 or net in ports]
+    trunk_nets.sort(key=lambda n: -len(track_keys(track_y, n)))
+    trunk_x, trunk_span, placed = {}, {}, []
+    for net in trunk_nets:
+        ys = [track_y[c][(zone, net)] for c, zone in track_keys(track_y, net)]
+        span = (min(ys), top if net in ports else max(ys))
+        xs = sorted(x for i, d, x, y, n, lv in terminals if n == net)
+        target = xs[len(xs) // 2]
+        for step in range(int((right + 8.0) / 0.05)):
+            for x in (target + step * 0.05, target - step * 0.05):
+                x = dev.snap(x)
+                if x < 0.5 or x > right + 6.0:
+                    continue
+                if any(abs(sx - x) < 0.6 and sy0 < ty + 0.55 and ty - 0.55 < sy1
+                       for ty in ys for sx, sy0, sy1 in segments):
+                    continue
+                if any(abs(px - x) < 0.85 and py0 < span[1] + 0.5 and span[0] < py1 + 0.5
+                       for px, py0, py1 in placed):
+                    continue
+                break
+            else:
+                continue
+            break
+        else:
+            raise RuntimeError(f"no room for the trunk of {net}")
+        trunk_x[net] = x
+        trunk_span[net] = span
+        placed.append((x, span[0], span[1]))
 
     # drops and risers
     spans = {}
@@ -275,65 +318,63 @@ def kunar_ota1(lib):
         dev.via(cell, x, ty, "m1", "m2")
         spans.setdefault((channel, zone, net), []).append(x)
 
+    # Miller capacitors beside the rows, on the bottom channel's output tracks
+    cap_x = dev.snap(max([right] + [px + 1.0 for px, *_ in placed]) + 2.0)
+    capn_x = dev.snap(cap_x + CAP_SIDE + 2.0)
+    cap_y = 0.5
+    capp = dev.mim(cell, cap_x, cap_y, CAP_SIDE, CAP_SIDE)
+    capn = dev.mim(cell, capn_x, cap_y, CAP_SIDE, CAP_SIDE)
+    tabs = {"OUTP": capp["bottom"][0] - 0.6, "OUTN": capn["bottom"][2] + 0.6}
+    for net, x in tabs.items():
+        ty = track_y[0][("upper", net)]
+        plate = capp["bottom"] if net == "OUTP" else capn["bottom"]
+        dev.wire(cell, "m3", x, ty, plate[0] if net == "OUTP" else plate[2], ty, 0.5)
+        dev.via(cell, x, ty, "m1", "m3")
+        spans[(0, "upper", net)].append(x)
+
+    # nulling resistors above them, D1 head down to a first-stage track
+    res_y = cap_y + CAP_SIDE + 1.5
+    for cap, rx, net in ((capp, cap_x + 2.0, "D1P"), (capn, capn_x + 2.0, "D1N")):
+        low, high = dev.res_high_po(cell, rx, res_y, RES_W, RES_L)
+        dev.via(cell, high[0], high[1], "m1", "m4")
+        dev.wire(cell, "m4", high[0], cap["top"][3] - 0.5, high[0], high[1], 1.0)
+        key = min(track_keys(track_y, net), key=lambda k: abs(track_y[k[0]][(k[1], net)] - low[1]))
+        ty = track_y[key[0]][(key[1], net)]
+        dev.via(cell, low[0], low[1], "m1", "m2")
+        dev.wire(cell, "m2", low[0], low[1], low[0], ty, DROP_W)
+        dev.via(cell, low[0], ty, "m1", "m2")
+        spans[(key[0], key[1], net)].append(low[0])
+
     # tracks
-    trunk_span = {}
     for (channel, zone, net), xs in spans.items():
         ty = track_y[channel][(zone, net)]
         if net in trunk_x:
             xs = xs + [trunk_x[net]]
             dev.via(cell, trunk_x[net], ty, "m1", "m3")
-            trunk_span.setdefault(net, []).append(ty)
         dev.wire(cell, "m1", min(xs), ty, max(xs), ty, TRACK_W)
 
-    # Miller capacitors, bottom plates on the outputs
-    cap_y = 4.0
-    capp = dev.mim(cell, cap_x, cap_y, CAP_SIDE, CAP_SIDE)
-    capn = dev.mim(cell, capn_x, cap_y, CAP_SIDE, CAP_SIDE)
-    tab_y = cap_y + CAP_SIDE / 2
-    dev.wire(cell, "m3", trunk_x["OUTP"], tab_y, capp["bottom"][0], tab_y, 1.0)
-    dev.wire(cell, "m3", capn["bottom"][2], tab_y, trunk_x["OUTN"], tab_y, 1.0)
-    trunk_span.setdefault("OUTP", []).append(tab_y)
-    trunk_span.setdefault("OUTN", []).append(tab_y)
+        # close pads closer than the met2 spacing
+        xs = sorted(xs)
+        for left, right_x in zip(xs, xs[1:]):
+            if right_x - left < 0.6:
+                dev.wire(cell, "m2", left, ty, right_x, ty, dev.PAD["m2"][1])
 
-    # nulling resistors above them, top plates strapped on met4
-    res_y = cap_y + CAP_SIDE + 1.0
-    res_top = res_y + 2 * dev.HEAD + RES_L
-    free = free_bands(track_y, res_top + 8.0)
-    floor = res_top - dev.HEAD + 0.3
-    for cap, rx, far in ((capp, cap_x + 2.0, "D1P"), (capn, capn_x + 2.0, "D1N")):
-        low, high = dev.res_high_po(cell, rx, res_y, RES_W, RES_L)
-        dev.via(cell, low[0], low[1], "m1", "m4")
-        dev.wire(cell, "m4", low[0], cap["top"][3] - 0.5, low[0], low[1], 1.0)
-        band = min(b for b in free if b > floor)
-        dev.wire(cell, "m1", high[0], high[1], high[0], band, 0.5)
-        dev.wire(cell, "m1", trunk_x[far], band, high[0], band, 0.5)
-        dev.via(cell, trunk_x[far], band, "m1", "m3")
-        trunk_span.setdefault(far, []).append(band)
-        floor = max(floor, band + 1.0, res_top + 0.5)
-
-    # trunk wires to the top edge
-    top = dev.snap(max(top_tracks, floor) + 1.0)
-    for net, x in trunk_x.items():
-        low = min(trunk_span.get(net, [top]))
-        dev.wire(cell, "m3", x, low - 0.25, x, top - 0.25, TRUNK_W)
+    # trunks, ports to the top edge
     drawn = {}
     for net, x in trunk_x.items():
+        low, high = trunk_span[net]
         if net in ports:
+            dev.wire(cell, "m3", x, low, x, top - 0.25, TRUNK_W)
             dev.label(cell, "m3", net, x, top - 0.25)
             drawn[net] = ("m3", dev.snap(x), dev.snap(top - 0.25))
+        else:
+            dev.wire(cell, "m3", x, low, x, high, TRUNK_W)
     return cell, drawn
 
 
-def free_bands(track_y, below):
-    """Heights up to below that are 0.6 um clear of every channel track."""
-    used = [y for ys in track_y for y in ys.values()]
-    bands = []
-    y = 0.5
-    while y < below:
-        if all(abs(y - u) > 0.6 for u in used):
-            bands.append(dev.snap(y))
-        y += 0.25
-    return bands
+def track_keys(track_y, net):
+    return [(channel, zone) for channel, ys in enumerate(track_y)
+            for zone, name in ys if name == net]
 
 
 # ----------------------------------------------------------------------------
