@@ -4,11 +4,11 @@
 """Draws kunar_ota1 into build/gds/kunar_ota1.gds.
 
 kunar_ota1(lib) adds the cell to a gdstk library and returns it, so that a
-parent can place it as a reference. Every port is a met3 trunk that ends
-on the cell's top edge, labelled there; the table gives the label point in
-the cell's own micrometres, and the script stops if the drawing disagrees.
-The cell uses met4 only for the Miller capacitors' top plates and their
-straps to the nulling resistors.
+parent can place it as a reference. Every port is a 0.5 um met3 trunk that
+ends on the cell's top or bottom edge. PORTS gives its label point, 0.25 um
+inside that edge, in the cell's own micrometres; drawing stops if the layout
+disagrees. The cell uses met4 only for the Miller capacitors' top plates and
+their straps to the nulling resistors, and keeps met4 elsewhere free.
 """
 
 import sys
@@ -27,17 +27,17 @@ import devices as dev  # noqa: E402
 PORTS = [
     ("INP",  "m3", 12.620, 73.660),
     ("INN",  "m3",  7.980, 73.660),
-    ("OUTP", "m3", 26.220, 73.660),
-    ("OUTN", "m3", 27.110, 73.660),
+    ("OUTP", "m3", 27.120,  0.250),
+    ("OUTN", "m3", 28.910,  0.250),
     ("CMC",  "m3", 17.150, 73.660),
-    ("VGD",  "m3", 32.050, 73.660),
-    ("VGL",  "m3", 15.230, 73.660),
+    ("VGD",  "m3", 28.050,  0.250),
+    ("VGL",  "m3", 13.930,  0.250),
     ("IB",   "m3", 11.200, 73.660),
-    ("PS",   "m3",  8.835, 73.660),
+    ("PS",   "m3",  8.855, 73.660),
     ("PSB",  "m3", 13.485, 73.660),
-    ("EN",   "m3", 18.135, 73.660),
-    ("VDD",  "m3", 30.190, 73.660),
-    ("VSS",  "m3",  0.890, 73.660),
+    ("EN",   "m3", 19.260, 73.660),
+    ("VDD",  "m3", 26.240, 73.660),
+    ("VSS",  "m3", 19.180,  0.250),
 ]
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -117,21 +117,21 @@ ROWS = [
         device("XMSN", N, 2.0, 1.0, ["VGD", "VSS"], ["VGD"]),
         device("XMB4", N, 4.0, 0.5, ["VCAS", "VSS"], ["VCAS"]),
     ]},
-    # split-gate pair, sampling short, power-down sinks
+    # power-down sinks, sampling short, split-gate pair round its diode loads
     {"well": None, "tap": "VSS", "items": [
-        device("XMSA", NL, 1.0, 1.0, ["DA", "STAIL", "DA"], ["D1P", "D1N"]),
-        device("XMSB", NL, 1.0, 1.0, ["DB", "STAIL", "DB"], ["VREF", "VREF"]),
-        device("XMHN", NL, 0.15, 1.5, ["D1P", "D1N"], ["PS"]),
         device("XMK45", N, 0.15, 0.5, ["D1P", "VSS", "D1N"], ["ENB", "ENB"]),
         device("XMK67", N, 0.15, 0.5, ["VGL", "VSS", "VREF"], ["ENB", "ENB"]),
         device("XMK8", N, 0.15, 0.5, ["VCAS", "VSS"], ["ENB"]),
         device("XMEN", N, 0.15, 0.5, ["ENB", "VSS"], ["EN"]),
+        device("XMHN", NL, 0.15, 1.5, ["D1P", "D1N"], ["PS"]),
         device("XMST", N, 0.5, 0.8, ["STAIL", "VSS"], ["VREF"]),
+        device("XMSA", NL, 1.0, 1.0, ["DA", "STAIL", "DA"], ["D1P", "D1N"]),
         # diode loads gated from below, so that DA and DB stay in one channel
         island("VDD",
                device("XMSP", P, 0.5, 1.0, ["DA", "VDD", "VGD", "VDD"], ["DA"] * 3, "bbb"),
-               device("XMSPB", P, 0.5, 1.0, ["DB", "VDD"], ["DB"], "b"),
-               device("XMK3", P, 0.18, 0.5, ["DA", "VDD"], ["EN"])),
+               device("XMK3", P, 0.18, 0.5, ["DA", "VDD"], ["EN"]),
+               device("XMSPB", P, 0.5, 1.0, ["VDD", "DB"], ["DB"], "b")),
+        device("XMSB", NL, 1.0, 1.0, ["DB", "STAIL", "DB"], ["VREF", "VREF"]),
     ]},
     # input pair in its own well on TAIL
     {"well": "TAIL", "tap": "TAIL", "items": [
@@ -212,12 +212,10 @@ def kunar_ota1(lib):
     cell = lib.new_cell("kunar_ota1")
 
     # channel contents: nets of the row above that drop, of the row below that rise
-    rows = []
-    for index, row in enumerate(ROWS):
-        rows.append({"row": row, "terms": []})
-    scratch = gdstk.Cell("scratch")
+    # A trial placement into a throwaway cell lists each row's terminals.
+    rows = [{"row": row, "terms": []} for row in ROWS]
     for entry in rows:
-        place_row(scratch, entry["row"], 0.0, entry["terms"])
+        place_row(gdstk.Cell("trial"), entry["row"], 0.0, entry["terms"])
     channels = [{"lower": [], "upper": []} for _ in range(len(rows) + 1)]
     for index, entry in enumerate(rows):
         for direction, x, y, net, level in entry["terms"]:
@@ -283,7 +281,9 @@ def kunar_ota1(lib):
     trunk_x, trunk_span, placed = {}, {}, []
     for net in trunk_nets:
         ys = [track_y[c][(zone, net)] for c, zone in track_keys(track_y, net)]
-        span = (min(ys), top if net in ports else max(ys))
+        span = (min(ys), max(ys))
+        if net in ports:
+            span = (0.25, max(ys)) if min(ys) + max(ys) < top else (min(ys), top - 0.25)
         xs = sorted(x for i, d, x, y, n, lv in terminals if n == net)
         target = xs[len(xs) // 2]
         for step in range(int((right + 8.0) / 0.05)):
@@ -357,19 +357,22 @@ def kunar_ota1(lib):
         xs = sorted(xs)
         for left, right_x in zip(xs, xs[1:]):
             if right_x - left < 0.6:
-                dev.wire(cell, "m2", left, ty, right_x, ty, dev.PAD["m2"][1])
+                w, h = dev.PAD["m2"]
+                dev.rect(cell, dev.MET2, left - w / 2, ty - h / 2, right_x + w / 2, ty + h / 2)
 
-    # trunks, ports to the top edge
+    # trunks, ports at the nearer edge
     drawn = {}
     for net, x in trunk_x.items():
         low, high = trunk_span[net]
+        dev.wire(cell, "m3", x, low, x, high, TRUNK_W)
         if net in ports:
-            dev.wire(cell, "m3", x, low, x, top - 0.25, TRUNK_W)
-            dev.label(cell, "m3", net, x, top - 0.25)
-            drawn[net] = ("m3", dev.snap(x), dev.snap(top - 0.25))
-        else:
-            dev.wire(cell, "m3", x, low, x, high, TRUNK_W)
-    return cell, drawn
+            end = low if low == 0.25 else high
+            dev.label(cell, "m3", net, x, end)
+            drawn[net] = ("m3", dev.snap(x), dev.snap(end))
+    for name, level, x, y in PORTS:
+        if drawn[name] != (level, x, y):
+            raise RuntimeError(f"port {name} is drawn at {drawn[name]}, not where PORTS says")
+    return cell
 
 
 def track_keys(track_y, net):
@@ -383,13 +386,10 @@ def track_keys(track_y, net):
 
 def main():
     lib = gdstk.Library("kunar_ota1")
-    cell, drawn = kunar_ota1(lib)
+    cell = kunar_ota1(lib)
     out = ROOT / "build" / "gds" / "kunar_ota1.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(out))
-    for name, level, x, y in PORTS:
-        if drawn[name] != (level, x, y):
-            sys.exit(f"port {name} is drawn at {drawn[name]}, not where PORTS says")
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"{out}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
 
