@@ -135,11 +135,13 @@ def via(cell, x, y, bottom, top):
 
 
 def wire(cell, level, x0, y0, x1, y1, width):
-    """A straight wire between two points on one axis, square ends."""
+    """A straight wire between two points on one axis, ends half its width past them."""
     half = width / 2
     if abs(x1 - x0) < abs(y1 - y0):
-        return rect(cell, METAL[level], x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
-    return rect(cell, METAL[level], min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+        y0, y1 = sorted((y0, y1))
+        return rect(cell, METAL[level], x0 - half, y0 - half, x0 + half, y1 + half)
+    x0, x1 = sorted((x0, x1))
+    return rect(cell, METAL[level], x0 - half, y0 - half, x1 + half, y0 + half)
 
 
 # ----------------------------------------------------------------------------
