@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := rtl/kunar_digital.sv
 COSIM    := build/rtl/kunar_digital_cosim.vvp
 
-.PHONY: all rtl inputs tables comparator-offset-table test test-python test-logic check signoff clean
+.PHONY: all rtl inputs tables comparator-offset-table redundancy-record test test-python test-logic check signoff clean
 
 # ----------------------------------------------------------------------------
 # Whole converter at typical
@@ -29,10 +29,15 @@ $(COSIM): rtl/kunar_digital_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-inputs: benches/adc_dc_input.inc
+SCHEDULES := benches/adc_dc_input.inc benches/redundancy_input.inc benches/redundancy_full_input.inc
 
-benches/adc_dc_input.inc: scripts/staircase.py
-	$(PYTHON) scripts/staircase.py $@
+inputs: $(SCHEDULES) benches/kunar_analog_shifted.inc
+
+$(SCHEDULES): scripts/staircase.py
+	$(PYTHON) scripts/staircase.py benches
+
+benches/kunar_analog_shifted.inc: scripts/shifted_analog.py spice/kunar_analog.spice
+	$(PYTHON) scripts/shifted_analog.py $@
 
 tables:
 	$(PYTHON) scripts/gmid.py
@@ -40,6 +45,15 @@ tables:
 
 comparator-offset-table:
 	$(PYTHON) scripts/comparator_table.py --jobs 3
+
+# ----------------------------------------------------------------------------
+# Records too long for CI
+# ----------------------------------------------------------------------------
+
+redundancy-record: rtl inputs
+	mkdir -p build/records
+	$(SIGNOFF) sim signoff/kunar.toml redundancy_full --corner ss_cold --at shift_sign=-1,1 \
+	  | tee build/records/redundancy_ss_cold.log
 
 # ----------------------------------------------------------------------------
 # Tests

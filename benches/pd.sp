@@ -24,7 +24,7 @@ Vinn   vinn_src  0  0.75
 
 * Gear integration: the trapezoidal rule rings point to point in the supply
 * current of an ideal source on the internal capacitors, which hides the decay
-.option method=gear
+.option method=gear klu
 
 .control
 set num_threads=1

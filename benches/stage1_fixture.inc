@@ -1,6 +1,7 @@
 * stage1_fixture.inc   stage 1 with its clocks, bias, ladder and stage-2 load
 
 .include ../spice/kunar_subadc.spice
+.option klu
 
 Vdd    vdd     0  {vdd}
 Vrefp  refp_s  0  1.3

@@ -1,5 +1,5 @@
 # ============================================================================
-# adc_dc.py   codes, end-point linearity and wake-up error of adc_dc
+# adc_dc.py   codes, linearity, wake-up and common modes of adc_dc
 # ============================================================================
 
 import sys
@@ -14,6 +14,12 @@ from measurement import MeasureError  # noqa: E402
 
 BITS = ["v(q7)", "v(q6)", "v(q5)", "v(q4)", "v(q3)", "v(q2)", "v(q1)", "v(q0)"]
 COLUMNS = ["time", "v(vinp)", "v(vinn)", "v(valid)"] + BITS
+
+STAGES = 6
+RESIDUES = [f"v(xadc.r{stage}{side})" for stage in range(1, STAGES + 1) for side in "pn"]
+
+# CMFB reference, the 0.9 V ladder tap
+COMMON_MODE = 0.9
 
 
 def read_waveforms(path, columns=COLUMNS):
@@ -56,6 +62,28 @@ def input_of_sample(waves, sample):
     return value_at(waves, "v(vinp)", time) - value_at(waves, "v(vinn)", time)
 
 
+def end_of_amplify(sample, stage):
+    """Stage k amplifies sample s over the half period that starts (k - 1) halves after it."""
+    return sample * staircase.PERIOD + stage * staircase.PERIOD / 2 - 5e-9
+
+
+def common_mode(waves, stage, time):
+    return (value_at(waves, f"v(xadc.r{stage}p)", time)
+            + value_at(waves, f"v(xadc.r{stage}n)", time)) / 2
+
+
+def common_mode_levels(waves, samples):
+    """Worst output common mode of each stage from 0.9 V at the end of amplify, in mV."""
+    errors = []
+    for stage in range(1, STAGES + 1):
+        deviations = [common_mode(waves, stage, end_of_amplify(sample, stage)) - COMMON_MODE
+                      for sample in samples]
+        errors.append(1e3 * max(deviations, key=abs))
+    worst = int(np.argmax(np.abs(errors)))
+    return {"cm_levels_mv": errors, "cm_level_error_mv": float(abs(errors[worst])),
+            "cm_level_stage": worst + 1}
+
+
 def endpoint_error(volts, codes):
     """Worst code distance from the line through the first and last points, in LSB."""
     volts = np.asarray(volts, dtype=float)
@@ -70,36 +98,47 @@ def endpoint_error(volts, codes):
     return float(np.max(np.abs(codes - line))), float(slope / ideal)
 
 
-def measure(waves, vdd):
-    first = staircase.FIRST_LEVEL_SAMPLE
-    samples = range(first, first + staircase.LEVELS)
+def measure(waves, vdd, schedule=staircase.STAIRCASE):
+    samples = schedule.level_samples
     volts = [input_of_sample(waves, sample) for sample in samples]
     codes = [code_of_sample(waves, sample, vdd) for sample in samples]
     error, gain = endpoint_error(volts, codes)
     wake = code_of_sample(waves, staircase.WAKE_SAMPLE, vdd)
-    settled = code_of_sample(waves, staircase.SETTLED_SAMPLE, vdd)
-    return {
+    settled = code_of_sample(waves, schedule.settled_sample, vdd)
+    result = {
         "codes": codes,
         "code_error_lsb": error,
+        "ideal_error_lsb": float(max(abs(code - level)
+                                     for code, level in zip(codes, schedule.level_codes))),
         "endpoint_gain": gain,
         "wake_code": wake,
         "settled_code": settled,
         "wakeup_error_lsb": float(abs(wake - settled)),
     }
+    if RESIDUES[0] in waves:
+        result.update(common_mode_levels(waves, samples))
+    return result
 
 
 def report(result):
-    return ["codes: " + " ".join(str(code) for code in result["codes"]),
-            f"wake_code = {result['wake_code']}",
-            f"settled_code = {result['settled_code']}",
-            f"endpoint_gain = {result['endpoint_gain']:.4f}",
-            f"code_error_lsb = {result['code_error_lsb']:.3f}",
-            f"wakeup_error_lsb = {result['wakeup_error_lsb']:.3f}"]
+    lines = ["codes: " + " ".join(str(code) for code in result["codes"]),
+             f"wake_code = {result['wake_code']}",
+             f"settled_code = {result['settled_code']}",
+             f"endpoint_gain = {result['endpoint_gain']:.4f}",
+             f"code_error_lsb = {result['code_error_lsb']:.3f}",
+             f"ideal_error_lsb = {result['ideal_error_lsb']:.0f}",
+             f"wakeup_error_lsb = {result['wakeup_error_lsb']:.3f}"]
+    if "cm_levels_mv" in result:
+        lines += ["cm_levels_mv: " + " ".join(f"{error:.1f}" for error in result["cm_levels_mv"]),
+                  f"cm_level_error_mv = {result['cm_level_error_mv']:.2f}",
+                  f"cm_level_stage = {result['cm_level_stage']}"]
+    return lines
 
 
-def main(argv):
-    return measurement.run(argv, "adc_dc.txt",
-                           lambda path, vdd: measure(read_waveforms(path), vdd), report)
+def main(argv, schedule=staircase.STAIRCASE, file_name="adc_dc.txt"):
+    return measurement.run(argv, file_name,
+                           lambda path, vdd: measure(read_waveforms(path, COLUMNS + RESIDUES),
+                                                     vdd, schedule), report)
 
 
 if __name__ == "__main__":

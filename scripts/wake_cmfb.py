@@ -12,29 +12,18 @@ import adc_dc  # noqa: E402
 import measurement  # noqa: E402
 import staircase  # noqa: E402
 
-STAGES = 6
-RESIDUES = [f"v(xadc.r{stage}{side})" for stage in range(1, STAGES + 1) for side in "pn"]
+RESIDUES = adc_dc.RESIDUES
 COLUMNS = adc_dc.COLUMNS + RESIDUES
 SETTLED_SAMPLE = staircase.WAKE_SAMPLE + 3
-
-
-def end_of_amplify(sample, stage):
-    """Stage k amplifies sample s over the half period that starts (k - 1) halves after it."""
-    return sample * staircase.PERIOD + stage * staircase.PERIOD / 2 - 5e-9
-
-
-def common_mode(waves, stage, time):
-    return (adc_dc.value_at(waves, f"v(xadc.r{stage}p)", time)
-            + adc_dc.value_at(waves, f"v(xadc.r{stage}n)", time)) / 2
 
 
 def measure(waves, vdd):
     wake = adc_dc.code_of_sample(waves, staircase.WAKE_SAMPLE, vdd)
     settled = adc_dc.code_of_sample(waves, SETTLED_SAMPLE, vdd)
     errors = []
-    for stage in range(1, STAGES + 1):
-        first = common_mode(waves, stage, end_of_amplify(staircase.WAKE_SAMPLE, stage))
-        final = common_mode(waves, stage, end_of_amplify(SETTLED_SAMPLE, stage))
+    for stage in range(1, adc_dc.STAGES + 1):
+        first = adc_dc.common_mode(waves, stage, adc_dc.end_of_amplify(staircase.WAKE_SAMPLE, stage))
+        final = adc_dc.common_mode(waves, stage, adc_dc.end_of_amplify(SETTLED_SAMPLE, stage))
         errors.append(1e3 * (first - final))
     worst = int(np.argmax(np.abs(errors)))
     return {

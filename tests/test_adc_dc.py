@@ -22,10 +22,11 @@ def ideal_code(volts):
     return min(255, max(0, math.floor((volts + 0.8) / staircase.LSB)))
 
 
-def synthetic(code_of=ideal_code, gain=1.0):
-    times = np.arange(0.0, staircase.stop_time(), 1e-9)
-    inputs = staircase.sample_inputs()
-    vin = np.full_like(times, staircase.WAKE_VOLTS)
+def synthetic(code_of=ideal_code, gain=1.0, schedule=staircase.STAIRCASE, cm_of=None):
+    """Waveforms of a converter; cm_of(stage, time) gives each stage's output common mode."""
+    times = np.arange(0.0, schedule.stop_time(), 1e-9)
+    inputs = schedule.sample_inputs()
+    vin = np.full_like(times, schedule.wake_volts)
     bits = np.zeros((8, len(times)))
     for sample, volts in sorted(inputs.items()):
         vin[times > (sample - 1) * staircase.PERIOD + staircase.STEP_DELAY] = volts
@@ -37,12 +38,19 @@ def synthetic(code_of=ideal_code, gain=1.0):
              "v(valid)": np.full_like(times, VDD)}
     for bit, name in enumerate(adc_dc.BITS):
         waves[name] = bits[bit]
+    for stage in range(1, adc_dc.STAGES + 1):
+        common = cm_of(stage, times) if cm_of else np.full_like(times, 0.9)
+        waves[f"v(xadc.r{stage}p)"] = common + 0.2
+        waves[f"v(xadc.r{stage}n)"] = common - 0.2
     return waves
 
 
-def write(waves, path):
-    rows = np.column_stack([waves[name] for name in adc_dc.COLUMNS])
-    lines = [" ".join(adc_dc.COLUMNS)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+COLUMNS = adc_dc.COLUMNS + adc_dc.RESIDUES
+
+
+def write(waves, path, columns=COLUMNS):
+    rows = np.column_stack([waves[name] for name in columns])
+    lines = [" ".join(columns)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -55,7 +63,7 @@ def test_ideal_converter_reads_zero():
 
 
 def test_bump_of_two_codes_reads_two():
-    bumped = staircase.LEVEL_VOLTS[5]
+    bumped = staircase.STAIRCASE.levels[5]
     result = adc_dc.measure(synthetic(lambda v: ideal_code(v) + (2 if v == bumped else 0)), VDD)
     assert result["code_error_lsb"] == pytest.approx(2.0, abs=1e-9)
 
@@ -73,7 +81,7 @@ def test_inverted_converter_fails():
 
 def test_wake_error_in_both_directions():
     for shift in (+3, -3):
-        wake = staircase.WAKE_VOLTS
+        wake = staircase.STAIRCASE.wake_volts
         waves = synthetic()
         # replace the wake sample's code only
         code = ideal_code(wake) + shift
@@ -83,6 +91,31 @@ def test_wake_error_in_both_directions():
         for bit, name in enumerate(adc_dc.BITS):
             waves[name][window] = VDD * ((code >> (7 - bit)) & 1)
         assert adc_dc.measure(waves, VDD)["wakeup_error_lsb"] == 3.0
+
+
+def test_wake_sample_is_near_full_scale():
+    # stage-1 residue 2 Vin - Vref of at least 0.75 V
+    assert 2 * staircase.STAIRCASE.wake_volts - 0.8 > 0.75
+    assert staircase.STAIRCASE.sample_inputs()[staircase.WAKE_SAMPLE] == staircase.STAIRCASE.wake_volts
+
+
+def test_common_mode_level_worst_stage_in_both_orders():
+    low_two = adc_dc.measure(synthetic(cm_of=lambda stage, t: np.full_like(t, 0.9 - 0.1 * (stage == 2)
+                                                                            + 0.02 * (stage == 5))), VDD)
+    assert low_two["cm_level_error_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert low_two["cm_level_stage"] == 2
+    assert low_two["cm_levels_mv"][4] == pytest.approx(20.0, abs=1e-6)
+    high_five = adc_dc.measure(synthetic(cm_of=lambda stage, t: np.full_like(t, 0.9 - 0.02 * (stage == 2)
+                                                                              + 0.1 * (stage == 5))), VDD)
+    assert high_five["cm_level_error_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert high_five["cm_level_stage"] == 5
+
+
+def test_common_mode_read_at_the_end_of_amplify_only():
+    # a 50 mV dip in the first 80 ns of every half period is not read
+    def dip(stage, times):
+        return 0.9 - 0.05 * ((times % (staircase.PERIOD / 2)) < 80e-9)
+    assert adc_dc.measure(synthetic(cm_of=dip), VDD)["cm_level_error_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_file_round_trip_and_command(tmp_path):

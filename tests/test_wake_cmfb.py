@@ -62,7 +62,7 @@ def test_wake_code_error():
 
 def test_missing_column_and_file_fail(tmp_path):
     data = waves()
-    names = adc_dc.COLUMNS + wake_cmfb.RESIDUES[:-1]
+    names = adc_dc.COLUMNS + adc_dc.RESIDUES[:-1]
     path = tmp_path / "wake_cmfb.txt"
     rows = np.column_stack([data[name] for name in names])
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows))

@@ -1,0 +1,5 @@
+KUNAR redundancy, moved sub-ADC thresholds, eight inputs
+
+.include redundancy_input.inc
+.include redundancy_body.inc
+.end
