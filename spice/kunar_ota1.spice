@@ -36,7 +36,9 @@ XMLN  S1N   VGL   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8      l=2    nf=8  
 * The outputs are averaged by a split-gate pair against the replica level,
 * and the difference steers the load gates (one inversion). The drive VGD
 * and the load gates VGL are joined by the MDAC, so a bench can break the loop.
-XMST  STAIL VREF  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.8    l=0.5  nf=1  ad=0.23  as=0.23  pd=2.18  ps=2.18
+* split tail equal to the load diode's need at tt, so the pair sits within
+* 7 mV of balance from ss_cold to ff_hot
+XMST  STAIL VREF  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.9    l=0.5  nf=1  ad=0.26  as=0.26  pd=2.38  ps=2.38
 XMSA1 DA    D1P   STAIL VSS   sky130_fd_pr__nfet_01v8_lvt w=1      l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMSA2 DA    D1N   STAIL VSS   sky130_fd_pr__nfet_01v8_lvt w=1      l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMSB1 DB    VREF  STAIL VSS   sky130_fd_pr__nfet_01v8_lvt w=1      l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
