@@ -4,12 +4,13 @@
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+PYTHON_EXE ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := rtl/kunar_digital.sv
 COSIM    := build/rtl/kunar_digital_cosim.vvp
 
-.PHONY: all rtl inputs tables comparator-offset-table test test-python test-logic check signoff clean
+.PHONY: all rtl inputs layout plot tables comparator-offset-table test test-python test-logic check signoff clean
 
 # ----------------------------------------------------------------------------
 # Whole converter at typical
@@ -42,6 +43,17 @@ comparator-offset-table:
 	$(PYTHON) scripts/comparator_table.py --jobs 3
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/kunar_mdac1.py build/gds
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/kunar_mdac1.gds doc/kunar_mdac1_layout.png
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -63,9 +75,9 @@ test-logic: rtl
 # Sign-off
 # ----------------------------------------------------------------------------
 
-check: rtl inputs tables test signoff
+check: rtl inputs layout tables test signoff
 
-signoff: rtl inputs
+signoff: rtl inputs layout
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 clean:

@@ -1,0 +1,500 @@
+# ============================================================================
+# kunar_mdac1.py   stage-1 MDAC layout, array, switches and OTA
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import devices  # noqa: E402
+import kunar_ota1  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+
+M1, VIA1, M2, VIA2, M3, VIA3, M4, CAPM = (68, 20), (68, 44), (69, 20), (69, 44), \
+    (70, 20), (70, 44), (71, 20), (89, 44)
+LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def box(cell, layer, x, y, width, height=None):
+    height = width if height is None else height
+    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def label(cell, layer, x, y, text):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0],
+                         texttype=LABEL[layer][1]))
+
+
+# ----------------------------------------------------------------------------
+# Vias
+# ----------------------------------------------------------------------------
+
+def via12(cell, x, y):
+    box(cell, VIA1, x, y, 0.15)
+    box(cell, M1, x, y, 0.32)
+    box(cell, M2, x, y, 0.32)
+
+
+def via23(cell, x, y):
+    box(cell, VIA2, x, y, 0.2)
+    box(cell, M2, x, y, 0.4)
+    box(cell, M3, x, y, 0.5)
+
+
+def via34(cell, x, y):
+    box(cell, VIA3, x, y, 0.2)
+    box(cell, M3, x, y, 0.5)
+    box(cell, M4, x, y, 0.5)
+
+
+# ----------------------------------------------------------------------------
+# Tracks and trunks
+# ----------------------------------------------------------------------------
+# Every horizontal run is met3 and every vertical run met2. A net that
+# appears in more than one channel gets a met2 trunk column at the left of
+# the block, and each of its met3 tracks runs left to that column.
+
+TRACK_PITCH = 0.9
+TRACK_WIDTH = 0.4
+STUB_WIDTH = 0.3
+TRUNK_PITCH = 0.8
+
+# Trunks from the right: summing nodes, outputs and plates each between
+# quiet nets, away from the clocks.
+TRUNK_ORDER = ["SP", "VCMI", "SN", "VCM", "OUTP", "VREFP", "OUTN", "VREFN", "FP", "IB", "FN",
+               "VDD", "INP", "VSS", "INN"]
+
+
+class Wiring:
+    def __init__(self, cell, trunk_right):
+        self.cell = cell
+        self.trunk_right = trunk_right
+        self.trunk_x = {}
+        self.trunk_ys = {}
+
+    def trunk(self, net):
+        if net not in self.trunk_x:
+            if net in TRUNK_ORDER:
+                index = TRUNK_ORDER.index(net)
+            else:
+                index = len(TRUNK_ORDER) + len(set(self.trunk_x) - set(TRUNK_ORDER))
+            self.trunk_x[net] = self.trunk_right - TRUNK_PITCH * index
+            self.trunk_ys[net] = []
+        return self.trunk_x[net]
+
+    def track(self, net, y, x_far):
+        """A met3 track at y from x_far to the net's trunk."""
+        x = self.trunk(net)
+        rect(self.cell, M3, x - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2, x_far, y + TRACK_WIDTH / 2)
+        via23(self.cell, x, y)
+        self.trunk_ys[net].append(y)
+
+    def finish(self, ports):
+        for net, x in self.trunk_x.items():
+            ys = self.trunk_ys[net]
+            rect(self.cell, M2, x - STUB_WIDTH / 2, min(ys) - 0.2, x + STUB_WIDTH / 2, max(ys) + 0.2)
+        y_label = min(min(ys) for ys in self.trunk_ys.values()) - 1.0
+        spare = len(TRUNK_ORDER) + len(set(self.trunk_x) - set(TRUNK_ORDER))
+        for port in ports:
+            if port in self.trunk_x:
+                x = self.trunk_x[port]
+                devices.label(self.cell, "m2", port, x, min(self.trunk_ys[port]))
+            else:
+                # a port that no device uses keeps a labelled pad of its own
+                x = self.trunk_right - TRUNK_PITCH * spare
+                spare += 1
+                rect(self.cell, M2, x - 0.2, y_label - 0.4, x + 0.2, y_label + 0.4)
+                devices.label(self.cell, "m2", port, x, y_label)
+
+
+class Channel:
+    """Met3 tracks between device rows, met2 stubs from the pins."""
+
+    def __init__(self, wiring, y_base, upward):
+        self.wiring = wiring
+        self.y_base = y_base
+        self.upward = upward
+        self.pins = {}
+
+    def pin(self, net, x, y, via=via12):
+        self.pins.setdefault(net, []).append((x, y, via))
+
+    def height(self):
+        return TRACK_PITCH * (len(self.pins) + 1)
+
+    def draw(self, order=None):
+        cell = self.wiring.cell
+        nets = order or sorted(self.pins)
+        sign = 1 if self.upward else -1
+        for index, net in enumerate(nets):
+            y = self.y_base + sign * TRACK_PITCH * (index + 1)
+            xs = [x for x, _, _ in self.pins[net]]
+            for x, y_pin, via in self.pins[net]:
+                via(cell, x, y_pin)
+                rect(cell, M2, x - STUB_WIDTH / 2, y_pin, x + STUB_WIDTH / 2, y)
+                via23(cell, x, y)
+            self.wiring.track(net, y, max(xs) + 0.25)
+        return self.y_base + sign * self.height()
+
+
+# ----------------------------------------------------------------------------
+# Capacitor array
+# ----------------------------------------------------------------------------
+# Unit 62.5 fF, the top plate (capm, met4 above) first in the netlist. Each
+# row has one top-plate net on a met4 strap; each unit's bottom plate drops
+# a via2 onto its net's met2 track under the row's plate extensions.
+
+UNIT = 5.44
+PITCH_X = 7.6
+PITCH_Y = 10.4
+PLATE = 0.14
+EXTENSION = 2.75
+BOTTOM_TRACKS = (-0.55, -1.45, -2.35)
+RING = 1.25
+
+# Rows from the bottom, with the top-plate net and the bottom-plate net of
+# each column. The split row is the top one, so that its right half leaves
+# through the gap under the dummy row and no summing node runs beside it.
+ARRAY = [
+    (["RTP", "RTP", "RTP", "RTP"], ["RBP", "RBP", "RBP", "RBP"]),
+    (["SP", "SP", "SP", "SP"],     ["FP", "AP", "BP", "FP"]),
+    (["SN", "SN", "SN", "SN"],     ["FN", "AN", "BN", "FN"]),
+    (["SN", "SN", "SN", "SN"],     ["FN", "BN", "AN", "FN"]),
+    (["SP", "SP", "SP", "SP"],     ["FP", "BP", "AP", "FP"]),
+    (["RTN", "RTN", "RTN", "RTN"], ["RBN", "RBN", "RBN", "RBN"]),
+    (["CSP", "CSP", "CSN", "CSN"], ["CMC", "CMC", "CMC", "CMC"]),
+]
+
+
+def unit(cell, x, y):
+    """One MIM unit with its capm at (x, y); met3 plate and met4 over it."""
+    rect(cell, CAPM, x, y, x + UNIT, y + UNIT)
+    rect(cell, M3, x - PLATE, y - EXTENSION, x + UNIT + PLATE, y + UNIT + PLATE)
+    rect(cell, M4, x, y, x + UNIT, y + UNIT)
+    for i in range(10):
+        for j in range(10):
+            box(cell, VIA3, x + 0.3 + i * 0.54, y + 0.3 + j * 0.54, 0.2)
+
+
+def capacitor_array(cell, wiring, x0, y0):
+    rows, cols = len(ARRAY), len(ARRAY[0][0])
+
+    # core and dummy ring
+    for r in range(-1, rows + 1):
+        for c in range(-1, cols + 1):
+            unit(cell, x0 + c * PITCH_X, y0 + r * PITCH_Y)
+
+    # dummy plates joined into one met3 ring, top plates tied to it
+    left, right = x0 - PITCH_X, x0 + cols * PITCH_X
+    bottom, top = y0 - PITCH_Y, y0 + rows * PITCH_Y
+    rect(cell, M3, left - RING, bottom, left + UNIT + PLATE, top + UNIT)
+    rect(cell, M3, right - PLATE, bottom, right + UNIT + RING, top + UNIT)
+    for y in (bottom, top):
+        rect(cell, M3, left - RING, y - EXTENSION, right + UNIT + RING, y + UNIT + PLATE)
+    for r in range(-1, rows + 1):
+        for c in range(-1, cols + 1):
+            x, y = x0 + c * PITCH_X, y0 + r * PITCH_Y
+            if c == -1:
+                rect(cell, M4, x - RING + 0.1, y + 2.2, x, y + 3.2)
+                via34(cell, x - RING + 0.4, y + 2.7)
+            elif c == cols:
+                rect(cell, M4, x + UNIT, y + 2.2, x + UNIT + RING - 0.1, y + 3.2)
+                via34(cell, x + UNIT + RING - 0.4, y + 2.7)
+            elif r in (-1, rows):
+                rect(cell, M4, x + 2.2, y - 1.2, x + 3.2, y)
+                via34(cell, x + 2.7, y - 1.0)
+
+    ring_y = bottom + UNIT / 2
+    wiring.track("VSS", ring_y, left - RING + 0.2)
+
+    # bottom plates onto met2 tracks, tracks out to the left
+    exit_x = left - RING - 1.6
+    for r, (tops, bottoms) in enumerate(ARRAY):
+        y = y0 + r * PITCH_Y
+        nets = sorted(set(bottoms), key=bottoms.index)
+        for net, dy in zip(nets, BOTTOM_TRACKS):
+            rect(cell, M2, exit_x - 0.2, y + dy - 0.2, right + UNIT, y + dy + 0.2)
+            via23(cell, exit_x, y + dy)
+            wiring.track(net, y + dy, exit_x)
+        for c, net in enumerate(bottoms):
+            dy = BOTTOM_TRACKS[nets.index(net)]
+            box(cell, VIA2, x0 + c * PITCH_X + UNIT / 2, y + dy, 0.2)
+
+    # top plates: met4 strap along the row, out through the gap below it
+    # (the split row's right half leaves through the gap above)
+    for r, (tops, _) in enumerate(ARRAY):
+        y = y0 + r * PITCH_Y
+        segments = []
+        for c, net in enumerate(tops):
+            if segments and segments[-1][0] == net:
+                segments[-1][2] = c
+            else:
+                segments.append([net, c, c])
+        for index, (net, first, last) in enumerate(segments):
+            xa, xb = x0 + first * PITCH_X, x0 + last * PITCH_X + UNIT
+            rect(cell, M4, xa - (1.2 if index == 0 else 0), y + 1.5, xb, y + UNIT - 1.5)
+            if index == 0:
+                gap_y = y - 3.25
+                rect(cell, M4, xa - 1.2, gap_y - 0.25, xa - 0.4, y + UNIT - 1.5)
+                rect(cell, M4, exit_x - 0.25, gap_y - 0.25, xa - 0.4, gap_y + 0.25)
+            else:
+                gap_y = y + PITCH_Y - 4.15
+                rect(cell, M4, xb - 1.0, y + UNIT - 1.5, xb - 0.2, gap_y + 0.25)
+                rect(cell, M4, exit_x - 0.25, gap_y - 0.25, xb - 0.2, gap_y + 0.25)
+            via34(cell, exit_x, gap_y)
+            wiring.track(net, gap_y, exit_x)
+    return exit_x - 0.25
+
+
+# ----------------------------------------------------------------------------
+# Switch rows
+# ----------------------------------------------------------------------------
+# (name, model, w, l, nf, drain, gate, source); P-side devices on the left of
+# each row, their N-side copies at the same places on the right. "tap" is a
+# body tap. Even columns of a device are its source. The top-plate switches
+# sit at the left end, so that the summing nodes stay short.
+
+NL, PL, N, P = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
+
+ROWS = [
+    ("p", [
+        "tap",
+        ("XIFPP", PL, 39,   0.35, 8, "FP",   "PSB", "INP"),
+        ("XIAPP", PL, 19.5, 0.35, 4, "AP",   "PSB", "INP"),
+        ("XIBPP", PL, 19.5, 0.35, 4, "BP",   "PSB", "INP"),
+        ("XFPP",  PL, 8,    0.35, 2, "FP",   "PAB", "OUTP"),
+        "tap",
+        ("XOSP",  PL, 4,    0.35, 1, "OUTP", "PSB", "OUTN"),
+        "tap",
+        ("XIFNP", PL, 39,   0.35, 8, "FN",   "PSB", "INN"),
+        ("XIANP", PL, 19.5, 0.35, 4, "AN",   "PSB", "INN"),
+        ("XIBNP", PL, 19.5, 0.35, 4, "BN",   "PSB", "INN"),
+        ("XFNP",  PL, 8,    0.35, 2, "FN",   "PAB", "OUTN"),
+        "tap",
+    ]),
+    ("n", [
+        "tap",
+        ("XTSP",  N,  3,    0.15, 1, "SP",   "PSE", "VCMI"),
+        ("XTSN",  N,  3,    0.15, 1, "SN",   "PSE", "VCMI"),
+        "tap",
+        ("XIFPN", NL, 19.5, 0.15, 4, "FP",   "PS",  "INP"),
+        ("XIAPN", NL, 9.75, 0.15, 2, "AP",   "PS",  "INP"),
+        ("XIBPN", NL, 9.75, 0.15, 2, "BP",   "PS",  "INP"),
+        ("XFPN",  NL, 4,    0.15, 1, "FP",   "PA",  "OUTP"),
+        "tap",
+        ("XOSN",  NL, 2,    0.15, 1, "OUTP", "PS",  "OUTN"),
+        "tap",
+        ("XIFNN", NL, 19.5, 0.15, 4, "FN",   "PS",  "INN"),
+        ("XIANN", NL, 9.75, 0.15, 2, "AN",   "PS",  "INN"),
+        ("XIBNN", NL, 9.75, 0.15, 2, "BN",   "PS",  "INN"),
+        ("XFNN",  NL, 4,    0.15, 1, "FN",   "PA",  "OUTN"),
+        "tap",
+    ]),
+    ("p", [
+        "tap",
+        ("XDAPP", P, 4, 0.18, 1, "AP",   "GAPP", "VREFP"),
+        ("XDBPP", P, 4, 0.18, 1, "BP",   "GBPP", "VREFP"),
+        ("XG1P1", P, 1, 0.18, 1, "GAPP", "PA",   "VDD"),
+        ("XG1P2", P, 1, 0.18, 1, "GAPP", "DL",   "VDD"),
+        ("XG2P1", P, 1, 0.18, 1, "GBPP", "PA",   "VDD"),
+        ("XG2P2", P, 1, 0.18, 1, "GBPP", "DH",   "VDD"),
+        ("XG5P1", P, 2, 0.18, 1, "G5M",  "PAB",  "VDD"),
+        ("XG5P2", P, 2, 0.18, 1, "GAPN", "DL",   "G5M"),
+        ("XG6P1", P, 2, 0.18, 1, "G6M",  "PAB",  "VDD"),
+        ("XG6P2", P, 2, 0.18, 1, "GBPN", "DH",   "G6M"),
+        "tap",
+        ("XDANP", P, 4, 0.18, 1, "AN",   "GANP", "VREFP"),
+        ("XDBNP", P, 4, 0.18, 1, "BN",   "GBNP", "VREFP"),
+        ("XG3P1", P, 1, 0.18, 1, "GANP", "PA",   "VDD"),
+        ("XG3P2", P, 1, 0.18, 1, "GANP", "DLB",  "VDD"),
+        ("XG4P1", P, 1, 0.18, 1, "GBNP", "PA",   "VDD"),
+        ("XG4P2", P, 1, 0.18, 1, "GBNP", "DHB",  "VDD"),
+        ("XG7P1", P, 2, 0.18, 1, "G7M",  "PAB",  "VDD"),
+        ("XG7P2", P, 2, 0.18, 1, "GANN", "DLB",  "G7M"),
+        ("XG8P1", P, 2, 0.18, 1, "G8M",  "PAB",  "VDD"),
+        ("XG8P2", P, 2, 0.18, 1, "GBNN", "DHB",  "G8M"),
+        "tap",
+    ]),
+    ("n", [
+        "tap",
+        ("XDAPN", N, 2,   0.15, 1, "AP",   "GAPN", "VREFN"),
+        ("XDBPN", N, 2,   0.15, 1, "BP",   "GBPN", "VREFN"),
+        ("XG1N1", N, 1,   0.15, 1, "GAPP", "PA",   "G1M"),
+        ("XG1N2", N, 1,   0.15, 1, "G1M",  "DL",   "VSS"),
+        ("XG2N1", N, 1,   0.15, 1, "GBPP", "PA",   "G2M"),
+        ("XG2N2", N, 1,   0.15, 1, "G2M",  "DH",   "VSS"),
+        ("XG5N1", N, 0.5, 0.15, 1, "GAPN", "PAB",  "VSS"),
+        ("XG5N2", N, 0.5, 0.15, 1, "GAPN", "DL",   "VSS"),
+        ("XG6N1", N, 0.5, 0.15, 1, "GBPN", "PAB",  "VSS"),
+        ("XG6N2", N, 0.5, 0.15, 1, "GBPN", "DH",   "VSS"),
+        "tap",
+        ("XDANN", N, 2,   0.15, 1, "AN",   "GANN", "VREFN"),
+        ("XDBNN", N, 2,   0.15, 1, "BN",   "GBNN", "VREFN"),
+        ("XG3N1", N, 1,   0.15, 1, "GANP", "PA",   "G3M"),
+        ("XG3N2", N, 1,   0.15, 1, "G3M",  "DLB",  "VSS"),
+        ("XG4N1", N, 1,   0.15, 1, "GBNP", "PA",   "G4M"),
+        ("XG4N2", N, 1,   0.15, 1, "G4M",  "DHB",  "VSS"),
+        ("XG7N1", N, 0.5, 0.15, 1, "GANN", "PAB",  "VSS"),
+        ("XG7N2", N, 0.5, 0.15, 1, "GANN", "DLB",  "VSS"),
+        ("XG8N1", N, 0.5, 0.15, 1, "GBNN", "PAB",  "VSS"),
+        ("XG8N2", N, 0.5, 0.15, 1, "GBNN", "DHB",  "VSS"),
+        "tap",
+    ]),
+    ("n", [
+        "tap",
+        ("XK1N", NL, 1.5, 0.15, 1, "RTP",  "PAR",  "OUTP"),
+        ("XK2N", NL, 1.5, 0.15, 1, "RBP",  "PAR",  "CMC"),
+        ("XK3N", NL, 1.5, 0.15, 1, "RTP",  "REF",  "VCM"),
+        ("XK4N", NL, 1.5, 0.15, 1, "RBP",  "REF",  "IB"),
+        ("XQ4N", NL, 2,   0.15, 1, "CSP",  "PREB", "OUTP"),
+        ("XQ1N", NL, 1.5, 0.15, 1, "CSP",  "PRE",  "VCM"),
+        "tap",
+        ("XR1N1", N, 1,   0.15, 1, "REF",  "PSB",  "R1M"),
+        ("XR1N2", N, 1,   0.15, 1, "R1M",  "PREB", "VSS"),
+        ("XR2N",  N, 0.5, 0.15, 1, "REFB", "REF",  "VSS"),
+        ("XR3N1", N, 0.5, 0.15, 1, "PAR",  "PAB",  "VSS"),
+        ("XR3N2", N, 0.5, 0.15, 1, "PAR",  "PRE",  "VSS"),
+        ("XR4N",  N, 0.5, 0.15, 1, "PARB", "PAR",  "VSS"),
+        ("XQ3N", NL, 1.5, 0.15, 1, "CMC",  "PRE",  "IB"),
+        "tap",
+        ("XK5N", NL, 1.5, 0.15, 1, "RTN",  "PAR",  "OUTN"),
+        ("XK6N", NL, 1.5, 0.15, 1, "RBN",  "PAR",  "CMC"),
+        ("XK7N", NL, 1.5, 0.15, 1, "RTN",  "REF",  "VCM"),
+        ("XK8N", NL, 1.5, 0.15, 1, "RBN",  "REF",  "IB"),
+        ("XQ5N", NL, 2,   0.15, 1, "CSN",  "PREB", "OUTN"),
+        ("XQ2N", NL, 1.5, 0.15, 1, "CSN",  "PRE",  "VCM"),
+        "tap",
+    ]),
+    ("p", [
+        "tap",
+        ("XK1P", PL, 3, 0.35, 1, "RTP",  "PARB", "OUTP"),
+        ("XK2P", PL, 3, 0.35, 1, "RBP",  "PARB", "CMC"),
+        ("XK3P", PL, 3, 0.35, 1, "RTP",  "REFB", "VCM"),
+        ("XK4P", PL, 3, 0.35, 1, "RBP",  "REFB", "IB"),
+        ("XQ4P", PL, 4, 0.35, 1, "CSP",  "PRE",  "OUTP"),
+        ("XQ1P", PL, 3, 0.35, 1, "CSP",  "PREB", "VCM"),
+        "tap",
+        ("XR1P1", P, 1, 0.18, 1, "REF",  "PSB",  "VDD"),
+        ("XR1P2", P, 1, 0.18, 1, "REF",  "PREB", "VDD"),
+        ("XR2P",  P, 1, 0.18, 1, "REFB", "REF",  "VDD"),
+        ("XR3P1", P, 2, 0.18, 1, "R3M",  "PAB",  "VDD"),
+        ("XR3P2", P, 2, 0.18, 1, "PAR",  "PRE",  "R3M"),
+        ("XR4P",  P, 1, 0.18, 1, "PARB", "PAR",  "VDD"),
+        ("XQ3P", PL, 3, 0.35, 1, "CMC",  "PREB", "IB"),
+        "tap",
+        ("XK5P", PL, 3, 0.35, 1, "RTN",  "PARB", "OUTN"),
+        ("XK6P", PL, 3, 0.35, 1, "RBN",  "PARB", "CMC"),
+        ("XK7P", PL, 3, 0.35, 1, "RTN",  "REFB", "VCM"),
+        ("XK8P", PL, 3, 0.35, 1, "RBN",  "REFB", "IB"),
+        ("XQ5P", PL, 4, 0.35, 1, "CSN",  "PRE",  "OUTN"),
+        ("XQ2P", PL, 3, 0.35, 1, "CSN",  "PREB", "VCM"),
+        "tap",
+    ]),
+]
+
+DEVICE_GAP = 0.8
+TAP_WIDTH = 0.6
+
+
+def finger_width(item):
+    return item[2] / item[4]
+
+
+def device_row(cell, wiring, kind, items, x0, y_top):
+    """Gate channel, devices and source/drain channel from y_top down."""
+    height = max(finger_width(item) for item in items if item != "tap")
+    gate_nets = {item[6] for item in items if item != "tap"}
+    gates = Channel(wiring, y_top - TRACK_PITCH * (len(gate_nets) + 1), upward=True)
+    y = gates.y_base - 1.0 - height
+    body = "VDD" if kind == "p" else "VSS"
+    sources = Channel(wiring, y - 0.3, upward=False)
+
+    x = x0
+    for item in items:
+        if item == "tap":
+            devices.tap(cell, kind == "p" and "n" or "p", x, y, x + TAP_WIDTH, y + min(height, 2.0))
+            sources.pin(body, x + TAP_WIDTH / 2, y + 0.2)
+            x += TAP_WIDTH + DEVICE_GAP
+            continue
+        name, model, w, l, nf, drain, gate, source = item
+        mos = devices.mosfet(cell, model, x, y, w, l, nf)
+        for index, (cx, cy) in enumerate(mos.columns):
+            sources.pin(source if index % 2 == 0 else drain, cx, cy)
+        for gx, gy, _, _ in mos.gates:
+            devices.via(cell, gx, gy, "li", "m1")
+            gates.pin(gate, gx, gy)
+        x = mos.box[2] + DEVICE_GAP
+    if kind == "p":
+        devices.well(cell, x0 - 0.3, y - 0.3, x - DEVICE_GAP + 0.3, y + height + 0.3)
+    gates.draw()
+    return sources.draw(), x
+
+
+# ----------------------------------------------------------------------------
+# OTA
+# ----------------------------------------------------------------------------
+# The OTA's ports are met3 trunks ending on its top edge. Each is carried
+# up 0.85 um and dropped to met2 there, clear of the cell's own met2.
+
+OTA_NETS = {"INP": "SN", "INN": "SP", "VGD": "VG", "VGL": "VG"}
+
+
+def place_ota(cell, wiring, library, x0, y_top):
+    ota, ports = kunar_ota1.kunar_ota1(library)
+    (_, _), (_, height) = ota.bounding_box()
+    channel = Channel(wiring, y_top, upward=False)
+    edge = y_top - TRACK_PITCH * (len(ports) + 1) - 1.2
+    for port, (_, x, y) in ports.items():
+        x, y = x0 + x, edge - height + y
+        rect(cell, M3, x - 0.25, y, x + 0.25, y + 1.1)
+        channel.pin(OTA_NETS.get(port, port), x, y + 0.85, via=via23)
+    channel.draw()
+    cell.add(gdstk.Reference(ota, (x0, edge - height)))
+    return ota
+
+
+# ----------------------------------------------------------------------------
+# Top cell
+# ----------------------------------------------------------------------------
+
+PORTS = ["INP", "INN", "OUTP", "OUTN", "DH", "DHB", "DL", "DLB", "PS", "PSB", "PSE", "PSEB",
+         "PA", "PAB", "PRE", "PREB", "EN", "IB", "VCMI", "VCM", "VREFP", "VREFN", "VDD", "VSS"]
+
+def build(out_dir):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = library.new_cell("kunar_mdac1")
+    wiring = Wiring(top, trunk_right=-1.0)
+    capacitor_array(top, wiring, 14.0, 20.0)
+    y = 20.0 - PITCH_Y - EXTENSION - 2.0
+    for kind, items in ROWS:
+        y, _ = device_row(top, wiring, kind, items, 1.0, y)
+    place_ota(top, wiring, library, 1.0, y)
+    wiring.finish(PORTS)
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out / "kunar_mdac1.gds")
+    alone = gdstk.Library(unit=1e-6, precision=1e-9)
+    alone.add(library["kunar_ota1"])
+    alone.write_gds(out / "kunar_ota1.gds")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
