@@ -77,10 +77,10 @@ TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.3
 TRUNK_PITCH = 0.8
 
-# Trunks from the right: summing nodes, outputs and plates each between
-# quiet nets, away from the clocks.
-TRUNK_ORDER = ["SP", "VCMI", "SN", "VCM", "OUTP", "VREFP", "OUTN", "VREFN", "FP", "IB", "FN",
-               "VDD", "INP", "VSS", "INN"]
+# Trunks from the right: the summing nodes first, then the outputs and
+# plates each between quiet nets, away from the clocks.
+TRUNK_ORDER = ["SN", "SP", "VCMI", "VSS", "OUTP", "VCM", "OUTN", "VREFP", "FP", "VREFN", "FN",
+               "IB", "INP", "VDD", "INN"]
 
 
 class Wiring:
@@ -456,6 +456,9 @@ def device_row(cell, wiring, kind, items, x0, y_top):
 
 OTA_NETS = {"INP": "SN", "INN": "SP", "VGD": "VG", "VGL": "VG"}
 
+# tracks from the top; the summing nodes nearest the OTA between the supplies
+OTA_TRACKS = ["CMC", "EN", "IB", "PS", "PSB", "VG", "OUTP", "OUTN", "VDD", "SP", "SN", "VSS"]
+
 
 def place_ota(cell, wiring, library, x0, y_top):
     ota, ports = kunar_ota1.kunar_ota1(library)
@@ -466,7 +469,7 @@ def place_ota(cell, wiring, library, x0, y_top):
         x, y = x0 + x, edge - height + y
         rect(cell, M3, x - 0.25, y, x + 0.25, y + 1.1)
         channel.pin(OTA_NETS.get(port, port), x, y + 0.85, via=via23)
-    channel.draw()
+    channel.draw(OTA_TRACKS)
     cell.add(gdstk.Reference(ota, (x0, edge - height)))
     return ota
 
