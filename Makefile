@@ -4,7 +4,6 @@
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
-PYTHON_EXE ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := rtl/kunar_digital.sv
@@ -47,11 +46,10 @@ comparator-offset-table:
 # ----------------------------------------------------------------------------
 
 layout:
-	mkdir -p build/gds
 	$(PYTHON) layout/kunar_mdac1.py build/gds
 
 plot: layout
-	$(PYTHON_EXE) layout/plot.py build/gds/kunar_mdac1.gds doc/kunar_mdac1_layout.png
+	$(PYTHON) layout/plot.py build/gds/kunar_mdac1.gds doc/kunar_mdac1_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests

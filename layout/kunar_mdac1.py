@@ -140,9 +140,10 @@ class Channel:
     def height(self):
         return TRACK_PITCH * (len(self.pins) + 1)
 
-    def draw(self, order=None):
+    def draw(self, order=()):
         cell = self.wiring.cell
-        nets = order or sorted(self.pins)
+        nets = [net for net in order if net in self.pins]
+        nets += sorted(set(self.pins) - set(nets))
         sign = 1 if self.upward else -1
         for index, net in enumerate(nets):
             y = self.y_base + sign * TRACK_PITCH * (index + 1)
@@ -451,27 +452,35 @@ def device_row(cell, wiring, kind, items, x0, y_top):
 # ----------------------------------------------------------------------------
 # OTA
 # ----------------------------------------------------------------------------
-# The OTA's ports are met3 trunks ending on its top edge. Each is carried
-# up 0.85 um and dropped to met2 there, clear of the cell's own met2.
+# The OTA's ports are met3 trunks ending on its top or bottom edge. Each is
+# carried 0.85 um past the edge and dropped to met2 there, clear of the
+# cell's own met2, into a channel above or below the cell.
 
 OTA_NETS = {"INP": "SN", "INN": "SP", "VGD": "VG", "VGL": "VG"}
 
 # tracks from the top; the summing nodes nearest the OTA between the supplies
-OTA_TRACKS = ["CMC", "EN", "IB", "PS", "PSB", "VG", "OUTP", "OUTN", "VDD", "SP", "SN", "VSS"]
+OTA_TRACKS = ["CMC", "EN", "IB", "PS", "PSB", "OUTP", "OUTN", "VDD", "SP", "SN", "VSS"]
 
 
 def place_ota(cell, wiring, library, x0, y_top):
-    ota, ports = kunar_ota1.kunar_ota1(library)
-    (_, _), (_, height) = ota.bounding_box()
-    channel = Channel(wiring, y_top, upward=False)
-    edge = y_top - TRACK_PITCH * (len(ports) + 1) - 1.2
-    for port, (_, x, y) in ports.items():
-        x, y = x0 + x, edge - height + y
+    ota = kunar_ota1.kunar_ota1(library)
+    (_, low), (_, high) = ota.bounding_box()
+    above = [(port, x, y) for port, _, x, y in kunar_ota1.PORTS if y > (low + high) / 2]
+    below = [(port, x, y) for port, _, x, y in kunar_ota1.PORTS if y <= (low + high) / 2]
+    upper = Channel(wiring, y_top, upward=False)
+    y0 = y_top - TRACK_PITCH * (len({OTA_NETS.get(p, p) for p, _, _ in above}) + 1) - 1.2 - high
+    lower = Channel(wiring, y0 + low - 1.2, upward=False)
+    for port, x, y in above:
+        x, y = x0 + x, y0 + y
         rect(cell, M3, x - 0.25, y, x + 0.25, y + 1.1)
-        channel.pin(OTA_NETS.get(port, port), x, y + 0.85, via=via23)
-    channel.draw(OTA_TRACKS)
-    cell.add(gdstk.Reference(ota, (x0, edge - height)))
-    return ota
+        upper.pin(OTA_NETS.get(port, port), x, y + 0.85, via=via23)
+    for port, x, y in below:
+        x, y = x0 + x, y0 + y
+        rect(cell, M3, x - 0.25, y - 1.1, x + 0.25, y)
+        lower.pin(OTA_NETS.get(port, port), x, y - 0.85, via=via23)
+    upper.draw(OTA_TRACKS)
+    cell.add(gdstk.Reference(ota, (x0, y0)))
+    return lower.draw(OTA_TRACKS)
 
 
 # ----------------------------------------------------------------------------
