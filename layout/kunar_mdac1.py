@@ -87,40 +87,43 @@ class Wiring:
     def __init__(self, cell, trunk_right):
         self.cell = cell
         self.trunk_right = trunk_right
-        self.trunk_x = {}
-        self.trunk_ys = {}
+        self.segments = {}
 
-    def trunk(self, net):
-        if net not in self.trunk_x:
-            if net in TRUNK_ORDER:
-                index = TRUNK_ORDER.index(net)
-            else:
-                index = len(TRUNK_ORDER) + len(set(self.trunk_x) - set(TRUNK_ORDER))
-            self.trunk_x[net] = self.trunk_right - TRUNK_PITCH * index
-            self.trunk_ys[net] = []
-        return self.trunk_x[net]
-
-    def track(self, net, y, x_far):
-        """A met3 track at y from x_far to the net's trunk."""
-        x = self.trunk(net)
-        rect(self.cell, M3, x - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2, x_far, y + TRACK_WIDTH / 2)
-        via23(self.cell, x, y)
-        self.trunk_ys[net].append(y)
+    def track(self, net, y, x_near, x_far):
+        """A met3 track at y over [x_near, x_far], drawn by finish()."""
+        self.segments.setdefault(net, []).append((y, x_near, x_far))
 
     def finish(self, ports):
-        for net, x in self.trunk_x.items():
-            ys = self.trunk_ys[net]
+        trunks = [net for net in TRUNK_ORDER if net in self.segments]
+        trunks += [net for net in self.segments
+                   if net not in trunks and (len(self.segments[net]) > 1 or net in ports)]
+        slot = {net: TRUNK_ORDER.index(net) if net in TRUNK_ORDER else None for net in trunks}
+        free = len(TRUNK_ORDER)
+        for net in trunks:
+            if slot[net] is None:
+                slot[net] = free
+                free += 1
+
+        for net, segments in self.segments.items():
+            if net not in slot:
+                for y, x_near, x_far in segments:
+                    rect(self.cell, M3, x_near - 0.25, y - TRACK_WIDTH / 2, x_far, y + TRACK_WIDTH / 2)
+                continue
+            x = self.trunk_right - TRUNK_PITCH * slot[net]
+            ys = [y for y, _, _ in segments]
+            for y, _, x_far in segments:
+                rect(self.cell, M3, x - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2, x_far, y + TRACK_WIDTH / 2)
+                via23(self.cell, x, y)
             rect(self.cell, M2, x - STUB_WIDTH / 2, min(ys) - 0.2, x + STUB_WIDTH / 2, max(ys) + 0.2)
-        y_label = min(min(ys) for ys in self.trunk_ys.values()) - 1.0
-        spare = len(TRUNK_ORDER) + len(set(self.trunk_x) - set(TRUNK_ORDER))
+            if net in ports:
+                devices.label(self.cell, "m2", net, x, min(ys))
+
+        # a port that no device uses keeps a labelled pad of its own
+        y_label = min(y for segments in self.segments.values() for y, _, _ in segments) - 1.0
         for port in ports:
-            if port in self.trunk_x:
-                x = self.trunk_x[port]
-                devices.label(self.cell, "m2", port, x, min(self.trunk_ys[port]))
-            else:
-                # a port that no device uses keeps a labelled pad of its own
-                x = self.trunk_right - TRUNK_PITCH * spare
-                spare += 1
+            if port not in self.segments:
+                x = self.trunk_right - TRUNK_PITCH * free
+                free += 1
                 rect(self.cell, M2, x - 0.2, y_label - 0.4, x + 0.2, y_label + 0.4)
                 devices.label(self.cell, "m2", port, x, y_label)
 
@@ -152,7 +155,7 @@ class Channel:
                 via(cell, x, y_pin)
                 rect(cell, M2, x - STUB_WIDTH / 2, y_pin, x + STUB_WIDTH / 2, y)
                 via23(cell, x, y)
-            self.wiring.track(net, y, max(xs) + 0.25)
+            self.wiring.track(net, y, min(xs), max(xs) + 0.25)
         return self.y_base + sign * self.height()
 
 
@@ -224,7 +227,7 @@ def capacitor_array(cell, wiring, x0, y0):
                 via34(cell, x + 2.7, y - 1.0)
 
     ring_y = bottom + UNIT / 2
-    wiring.track("VSS", ring_y, left - RING + 0.2)
+    wiring.track("VSS", ring_y, left - RING, left - RING + 0.2)
 
     # bottom plates onto met2 tracks, tracks out to the left
     exit_x = left - RING - 1.6
@@ -234,7 +237,7 @@ def capacitor_array(cell, wiring, x0, y0):
         for net, dy in zip(nets, BOTTOM_TRACKS):
             rect(cell, M2, exit_x - 0.2, y + dy - 0.2, right + UNIT, y + dy + 0.2)
             via23(cell, exit_x, y + dy)
-            wiring.track(net, y + dy, exit_x)
+            wiring.track(net, y + dy, exit_x, exit_x)
         for c, net in enumerate(bottoms):
             dy = BOTTOM_TRACKS[nets.index(net)]
             box(cell, VIA2, x0 + c * PITCH_X + UNIT / 2, y + dy, 0.2)
@@ -261,7 +264,7 @@ def capacitor_array(cell, wiring, x0, y0):
                 rect(cell, M4, xb - 1.0, y + UNIT - 1.5, xb - 0.2, gap_y + 0.25)
                 rect(cell, M4, exit_x - 0.25, gap_y - 0.25, xb - 0.2, gap_y + 0.25)
             via34(cell, exit_x, gap_y)
-            wiring.track(net, gap_y, exit_x)
+            wiring.track(net, gap_y, exit_x, exit_x)
     return exit_x - 0.25
 
 

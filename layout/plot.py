@@ -42,7 +42,8 @@ def plot(gds, png):
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     axes.axis("off")
-    figure.savefig(png, facecolor="white")
+    figure.savefig(png, facecolor="white",
+                   metadata={"Description": f"made by layout/plot.py from {gds}"})
 
 
 if __name__ == "__main__":
