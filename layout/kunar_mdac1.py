@@ -273,43 +273,44 @@ def capacitor_array(cell, wiring, x0, y0):
 # ----------------------------------------------------------------------------
 # (name, model, w, l, nf, drain, gate, source); P-side devices on the left of
 # each row, their N-side copies at the same places on the right. "tap" is a
-# body tap. Even columns of a device are its source. The top-plate switches
+# body tap. Even columns of a device are its source. Finger widths are kept
+# to whole hundredths of a micrometre, which keeps every contact on grid. The top-plate switches
 # sit at the left end, so that the summing nodes stay short.
 
 NL, PL, N, P = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 
 ROWS = [
-    ("p", [
-        "tap",
-        ("XIFPP", PL, 39,   0.35, 8, "FP",   "PSB", "INP"),
-        ("XIAPP", PL, 19.5, 0.35, 4, "AP",   "PSB", "INP"),
-        ("XIBPP", PL, 19.5, 0.35, 4, "BP",   "PSB", "INP"),
-        ("XFPP",  PL, 8,    0.35, 2, "FP",   "PAB", "OUTP"),
-        "tap",
-        ("XOSP",  PL, 4,    0.35, 1, "OUTP", "PSB", "OUTN"),
-        "tap",
-        ("XIFNP", PL, 39,   0.35, 8, "FN",   "PSB", "INN"),
-        ("XIANP", PL, 19.5, 0.35, 4, "AN",   "PSB", "INN"),
-        ("XIBNP", PL, 19.5, 0.35, 4, "BN",   "PSB", "INN"),
-        ("XFNP",  PL, 8,    0.35, 2, "FN",   "PAB", "OUTN"),
-        "tap",
-    ]),
     ("n", [
         "tap",
         ("XTSP",  N,  3,    0.15, 1, "SP",   "PSE", "VCMI"),
         ("XTSN",  N,  3,    0.15, 1, "SN",   "PSE", "VCMI"),
         "tap",
-        ("XIFPN", NL, 19.5, 0.15, 4, "FP",   "PS",  "INP"),
-        ("XIAPN", NL, 9.75, 0.15, 2, "AP",   "PS",  "INP"),
-        ("XIBPN", NL, 9.75, 0.15, 2, "BP",   "PS",  "INP"),
+        ("XIFPN", NL, 19.5, 0.15, 5, "FP",   "PS",  "INP"),
+        ("XIAPN", NL, 9.75, 0.15, 3, "AP",   "PS",  "INP"),
+        ("XIBPN", NL, 9.75, 0.15, 3, "BP",   "PS",  "INP"),
         ("XFPN",  NL, 4,    0.15, 1, "FP",   "PA",  "OUTP"),
         "tap",
         ("XOSN",  NL, 2,    0.15, 1, "OUTP", "PS",  "OUTN"),
         "tap",
-        ("XIFNN", NL, 19.5, 0.15, 4, "FN",   "PS",  "INN"),
-        ("XIANN", NL, 9.75, 0.15, 2, "AN",   "PS",  "INN"),
-        ("XIBNN", NL, 9.75, 0.15, 2, "BN",   "PS",  "INN"),
+        ("XIFNN", NL, 19.5, 0.15, 5, "FN",   "PS",  "INN"),
+        ("XIANN", NL, 9.75, 0.15, 3, "AN",   "PS",  "INN"),
+        ("XIBNN", NL, 9.75, 0.15, 3, "BN",   "PS",  "INN"),
         ("XFNN",  NL, 4,    0.15, 1, "FN",   "PA",  "OUTN"),
+        "tap",
+    ]),
+    ("p", [
+        "tap",
+        ("XIFPP", PL, 39,   0.35, 10, "FP",   "PSB", "INP"),
+        ("XIAPP", PL, 19.5, 0.35, 5, "AP",   "PSB", "INP"),
+        ("XIBPP", PL, 19.5, 0.35, 5, "BP",   "PSB", "INP"),
+        ("XFPP",  PL, 8,    0.35, 2, "FP",   "PAB", "OUTP"),
+        "tap",
+        ("XOSP",  PL, 4,    0.35, 1, "OUTP", "PSB", "OUTN"),
+        "tap",
+        ("XIFNP", PL, 39,   0.35, 10, "FN",   "PSB", "INN"),
+        ("XIANP", PL, 19.5, 0.35, 5, "AN",   "PSB", "INN"),
+        ("XIBNP", PL, 19.5, 0.35, 5, "BN",   "PSB", "INN"),
+        ("XFNP",  PL, 8,    0.35, 2, "FN",   "PAB", "OUTN"),
         "tap",
     ]),
     ("p", [
@@ -427,7 +428,7 @@ def device_row(cell, wiring, kind, items, x0, y_top):
     height = max(finger_width(item) for item in items if item != "tap")
     gate_nets = {item[6] for item in items if item != "tap"}
     gates = Channel(wiring, y_top - TRACK_PITCH * (len(gate_nets) + 1), upward=True)
-    y = gates.y_base - 1.0 - height
+    y = round(gates.y_base - 1.0 - height, 2)
     body = "VDD" if kind == "p" else "VSS"
     sources = Channel(wiring, y - 0.3, upward=False)
 
@@ -461,8 +462,9 @@ def device_row(cell, wiring, kind, items, x0, y_top):
 
 OTA_NETS = {"INP": "SN", "INN": "SP", "VGD": "VG", "VGL": "VG"}
 
-# tracks from the top; the summing nodes nearest the OTA between the supplies
-OTA_TRACKS = ["CMC", "EN", "IB", "PS", "PSB", "OUTP", "OUTN", "VDD", "SP", "SN", "VSS"]
+# Tracks from the top. The summing nodes are nearest the OTA, so that their
+# drops stay short beside the drops of PS and PSB.
+OTA_TRACKS = ["CMC", "EN", "IB", "PS", "PSB", "OUTP", "OUTN", "VDD", "VSS", "SP", "SN"]
 
 
 def place_ota(cell, wiring, library, x0, y_top):
@@ -498,10 +500,9 @@ def build(out_dir):
     top = library.new_cell("kunar_mdac1")
     wiring = Wiring(top, trunk_right=-1.0)
     capacitor_array(top, wiring, 14.0, 20.0)
-    y = 20.0 - PITCH_Y - EXTENSION - 2.0
+    y = place_ota(top, wiring, library, 12.0, 20.0 - PITCH_Y - EXTENSION - 2.0)
     for kind, items in ROWS:
-        y, _ = device_row(top, wiring, kind, items, 1.0, y)
-    place_ota(top, wiring, library, 1.0, y)
+        y, _ = device_row(top, wiring, kind, items, 1.0, y - 1.0)
     wiring.finish(PORTS)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
