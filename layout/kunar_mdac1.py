@@ -500,8 +500,11 @@ def build(out_dir):
     top = library.new_cell("kunar_mdac1")
     wiring = Wiring(top, trunk_right=-1.0)
     capacitor_array(top, wiring, 14.0, 20.0)
-    y = place_ota(top, wiring, library, 12.0, 20.0 - PITCH_Y - EXTENSION - 2.0)
-    for kind, items in ROWS:
+    y = 20.0 - PITCH_Y - EXTENSION - 2.0
+    for kind, items in ROWS[:4]:
+        y, _ = device_row(top, wiring, kind, items, 1.0, y)
+    y = place_ota(top, wiring, library, 12.0, y - 1.0)
+    for kind, items in ROWS[4:]:
         y, _ = device_row(top, wiring, kind, items, 1.0, y - 1.0)
     wiring.finish(PORTS)
     out = Path(out_dir)

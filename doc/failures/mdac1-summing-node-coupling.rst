@@ -12,8 +12,8 @@ the OUTP trunk over the height of the block, the SP and SN tracks ran beside
 the output tracks along the switch rows, and the split CMFB row sent CSN out
 through the gap beside the SP strap. The trunks now start with SN and SP
 at the edge of the wiring, followed by quiet nets. The top-plate
-switches sit at the end of their row, the OTA sits right under the array
-with the summing-node tracks nearest its inputs, and the split row is the
-top row of the array. The cross couplings are now below 1 fF on both sides,
+switches sit at the end of their row, the summing-node tracks above the
+OTA are the ones nearest its inputs, and the split row is the top row of
+the array. The cross couplings are now below 1 fF on both sides,
 and the gain error on the extracted layout is 0.08 % or less at tt, ss_cold
 and ff_hot.
