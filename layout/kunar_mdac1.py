@@ -10,60 +10,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices  # noqa: E402
 import kunar_ota1  # noqa: E402
-
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-
-M1, VIA1, M2, VIA2, M3, VIA3, M4, CAPM = (68, 20), (68, 44), (69, 20), (69, 44), \
-    (70, 20), (70, 44), (71, 20), (89, 44)
-LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
-PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
-
-GRID = 0.005
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def box(cell, layer, x, y, width, height=None):
-    height = width if height is None else height
-    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def label(cell, layer, x, y, text):
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0],
-                         texttype=LABEL[layer][1]))
-
-
-# ----------------------------------------------------------------------------
-# Vias
-# ----------------------------------------------------------------------------
-
-def via12(cell, x, y):
-    box(cell, VIA1, x, y, 0.15)
-    box(cell, M1, x, y, 0.32)
-    box(cell, M2, x, y, 0.32)
-
-
-def via23(cell, x, y):
-    box(cell, VIA2, x, y, 0.2)
-    box(cell, M2, x, y, 0.4)
-    box(cell, M3, x, y, 0.5)
-
-
-def via34(cell, x, y):
-    box(cell, VIA3, x, y, 0.2)
-    box(cell, M3, x, y, 0.5)
-    box(cell, M4, x, y, 0.5)
-
+from devices import MET2 as M2, MET3 as M3, MET4 as M4, VIA2, rect, via  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Tracks and trunks
@@ -74,7 +21,7 @@ def via34(cell, x, y):
 
 TRACK_PITCH = 0.9
 TRACK_WIDTH = 0.4
-STUB_WIDTH = 0.3
+STUB_WIDTH  = 0.3
 TRUNK_PITCH = 0.8
 
 # Trunks from the right: the summing nodes first, then the outputs and
@@ -113,7 +60,7 @@ class Wiring:
             ys = [y for y, _, _ in segments]
             for y, _, x_far in segments:
                 rect(self.cell, M3, x - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2, x_far, y + TRACK_WIDTH / 2)
-                via23(self.cell, x, y)
+                via(self.cell, x, y, "m2", "m3")
             rect(self.cell, M2, x - STUB_WIDTH / 2, min(ys) - 0.2, x + STUB_WIDTH / 2, max(ys) + 0.2)
             if net in ports:
                 devices.label(self.cell, "m2", net, x, min(ys))
@@ -137,8 +84,9 @@ class Channel:
         self.upward = upward
         self.pins = {}
 
-    def pin(self, net, x, y, via=via12):
-        self.pins.setdefault(net, []).append((x, y, via))
+    def pin(self, net, x, y, level="m1"):
+        """A pin on met1 below the stub, or on met3 above it."""
+        self.pins.setdefault(net, []).append((x, y, level))
 
     def height(self):
         return TRACK_PITCH * (len(self.pins) + 1)
@@ -151,10 +99,10 @@ class Channel:
         for index, net in enumerate(nets):
             y = self.y_base + sign * TRACK_PITCH * (index + 1)
             xs = [x for x, _, _ in self.pins[net]]
-            for x, y_pin, via in self.pins[net]:
-                via(cell, x, y_pin)
+            for x, y_pin, level in self.pins[net]:
+                via(cell, x, y_pin, *sorted((level, "m2")))
                 rect(cell, M2, x - STUB_WIDTH / 2, y_pin, x + STUB_WIDTH / 2, y)
-                via23(cell, x, y)
+                via(cell, x, y, "m2", "m3")
             self.wiring.track(net, y, min(xs), max(xs) + 0.25)
         return self.y_base + sign * self.height()
 
@@ -166,17 +114,19 @@ class Channel:
 # row has one top-plate net on a met4 strap; each unit's bottom plate drops
 # a via2 onto its net's met2 track under the row's plate extensions.
 
-UNIT = 5.44
-PITCH_X = 7.6
-PITCH_Y = 10.4
-PLATE = 0.14
-EXTENSION = 2.75
+UNIT          = 5.44
+PITCH_X       = 7.6
+PITCH_Y       = 10.4
+PLATE         = 0.2
+EXTENSION     = 2.75
 BOTTOM_TRACKS = (-0.55, -1.45, -2.35)
-RING = 1.25
+RING          = 1.25
 
 # Rows from the bottom, with the top-plate net and the bottom-plate net of
-# each column. The split row is the top one, so that its right half leaves
-# through the gap under the dummy row and no summing node runs beside it.
+# each column. The signal rows go P, N, N, P with mirrored halves, so every
+# group of a side has its centroid at the centre of the signal rows. The
+# split row is the top one, so that its right half leaves through the gap
+# under the dummy row and no summing node runs beside it.
 ARRAY = [
     (["RTP", "RTP", "RTP", "RTP"], ["RBP", "RBP", "RBP", "RBP"]),
     (["SP", "SP", "SP", "SP"],     ["FP", "AP", "BP", "FP"]),
@@ -189,13 +139,9 @@ ARRAY = [
 
 
 def unit(cell, x, y):
-    """One MIM unit with its capm at (x, y); met3 plate and met4 over it."""
-    rect(cell, CAPM, x, y, x + UNIT, y + UNIT)
-    rect(cell, M3, x - PLATE, y - EXTENSION, x + UNIT + PLATE, y + UNIT + PLATE)
-    rect(cell, M4, x, y, x + UNIT, y + UNIT)
-    for i in range(10):
-        for j in range(10):
-            box(cell, VIA3, x + 0.3 + i * 0.54, y + 0.3 + j * 0.54, 0.2)
+    """One MIM unit with its capm at (x, y) and its plate extension below."""
+    devices.mim(cell, x, y, UNIT, UNIT)
+    rect(cell, M3, x - PLATE, y - EXTENSION, x + UNIT + PLATE, y)
 
 
 def capacitor_array(cell, wiring, x0, y0):
@@ -218,13 +164,13 @@ def capacitor_array(cell, wiring, x0, y0):
             x, y = x0 + c * PITCH_X, y0 + r * PITCH_Y
             if c == -1:
                 rect(cell, M4, x - RING + 0.1, y + 2.2, x, y + 3.2)
-                via34(cell, x - RING + 0.4, y + 2.7)
+                via(cell, x - RING + 0.4, y + 2.7, "m3", "m4")
             elif c == cols:
                 rect(cell, M4, x + UNIT, y + 2.2, x + UNIT + RING - 0.1, y + 3.2)
-                via34(cell, x + UNIT + RING - 0.4, y + 2.7)
+                via(cell, x + UNIT + RING - 0.4, y + 2.7, "m3", "m4")
             elif r in (-1, rows):
                 rect(cell, M4, x + 2.2, y - 1.2, x + 3.2, y)
-                via34(cell, x + 2.7, y - 1.0)
+                via(cell, x + 2.7, y - 1.0, "m3", "m4")
 
     ring_y = bottom + UNIT / 2
     wiring.track("VSS", ring_y, left - RING, left - RING + 0.2)
@@ -236,11 +182,12 @@ def capacitor_array(cell, wiring, x0, y0):
         nets = sorted(set(bottoms), key=bottoms.index)
         for net, dy in zip(nets, BOTTOM_TRACKS):
             rect(cell, M2, exit_x - 0.2, y + dy - 0.2, right + UNIT, y + dy + 0.2)
-            via23(cell, exit_x, y + dy)
+            via(cell, exit_x, y + dy, "m2", "m3")
             wiring.track(net, y + dy, exit_x, exit_x)
         for c, net in enumerate(bottoms):
             dy = BOTTOM_TRACKS[nets.index(net)]
-            box(cell, VIA2, x0 + c * PITCH_X + UNIT / 2, y + dy, 0.2)
+            x = x0 + c * PITCH_X + UNIT / 2
+            rect(cell, VIA2, x - 0.1, y + dy - 0.1, x + 0.1, y + dy + 0.1)
 
     # top plates: met4 strap along the row, out through the gap below it
     # (the split row's right half leaves through the gap above)
@@ -263,9 +210,8 @@ def capacitor_array(cell, wiring, x0, y0):
                 gap_y = y + PITCH_Y - 4.15
                 rect(cell, M4, xb - 1.0, y + UNIT - 1.5, xb - 0.2, gap_y + 0.25)
                 rect(cell, M4, exit_x - 0.25, gap_y - 0.25, xb - 0.2, gap_y + 0.25)
-            via34(cell, exit_x, gap_y)
+            via(cell, exit_x, gap_y, "m3", "m4")
             wiring.track(net, gap_y, exit_x, exit_x)
-    return exit_x - 0.25
 
 
 # ----------------------------------------------------------------------------
@@ -273,9 +219,10 @@ def capacitor_array(cell, wiring, x0, y0):
 # ----------------------------------------------------------------------------
 # (name, model, w, l, nf, drain, gate, source); P-side devices on the left of
 # each row, their N-side copies at the same places on the right. "tap" is a
-# body tap. Even columns of a device are its source. Finger widths are kept
-# to whole hundredths of a micrometre, which keeps every contact on grid. The top-plate switches
-# sit at the left end, so that the summing nodes stay short.
+# body tap. Even columns of a device are its source. The top-plate switches
+# sit at the left end, so that the summing nodes stay short. Finger widths
+# are kept to whole hundredths of a micrometre, because a finger of 4.875 um
+# put mcon cuts 5 nm too close.
 
 NL, PL, N, P = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 
@@ -416,7 +363,7 @@ ROWS = [
 ]
 
 DEVICE_GAP = 0.8
-TAP_WIDTH = 0.6
+TAP_WIDTH  = 0.6
 
 
 def finger_width(item):
@@ -439,18 +386,18 @@ def device_row(cell, wiring, kind, items, x0, y_top):
             sources.pin(body, x + TAP_WIDTH / 2, y + 0.2)
             x += TAP_WIDTH + DEVICE_GAP
             continue
-        name, model, w, l, nf, drain, gate, source = item
+        _, model, w, l, nf, drain, gate, source = item
         mos = devices.mosfet(cell, model, x, y, w, l, nf)
         for index, (cx, cy) in enumerate(mos.columns):
             sources.pin(source if index % 2 == 0 else drain, cx, cy)
         for gx, gy, _, _ in mos.gates:
-            devices.via(cell, gx, gy, "li", "m1")
+            via(cell, gx, gy, "li", "m1")
             gates.pin(gate, gx, gy)
         x = mos.box[2] + DEVICE_GAP
     if kind == "p":
         devices.well(cell, x0 - 0.3, y - 0.3, x - DEVICE_GAP + 0.3, y + height + 0.3)
     gates.draw()
-    return sources.draw(), x
+    return sources.draw()
 
 
 # ----------------------------------------------------------------------------
@@ -478,11 +425,11 @@ def place_ota(cell, wiring, library, x0, y_top):
     for port, x, y in above:
         x, y = x0 + x, y0 + y
         rect(cell, M3, x - 0.25, y, x + 0.25, y + 1.1)
-        upper.pin(OTA_NETS.get(port, port), x, y + 0.85, via=via23)
+        upper.pin(OTA_NETS.get(port, port), x, y + 0.85, level="m3")
     for port, x, y in below:
         x, y = x0 + x, y0 + y
         rect(cell, M3, x - 0.25, y - 1.1, x + 0.25, y)
-        lower.pin(OTA_NETS.get(port, port), x, y - 0.85, via=via23)
+        lower.pin(OTA_NETS.get(port, port), x, y - 0.85, level="m3")
     upper.draw(OTA_TRACKS)
     cell.add(gdstk.Reference(ota, (x0, y0)))
     return lower.draw(OTA_TRACKS)
@@ -495,6 +442,7 @@ def place_ota(cell, wiring, library, x0, y_top):
 PORTS = ["INP", "INN", "OUTP", "OUTN", "DH", "DHB", "DL", "DLB", "PS", "PSB", "PSE", "PSEB",
          "PA", "PAB", "PRE", "PREB", "EN", "IB", "VCMI", "VCM", "VREFP", "VREFN", "VDD", "VSS"]
 
+
 def build(out_dir):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell("kunar_mdac1")
@@ -502,10 +450,10 @@ def build(out_dir):
     capacitor_array(top, wiring, 14.0, 20.0)
     y = 20.0 - PITCH_Y - EXTENSION - 2.0
     for kind, items in ROWS[:4]:
-        y, _ = device_row(top, wiring, kind, items, 1.0, y)
+        y = device_row(top, wiring, kind, items, 1.0, y)
     y = place_ota(top, wiring, library, 12.0, y - 1.0)
     for kind, items in ROWS[4:]:
-        y, _ = device_row(top, wiring, kind, items, 1.0, y - 1.0)
+        y = device_row(top, wiring, kind, items, 1.0, y - 1.0)
     wiring.finish(PORTS)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
