@@ -19,10 +19,10 @@ from devices import MET2 as M2, MET3 as M3, MET4 as M4, VIA2, rect, via  # noqa:
 # appears in more than one channel gets a met2 trunk column at the left of
 # the block, and each of its met3 tracks runs left to that column.
 
-TRACK_PITCH = 0.9
+TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
 STUB_WIDTH  = 0.3
-TRUNK_PITCH = 0.8
+TRUNK_PITCH = 0.7
 
 # Trunks from the right: the summing nodes first, then the outputs and
 # plates each between quiet nets, away from the clocks.
