@@ -15,5 +15,5 @@ at the edge of the wiring, followed by quiet nets. The top-plate
 switches sit at the end of their row, the summing-node tracks above the
 OTA are the ones nearest its inputs, and the split row is the top row of
 the array. The cross couplings are now below 1 fF on both sides,
-and the gain error on the extracted layout is 0.08 % or less at tt, ss_cold
+and the gain error on the extracted layout is below 0.1 % at tt, ss_cold
 and ff_hot.
