@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := rtl/kunar_digital.sv
 COSIM    := build/rtl/kunar_digital_cosim.vvp
 
-.PHONY: all rtl inputs tables comparator-offset-table redundancy-record test test-python test-logic check signoff clean
+.PHONY: all rtl inputs layout plot tables comparator-offset-table redundancy-record test test-python test-logic check signoff clean
 
 # ----------------------------------------------------------------------------
 # Whole converter at typical
@@ -56,6 +56,16 @@ redundancy-record: rtl inputs
 	  | tee build/records/redundancy_ss_cold.log
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/kunar_mdac1.py build/gds
+
+plot: layout
+	$(PYTHON) layout/plot.py build/gds/kunar_mdac1.gds doc/kunar_mdac1_layout.png
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -77,9 +87,9 @@ test-logic: rtl
 # Sign-off
 # ----------------------------------------------------------------------------
 
-check: rtl inputs tables test signoff
+check: rtl inputs layout tables test signoff
 
-signoff: rtl inputs
+signoff: rtl inputs layout
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 clean:

@@ -1,0 +1,467 @@
+# ============================================================================
+# kunar_mdac1.py   stage-1 MDAC layout, array, switches and OTA
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import devices  # noqa: E402
+import kunar_ota1  # noqa: E402
+from devices import MET2 as M2, MET3 as M3, MET4 as M4, VIA2, rect, via  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Tracks and trunks
+# ----------------------------------------------------------------------------
+# Every horizontal run is met3 and every vertical run met2. A net that
+# appears in more than one channel gets a met2 trunk column at the left of
+# the block, and each of its met3 tracks runs left to that column.
+
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.4
+STUB_WIDTH  = 0.3
+TRUNK_PITCH = 0.7
+
+# Trunks from the right: the summing nodes first, then the outputs and
+# plates each between quiet nets, away from the clocks.
+TRUNK_ORDER = ["SN", "SP", "VCMI", "VSS", "OUTP", "VCM", "OUTN", "VREFP", "FP", "VREFN", "FN",
+               "IB", "INP", "VDD", "INN"]
+
+
+class Wiring:
+    def __init__(self, cell, trunk_right):
+        self.cell = cell
+        self.trunk_right = trunk_right
+        self.segments = {}
+
+    def track(self, net, y, x_near, x_far):
+        """A met3 track at y over [x_near, x_far], drawn by finish()."""
+        self.segments.setdefault(net, []).append((y, x_near, x_far))
+
+    def finish(self, ports):
+        trunks = [net for net in TRUNK_ORDER if net in self.segments]
+        trunks += [net for net in self.segments
+                   if net not in trunks and (len(self.segments[net]) > 1 or net in ports)]
+        slot = {net: TRUNK_ORDER.index(net) if net in TRUNK_ORDER else None for net in trunks}
+        free = len(TRUNK_ORDER)
+        for net in trunks:
+            if slot[net] is None:
+                slot[net] = free
+                free += 1
+
+        for net, segments in self.segments.items():
+            if net not in slot:
+                for y, x_near, x_far in segments:
+                    rect(self.cell, M3, x_near - 0.25, y - TRACK_WIDTH / 2, x_far, y + TRACK_WIDTH / 2)
+                continue
+            x = self.trunk_right - TRUNK_PITCH * slot[net]
+            ys = [y for y, _, _ in segments]
+            for y, _, x_far in segments:
+                rect(self.cell, M3, x - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2, x_far, y + TRACK_WIDTH / 2)
+                via(self.cell, x, y, "m2", "m3")
+            rect(self.cell, M2, x - STUB_WIDTH / 2, min(ys) - 0.2, x + STUB_WIDTH / 2, max(ys) + 0.2)
+            if net in ports:
+                devices.label(self.cell, "m2", net, x, min(ys))
+
+        # a port that no device uses keeps a labelled pad of its own
+        y_label = min(y for segments in self.segments.values() for y, _, _ in segments) - 1.0
+        for port in ports:
+            if port not in self.segments:
+                x = self.trunk_right - TRUNK_PITCH * free
+                free += 1
+                rect(self.cell, M2, x - 0.2, y_label - 0.4, x + 0.2, y_label + 0.4)
+                devices.label(self.cell, "m2", port, x, y_label)
+
+
+class Channel:
+    """Met3 tracks between device rows, met2 stubs from the pins."""
+
+    def __init__(self, wiring, y_base, upward):
+        self.wiring = wiring
+        self.y_base = y_base
+        self.upward = upward
+        self.pins = {}
+
+    def pin(self, net, x, y, level="m1"):
+        """A pin on met1 below the stub, or on met3 above it."""
+        self.pins.setdefault(net, []).append((x, y, level))
+
+    def height(self):
+        return TRACK_PITCH * (len(self.pins) + 1)
+
+    def draw(self, order=()):
+        cell = self.wiring.cell
+        nets = [net for net in order if net in self.pins]
+        nets += sorted(set(self.pins) - set(nets))
+        sign = 1 if self.upward else -1
+        for index, net in enumerate(nets):
+            y = self.y_base + sign * TRACK_PITCH * (index + 1)
+            xs = [x for x, _, _ in self.pins[net]]
+            for x, y_pin, level in self.pins[net]:
+                via(cell, x, y_pin, *sorted((level, "m2")))
+                rect(cell, M2, x - STUB_WIDTH / 2, y_pin, x + STUB_WIDTH / 2, y)
+                via(cell, x, y, "m2", "m3")
+            self.wiring.track(net, y, min(xs), max(xs) + 0.25)
+        return self.y_base + sign * self.height()
+
+
+# ----------------------------------------------------------------------------
+# Capacitor array
+# ----------------------------------------------------------------------------
+# Unit 62.5 fF, the top plate (capm, met4 above) first in the netlist. Each
+# row has one top-plate net on a met4 strap; each unit's bottom plate drops
+# a via2 onto its net's met2 track under the row's plate extensions.
+
+UNIT          = 5.44
+PITCH_X       = 7.6
+PITCH_Y       = 10.4
+PLATE         = 0.2
+EXTENSION     = 2.75
+BOTTOM_TRACKS = (-0.55, -1.45, -2.35)
+RING          = 1.25
+
+# Rows from the bottom, with the top-plate net and the bottom-plate net of
+# each column. The signal rows go P, N, N, P with mirrored halves, so every
+# group of a side has its centroid at the centre of the signal rows. The
+# split row is the top one, so that its right half leaves through the gap
+# under the dummy row and no summing node runs beside it.
+ARRAY = [
+    (["RTP", "RTP", "RTP", "RTP"], ["RBP", "RBP", "RBP", "RBP"]),
+    (["SP", "SP", "SP", "SP"],     ["FP", "AP", "BP", "FP"]),
+    (["SN", "SN", "SN", "SN"],     ["FN", "AN", "BN", "FN"]),
+    (["SN", "SN", "SN", "SN"],     ["FN", "BN", "AN", "FN"]),
+    (["SP", "SP", "SP", "SP"],     ["FP", "BP", "AP", "FP"]),
+    (["RTN", "RTN", "RTN", "RTN"], ["RBN", "RBN", "RBN", "RBN"]),
+    (["CSP", "CSP", "CSN", "CSN"], ["CMC", "CMC", "CMC", "CMC"]),
+]
+
+
+def unit(cell, x, y):
+    """One MIM unit with its capm at (x, y) and its plate extension below."""
+    devices.mim(cell, x, y, UNIT, UNIT)
+    rect(cell, M3, x - PLATE, y - EXTENSION, x + UNIT + PLATE, y)
+
+
+def capacitor_array(cell, wiring, x0, y0):
+    rows, cols = len(ARRAY), len(ARRAY[0][0])
+
+    # core and dummy ring
+    for r in range(-1, rows + 1):
+        for c in range(-1, cols + 1):
+            unit(cell, x0 + c * PITCH_X, y0 + r * PITCH_Y)
+
+    # dummy plates joined into one met3 ring, top plates tied to it
+    left, right = x0 - PITCH_X, x0 + cols * PITCH_X
+    bottom, top = y0 - PITCH_Y, y0 + rows * PITCH_Y
+    rect(cell, M3, left - RING, bottom, left + UNIT + PLATE, top + UNIT)
+    rect(cell, M3, right - PLATE, bottom, right + UNIT + RING, top + UNIT)
+    for y in (bottom, top):
+        rect(cell, M3, left - RING, y - EXTENSION, right + UNIT + RING, y + UNIT + PLATE)
+    for r in range(-1, rows + 1):
+        for c in range(-1, cols + 1):
+            x, y = x0 + c * PITCH_X, y0 + r * PITCH_Y
+            if c == -1:
+                rect(cell, M4, x - RING + 0.1, y + 2.2, x, y + 3.2)
+                via(cell, x - RING + 0.4, y + 2.7, "m3", "m4")
+            elif c == cols:
+                rect(cell, M4, x + UNIT, y + 2.2, x + UNIT + RING - 0.1, y + 3.2)
+                via(cell, x + UNIT + RING - 0.4, y + 2.7, "m3", "m4")
+            elif r in (-1, rows):
+                rect(cell, M4, x + 2.2, y - 1.2, x + 3.2, y)
+                via(cell, x + 2.7, y - 1.0, "m3", "m4")
+
+    ring_y = bottom + UNIT / 2
+    wiring.track("VSS", ring_y, left - RING, left - RING + 0.2)
+
+    # bottom plates onto met2 tracks, tracks out to the left
+    exit_x = left - RING - 1.6
+    for r, (tops, bottoms) in enumerate(ARRAY):
+        y = y0 + r * PITCH_Y
+        nets = sorted(set(bottoms), key=bottoms.index)
+        for net, dy in zip(nets, BOTTOM_TRACKS):
+            rect(cell, M2, exit_x - 0.2, y + dy - 0.2, right + UNIT, y + dy + 0.2)
+            via(cell, exit_x, y + dy, "m2", "m3")
+            wiring.track(net, y + dy, exit_x, exit_x)
+        for c, net in enumerate(bottoms):
+            dy = BOTTOM_TRACKS[nets.index(net)]
+            x = x0 + c * PITCH_X + UNIT / 2
+            rect(cell, VIA2, x - 0.1, y + dy - 0.1, x + 0.1, y + dy + 0.1)
+
+    # top plates: met4 strap along the row, out through the gap below it
+    # (the split row's right half leaves through the gap above)
+    for r, (tops, _) in enumerate(ARRAY):
+        y = y0 + r * PITCH_Y
+        segments = []
+        for c, net in enumerate(tops):
+            if segments and segments[-1][0] == net:
+                segments[-1][2] = c
+            else:
+                segments.append([net, c, c])
+        for index, (net, first, last) in enumerate(segments):
+            xa, xb = x0 + first * PITCH_X, x0 + last * PITCH_X + UNIT
+            rect(cell, M4, xa - (1.2 if index == 0 else 0), y + 1.5, xb, y + UNIT - 1.5)
+            if index == 0:
+                gap_y = y - 3.25
+                rect(cell, M4, xa - 1.2, gap_y - 0.25, xa - 0.4, y + UNIT - 1.5)
+                rect(cell, M4, exit_x - 0.25, gap_y - 0.25, xa - 0.4, gap_y + 0.25)
+            else:
+                gap_y = y + PITCH_Y - 4.15
+                rect(cell, M4, xb - 1.0, y + UNIT - 1.5, xb - 0.2, gap_y + 0.25)
+                rect(cell, M4, exit_x - 0.25, gap_y - 0.25, xb - 0.2, gap_y + 0.25)
+            via(cell, exit_x, gap_y, "m3", "m4")
+            wiring.track(net, gap_y, exit_x, exit_x)
+
+
+# ----------------------------------------------------------------------------
+# Switch rows
+# ----------------------------------------------------------------------------
+# (name, model, w, l, nf, drain, gate, source); P-side devices on the left of
+# each row, their N-side copies at the same places on the right. "tap" is a
+# body tap. Even columns of a device are its source. The top-plate switches
+# sit at the left end, so that the summing nodes stay short. Finger widths
+# are kept to whole hundredths of a micrometre, because a finger of 4.875 um
+# put mcon cuts 5 nm too close.
+
+NL, PL, N, P = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
+
+ROWS = [
+    ("n", [
+        "tap",
+        ("XTSP",  N,  3,    0.15, 1, "SP",   "PSE", "VCMI"),
+        ("XTSN",  N,  3,    0.15, 1, "SN",   "PSE", "VCMI"),
+        "tap",
+        ("XIFPN", NL, 19.5, 0.15, 5, "FP",   "PS",  "INP"),
+        ("XIAPN", NL, 9.75, 0.15, 3, "AP",   "PS",  "INP"),
+        ("XIBPN", NL, 9.75, 0.15, 3, "BP",   "PS",  "INP"),
+        ("XFPN",  NL, 4,    0.15, 1, "FP",   "PA",  "OUTP"),
+        "tap",
+        ("XOSN",  NL, 2,    0.15, 1, "OUTP", "PS",  "OUTN"),
+        "tap",
+        ("XIFNN", NL, 19.5, 0.15, 5, "FN",   "PS",  "INN"),
+        ("XIANN", NL, 9.75, 0.15, 3, "AN",   "PS",  "INN"),
+        ("XIBNN", NL, 9.75, 0.15, 3, "BN",   "PS",  "INN"),
+        ("XFNN",  NL, 4,    0.15, 1, "FN",   "PA",  "OUTN"),
+        "tap",
+    ]),
+    ("p", [
+        "tap",
+        ("XIFPP", PL, 39,   0.35, 10, "FP",   "PSB", "INP"),
+        ("XIAPP", PL, 19.5, 0.35, 5, "AP",   "PSB", "INP"),
+        ("XIBPP", PL, 19.5, 0.35, 5, "BP",   "PSB", "INP"),
+        ("XFPP",  PL, 8,    0.35, 2, "FP",   "PAB", "OUTP"),
+        "tap",
+        ("XOSP",  PL, 4,    0.35, 1, "OUTP", "PSB", "OUTN"),
+        "tap",
+        ("XIFNP", PL, 39,   0.35, 10, "FN",   "PSB", "INN"),
+        ("XIANP", PL, 19.5, 0.35, 5, "AN",   "PSB", "INN"),
+        ("XIBNP", PL, 19.5, 0.35, 5, "BN",   "PSB", "INN"),
+        ("XFNP",  PL, 8,    0.35, 2, "FN",   "PAB", "OUTN"),
+        "tap",
+    ]),
+    ("p", [
+        "tap",
+        ("XDAPP", P, 4, 0.18, 1, "AP",   "GAPP", "VREFP"),
+        ("XDBPP", P, 4, 0.18, 1, "BP",   "GBPP", "VREFP"),
+        ("XG1P1", P, 1, 0.18, 1, "GAPP", "PA",   "VDD"),
+        ("XG1P2", P, 1, 0.18, 1, "GAPP", "DL",   "VDD"),
+        ("XG2P1", P, 1, 0.18, 1, "GBPP", "PA",   "VDD"),
+        ("XG2P2", P, 1, 0.18, 1, "GBPP", "DH",   "VDD"),
+        ("XG5P1", P, 2, 0.18, 1, "G5M",  "PAB",  "VDD"),
+        ("XG5P2", P, 2, 0.18, 1, "GAPN", "DL",   "G5M"),
+        ("XG6P1", P, 2, 0.18, 1, "G6M",  "PAB",  "VDD"),
+        ("XG6P2", P, 2, 0.18, 1, "GBPN", "DH",   "G6M"),
+        "tap",
+        ("XDANP", P, 4, 0.18, 1, "AN",   "GANP", "VREFP"),
+        ("XDBNP", P, 4, 0.18, 1, "BN",   "GBNP", "VREFP"),
+        ("XG3P1", P, 1, 0.18, 1, "GANP", "PA",   "VDD"),
+        ("XG3P2", P, 1, 0.18, 1, "GANP", "DLB",  "VDD"),
+        ("XG4P1", P, 1, 0.18, 1, "GBNP", "PA",   "VDD"),
+        ("XG4P2", P, 1, 0.18, 1, "GBNP", "DHB",  "VDD"),
+        ("XG7P1", P, 2, 0.18, 1, "G7M",  "PAB",  "VDD"),
+        ("XG7P2", P, 2, 0.18, 1, "GANN", "DLB",  "G7M"),
+        ("XG8P1", P, 2, 0.18, 1, "G8M",  "PAB",  "VDD"),
+        ("XG8P2", P, 2, 0.18, 1, "GBNN", "DHB",  "G8M"),
+        "tap",
+    ]),
+    ("n", [
+        "tap",
+        ("XDAPN", N, 2,   0.15, 1, "AP",   "GAPN", "VREFN"),
+        ("XDBPN", N, 2,   0.15, 1, "BP",   "GBPN", "VREFN"),
+        ("XG1N1", N, 1,   0.15, 1, "GAPP", "PA",   "G1M"),
+        ("XG1N2", N, 1,   0.15, 1, "G1M",  "DL",   "VSS"),
+        ("XG2N1", N, 1,   0.15, 1, "GBPP", "PA",   "G2M"),
+        ("XG2N2", N, 1,   0.15, 1, "G2M",  "DH",   "VSS"),
+        ("XG5N1", N, 0.5, 0.15, 1, "GAPN", "PAB",  "VSS"),
+        ("XG5N2", N, 0.5, 0.15, 1, "GAPN", "DL",   "VSS"),
+        ("XG6N1", N, 0.5, 0.15, 1, "GBPN", "PAB",  "VSS"),
+        ("XG6N2", N, 0.5, 0.15, 1, "GBPN", "DH",   "VSS"),
+        "tap",
+        ("XDANN", N, 2,   0.15, 1, "AN",   "GANN", "VREFN"),
+        ("XDBNN", N, 2,   0.15, 1, "BN",   "GBNN", "VREFN"),
+        ("XG3N1", N, 1,   0.15, 1, "GANP", "PA",   "G3M"),
+        ("XG3N2", N, 1,   0.15, 1, "G3M",  "DLB",  "VSS"),
+        ("XG4N1", N, 1,   0.15, 1, "GBNP", "PA",   "G4M"),
+        ("XG4N2", N, 1,   0.15, 1, "G4M",  "DHB",  "VSS"),
+        ("XG7N1", N, 0.5, 0.15, 1, "GANN", "PAB",  "VSS"),
+        ("XG7N2", N, 0.5, 0.15, 1, "GANN", "DLB",  "VSS"),
+        ("XG8N1", N, 0.5, 0.15, 1, "GBNN", "PAB",  "VSS"),
+        ("XG8N2", N, 0.5, 0.15, 1, "GBNN", "DHB",  "VSS"),
+        "tap",
+    ]),
+    ("n", [
+        "tap",
+        ("XK1N", NL, 1.5, 0.15, 1, "RTP",  "PAR",  "OUTP"),
+        ("XK2N", NL, 1.5, 0.15, 1, "RBP",  "PAR",  "CMC"),
+        ("XK3N", NL, 1.5, 0.15, 1, "RTP",  "REF",  "VCM"),
+        ("XK4N", NL, 1.5, 0.15, 1, "RBP",  "REF",  "IB"),
+        ("XQ4N", NL, 2,   0.15, 1, "CSP",  "PREB", "OUTP"),
+        ("XQ1N", NL, 1.5, 0.15, 1, "CSP",  "PRE",  "VCM"),
+        "tap",
+        ("XR1N1", N, 1,   0.15, 1, "REF",  "PSB",  "R1M"),
+        ("XR1N2", N, 1,   0.15, 1, "R1M",  "PREB", "VSS"),
+        ("XR2N",  N, 0.5, 0.15, 1, "REFB", "REF",  "VSS"),
+        ("XR3N1", N, 0.5, 0.15, 1, "PAR",  "PAB",  "VSS"),
+        ("XR3N2", N, 0.5, 0.15, 1, "PAR",  "PRE",  "VSS"),
+        ("XR4N",  N, 0.5, 0.15, 1, "PARB", "PAR",  "VSS"),
+        ("XQ3N", NL, 1.5, 0.15, 1, "CMC",  "PRE",  "IB"),
+        "tap",
+        ("XK5N", NL, 1.5, 0.15, 1, "RTN",  "PAR",  "OUTN"),
+        ("XK6N", NL, 1.5, 0.15, 1, "RBN",  "PAR",  "CMC"),
+        ("XK7N", NL, 1.5, 0.15, 1, "RTN",  "REF",  "VCM"),
+        ("XK8N", NL, 1.5, 0.15, 1, "RBN",  "REF",  "IB"),
+        ("XQ5N", NL, 2,   0.15, 1, "CSN",  "PREB", "OUTN"),
+        ("XQ2N", NL, 1.5, 0.15, 1, "CSN",  "PRE",  "VCM"),
+        "tap",
+    ]),
+    ("p", [
+        "tap",
+        ("XK1P", PL, 3, 0.35, 1, "RTP",  "PARB", "OUTP"),
+        ("XK2P", PL, 3, 0.35, 1, "RBP",  "PARB", "CMC"),
+        ("XK3P", PL, 3, 0.35, 1, "RTP",  "REFB", "VCM"),
+        ("XK4P", PL, 3, 0.35, 1, "RBP",  "REFB", "IB"),
+        ("XQ4P", PL, 4, 0.35, 1, "CSP",  "PRE",  "OUTP"),
+        ("XQ1P", PL, 3, 0.35, 1, "CSP",  "PREB", "VCM"),
+        "tap",
+        ("XR1P1", P, 1, 0.18, 1, "REF",  "PSB",  "VDD"),
+        ("XR1P2", P, 1, 0.18, 1, "REF",  "PREB", "VDD"),
+        ("XR2P",  P, 1, 0.18, 1, "REFB", "REF",  "VDD"),
+        ("XR3P1", P, 2, 0.18, 1, "R3M",  "PAB",  "VDD"),
+        ("XR3P2", P, 2, 0.18, 1, "PAR",  "PRE",  "R3M"),
+        ("XR4P",  P, 1, 0.18, 1, "PARB", "PAR",  "VDD"),
+        ("XQ3P", PL, 3, 0.35, 1, "CMC",  "PREB", "IB"),
+        "tap",
+        ("XK5P", PL, 3, 0.35, 1, "RTN",  "PARB", "OUTN"),
+        ("XK6P", PL, 3, 0.35, 1, "RBN",  "PARB", "CMC"),
+        ("XK7P", PL, 3, 0.35, 1, "RTN",  "REFB", "VCM"),
+        ("XK8P", PL, 3, 0.35, 1, "RBN",  "REFB", "IB"),
+        ("XQ5P", PL, 4, 0.35, 1, "CSN",  "PRE",  "OUTN"),
+        ("XQ2P", PL, 3, 0.35, 1, "CSN",  "PREB", "VCM"),
+        "tap",
+    ]),
+]
+
+DEVICE_GAP = 0.8
+TAP_WIDTH  = 0.6
+
+
+def finger_width(item):
+    return item[2] / item[4]
+
+
+def device_row(cell, wiring, kind, items, x0, y_top):
+    """Gate channel, devices and source/drain channel from y_top down."""
+    height = max(finger_width(item) for item in items if item != "tap")
+    gate_nets = {item[6] for item in items if item != "tap"}
+    gates = Channel(wiring, y_top - TRACK_PITCH * (len(gate_nets) + 1), upward=True)
+    y = round(gates.y_base - 1.0 - height, 2)
+    body = "VDD" if kind == "p" else "VSS"
+    sources = Channel(wiring, y - 0.3, upward=False)
+
+    x = x0
+    for item in items:
+        if item == "tap":
+            devices.tap(cell, kind == "p" and "n" or "p", x, y, x + TAP_WIDTH, y + min(height, 2.0))
+            sources.pin(body, x + TAP_WIDTH / 2, y + 0.2)
+            x += TAP_WIDTH + DEVICE_GAP
+            continue
+        _, model, w, l, nf, drain, gate, source = item
+        mos = devices.mosfet(cell, model, x, y, w, l, nf)
+        for index, (cx, cy) in enumerate(mos.columns):
+            sources.pin(source if index % 2 == 0 else drain, cx, cy)
+        for gx, gy, _, _ in mos.gates:
+            via(cell, gx, gy, "li", "m1")
+            gates.pin(gate, gx, gy)
+        x = mos.box[2] + DEVICE_GAP
+    if kind == "p":
+        devices.well(cell, x0 - 0.3, y - 0.3, x - DEVICE_GAP + 0.3, y + height + 0.3)
+    gates.draw()
+    return sources.draw()
+
+
+# ----------------------------------------------------------------------------
+# OTA
+# ----------------------------------------------------------------------------
+# The OTA's ports are met3 trunks ending on its top or bottom edge. Each is
+# carried 0.85 um past the edge and dropped to met2 there, clear of the
+# cell's own met2, into a channel above or below the cell.
+
+OTA_NETS = {"INP": "SN", "INN": "SP", "VGD": "VG", "VGL": "VG"}
+
+# Tracks from the top. The summing nodes are nearest the OTA, so that their
+# drops stay short beside the drops of PS and PSB.
+OTA_TRACKS = ["CMC", "EN", "IB", "PS", "PSB", "OUTP", "OUTN", "VDD", "VSS", "SP", "SN"]
+
+
+def place_ota(cell, wiring, library, x0, y_top):
+    ota = kunar_ota1.kunar_ota1(library)
+    (_, low), (_, high) = ota.bounding_box()
+    above = [(port, x, y) for port, _, x, y in kunar_ota1.PORTS if y > (low + high) / 2]
+    below = [(port, x, y) for port, _, x, y in kunar_ota1.PORTS if y <= (low + high) / 2]
+    upper = Channel(wiring, y_top, upward=False)
+    y0 = y_top - TRACK_PITCH * (len({OTA_NETS.get(p, p) for p, _, _ in above}) + 1) - 1.2 - high
+    lower = Channel(wiring, y0 + low - 1.2, upward=False)
+    for port, x, y in above:
+        x, y = x0 + x, y0 + y
+        rect(cell, M3, x - 0.25, y, x + 0.25, y + 1.1)
+        upper.pin(OTA_NETS.get(port, port), x, y + 0.85, level="m3")
+    for port, x, y in below:
+        x, y = x0 + x, y0 + y
+        rect(cell, M3, x - 0.25, y - 1.1, x + 0.25, y)
+        lower.pin(OTA_NETS.get(port, port), x, y - 0.85, level="m3")
+    upper.draw(OTA_TRACKS)
+    cell.add(gdstk.Reference(ota, (x0, y0)))
+    return lower.draw(OTA_TRACKS)
+
+
+# ----------------------------------------------------------------------------
+# Top cell
+# ----------------------------------------------------------------------------
+
+PORTS = ["INP", "INN", "OUTP", "OUTN", "DH", "DHB", "DL", "DLB", "PS", "PSB", "PSE", "PSEB",
+         "PA", "PAB", "PRE", "PREB", "EN", "IB", "VCMI", "VCM", "VREFP", "VREFN", "VDD", "VSS"]
+
+
+def build(out_dir):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = library.new_cell("kunar_mdac1")
+    wiring = Wiring(top, trunk_right=-1.0)
+    capacitor_array(top, wiring, 14.0, 20.0)
+    y = 20.0 - PITCH_Y - EXTENSION - 2.0
+    for kind, items in ROWS[:4]:
+        y = device_row(top, wiring, kind, items, 1.0, y)
+    y = place_ota(top, wiring, library, 12.0, y - 1.0)
+    for kind, items in ROWS[4:]:
+        y = device_row(top, wiring, kind, items, 1.0, y - 1.0)
+    wiring.finish(PORTS)
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out / "kunar_mdac1.gds")
+    alone = gdstk.Library(unit=1e-6, precision=1e-9)
+    alone.add(library["kunar_ota1"])
+    alone.write_gds(out / "kunar_ota1.gds")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
