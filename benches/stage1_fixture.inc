@@ -1,6 +1,12 @@
 * stage1_fixture.inc   stage 1 with its clocks, bias, ladder and stage-2 load
 
 .include ../spice/kunar_subadc.spice
+.include ../spice/kunar_comparator.spice
+.include ../spice/kunar_bias.spice
+.include ../spice/kunar_clockgen.spice
+.include ../spice/kunar_refladder.spice
+.include ../spice/kunar_ota2.spice
+.include ../spice/kunar_mdac2.spice
 .option klu
 
 Vdd    vdd     0  {vdd}
