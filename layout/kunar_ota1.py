@@ -124,7 +124,7 @@ ROWS = [
         device("XMK8", N, 0.15, 0.5, ["VCAS", "VSS"], ["ENB"]),
         device("XMEN", N, 0.15, 0.5, ["ENB", "VSS"], ["EN"]),
         device("XMHN", NL, 0.15, 1.5, ["D1P", "D1N"], ["PS"]),
-        device("XMST", N, 0.5, 0.8, ["STAIL", "VSS"], ["VREF"]),
+        device("XMST", N, 0.5, 0.9, ["STAIL", "VSS"], ["VREF"]),
         device("XMSA", NL, 1.0, 1.0, ["DA", "STAIL", "DA"], ["D1P", "D1N"]),
         # diode loads gated from below, so that DA and DB stay in one channel
         island("VDD",
