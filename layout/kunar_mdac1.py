@@ -410,12 +410,23 @@ def device_row(cell, wiring, kind, items, x0, y_top):
 OTA_NETS = {"INP": "SN", "INN": "SP", "VGD": "VG", "VGL": "VG"}
 
 # Tracks from the top. The summing nodes are nearest the OTA, so that their
-# drops stay short beside the drops of PS and PSB.
+# drops stay short. PS enters from below and PSB well clear of the input
+# ports, so that no clock drop runs beside a summing-node drop.
 OTA_TRACKS = ["CMC", "EN", "IB", "PS", "PSB", "OUTP", "OUTN", "VDD", "VSS", "SP", "SN"]
+
+
+def check_clock_ports(ports):
+    """Refuses an OTA whose clock ports sit beside its input ports."""
+    for clock in kunar_ota1.CLOCKS:
+        for net in kunar_ota1.INPUTS:
+            (_, cx, cy), (_, ix, iy) = ports[clock], ports[net]
+            if cy == iy and abs(cx - ix) < kunar_ota1.CLOCK_CLEAR:
+                raise RuntimeError(f"OTA port {clock} is {abs(cx - ix):.2f} um from {net}")
 
 
 def place_ota(cell, wiring, library, x0, y_top):
     ota = kunar_ota1.kunar_ota1(library)
+    check_clock_ports({port: (level, x, y) for port, level, x, y in kunar_ota1.PORTS})
     (_, low), (_, high) = ota.bounding_box()
     above = [(port, x, y) for port, _, x, y in kunar_ota1.PORTS if y > (low + high) / 2]
     below = [(port, x, y) for port, _, x, y in kunar_ota1.PORTS if y <= (low + high) / 2]

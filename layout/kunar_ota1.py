@@ -25,16 +25,16 @@ import devices as dev  # noqa: E402
 
 #        port     layer   x        y
 PORTS = [
-    ("INP",  "m3", 12.620, 73.660),
-    ("INN",  "m3",  7.980, 73.660),
+    ("INP",  "m3",  8.470, 73.660),
+    ("INN",  "m3",  7.580, 73.660),
     ("OUTP", "m3", 27.120,  0.250),
     ("OUTN", "m3", 28.910,  0.250),
     ("CMC",  "m3", 17.150, 73.660),
     ("VGD",  "m3", 28.050,  0.250),
     ("VGL",  "m3", 13.930,  0.250),
     ("IB",   "m3", 11.200, 73.660),
-    ("PS",   "m3",  8.855, 73.660),
-    ("PSB",  "m3", 13.485, 73.660),
+    ("PS",   "m3",  9.005,  0.250),
+    ("PSB",  "m3", 12.785, 73.660),
     ("EN",   "m3", 19.260, 73.660),
     ("VDD",  "m3", 26.240, 73.660),
     ("VSS",  "m3", 19.180,  0.250),
@@ -58,6 +58,13 @@ ZONE_GAP   = 0.7     # between a channel's gate tracks and its drain tracks
 CAP_SIDE   = 12.1
 RES_W      = 1.0
 RES_L      = 6.0
+
+# The sampling clocks keep CLOCK_CLEAR from the input trunks and their drops,
+# so that INP and INN see no clock edge at all, rather than unequal ones.
+CLOCKS      = ("PS", "PSB")
+INPUTS      = ("INP", "INN")
+CLOCK_CLEAR = 2.5
+BOTTOM      = ("PS",)   # PS leaves at the bottom edge, below the input trunks
 
 
 # ----------------------------------------------------------------------------
@@ -274,16 +281,17 @@ def kunar_ota1(lib):
     for index, direction, x, y, net, level in terminals:
         channel = index if direction == "down" else index + 1
         ty = track_y[channel][("upper" if direction == "down" else "lower", net)]
-        segments.append((x, min(y, ty), max(y, ty)))
+        segments.append((x, min(y, ty), max(y, ty), net))
     trunk_nets = [net for net in nets_channels
                   if len(track_keys(track_y, net)) > 1 or net in ports]
-    trunk_nets.sort(key=lambda n: -len(track_keys(track_y, n)))
+    trunk_nets.sort(key=lambda n: (-len(track_keys(track_y, n)), n in CLOCKS))
     trunk_x, trunk_span, placed = {}, {}, []
     for net in trunk_nets:
         ys = [track_y[c][(zone, net)] for c, zone in track_keys(track_y, net)]
         span = (min(ys), max(ys))
         if net in ports:
-            span = (0.25, max(ys)) if min(ys) + max(ys) < top else (min(ys), top - 0.25)
+            lower = net in BOTTOM or min(ys) + max(ys) < top
+            span = (0.25, max(ys)) if lower else (min(ys), top - 0.25)
         xs = sorted(x for i, d, x, y, n, lv in terminals if n == net)
         target = xs[len(xs) // 2]
         for step in range(int((right + 8.0) / 0.05)):
@@ -292,10 +300,15 @@ def kunar_ota1(lib):
                 if x < 0.5 or x > right + 6.0:
                     continue
                 if any(abs(sx - x) < 0.6 and sy0 < ty + 0.55 and ty - 0.55 < sy1
-                       for ty in ys for sx, sy0, sy1 in segments):
+                       for ty in ys for sx, sy0, sy1, _ in segments):
                     continue
-                if any(abs(px - x) < 0.85 and py0 < span[1] + 0.5 and span[0] < py1 + 0.5
-                       for px, py0, py1 in placed):
+                if any(abs(px - x) < (CLOCK_CLEAR if apart(net, other) else 0.85)
+                       and py0 < span[1] + 0.5 and span[0] < py1 + 0.5
+                       for px, py0, py1, other in placed):
+                    continue
+                if any(apart(net, other) and abs(sx - x) < CLOCK_CLEAR
+                       and sy0 < span[1] and span[0] < sy1
+                       for sx, sy0, sy1, other in segments):
                     continue
                 break
             else:
@@ -305,7 +318,7 @@ def kunar_ota1(lib):
             raise RuntimeError(f"no room for the trunk of {net}")
         trunk_x[net] = x
         trunk_span[net] = span
-        placed.append((x, span[0], span[1]))
+        placed.append((x, span[0], span[1], net))
 
     # drops and risers
     spans = {}
@@ -373,6 +386,10 @@ def kunar_ota1(lib):
         if drawn[name] != (level, x, y):
             raise RuntimeError(f"port {name} is drawn at {drawn[name]}, not where PORTS says")
     return cell
+
+
+def apart(net, other):
+    return (net in CLOCKS and other in INPUTS) or (net in INPUTS and other in CLOCKS)
 
 
 def track_keys(track_y, net):
