@@ -9,6 +9,7 @@ PMOS devices shares one well and its tap. Terminals are returned as
 points on the layer named in the docstring, ready for via().
 """
 
+import math
 from dataclasses import dataclass, field
 
 import gdstk
@@ -98,11 +99,20 @@ def label(cell, level, text, x, y):
 
 
 def cut_positions(start, stop, size, space):
-    """Centres of as many cuts as fit in [start, stop], centred."""
-    count = max(1, int((stop - start - size) / (size + space) + 1e-6) + 1)
-    span = count * size + (count - 1) * space
-    first = (start + stop - span) / 2 + size / 2
-    return [snap(first + i * (size + space)) for i in range(count)]
+    """Centres of as many cuts as fit in [start, stop], centred on the grid.
+
+    The work is done in whole grid steps: the first centre is snapped once
+    and the rest follow at one pitch, so that no two cuts round towards
+    each other and none leaves [start, stop].
+    """
+    pitch = math.ceil((size + space) / GRID - 1e-6)
+    low = math.ceil((start + size / 2) / GRID - 1e-6)
+    high = math.floor((stop - size / 2) / GRID + 1e-6)
+    if high < low:
+        return [snap((start + stop) / 2)]
+    count = (high - low) // pitch + 1
+    first = low + (high - low - (count - 1) * pitch) // 2
+    return [snap((first + i * pitch) * GRID) for i in range(count)]
 
 
 def cuts(cell, kind, x0, y0, x1, y1, space=None):

@@ -220,9 +220,7 @@ def capacitor_array(cell, wiring, x0, y0):
 # (name, model, w, l, nf, drain, gate, source); P-side devices on the left of
 # each row, their N-side copies at the same places on the right. "tap" is a
 # body tap. Even columns of a device are its source. The top-plate switches
-# sit at the left end, so that the summing nodes stay short. Finger widths
-# are kept to whole hundredths of a micrometre, because a finger of 4.875 um
-# put mcon cuts 5 nm too close.
+# sit at the left end, so that the summing nodes stay short.
 
 NL, PL, N, P = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 
