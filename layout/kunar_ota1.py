@@ -25,8 +25,8 @@ import devices as dev  # noqa: E402
 
 #        port     layer   x        y
 PORTS = [
-    ("INP",  "m3",  8.470, 73.660),
-    ("INN",  "m3",  7.580, 73.660),
+    ("INP",  "m3",  6.130, 73.660),
+    ("INN",  "m3",  2.630, 73.660),
     ("OUTP", "m3", 27.120,  0.250),
     ("OUTN", "m3", 28.910,  0.250),
     ("CMC",  "m3", 17.150, 73.660),
@@ -61,9 +61,16 @@ RES_L      = 6.0
 
 # The sampling clocks keep CLOCK_CLEAR from the input trunks and their drops,
 # so that INP and INN see no clock edge at all, rather than unequal ones.
+# The input trunks also keep off the output drops, and further off those of
+# the output of their own sign, since that coupling closes a positive loop
+# round the OTA which breaks the loop bench's return ratio.
 CLOCKS      = ("PS", "PSB")
 INPUTS      = ("INP", "INN")
+OUTPUTS     = ("OUTP", "OUTN")
+SAME_SIGN   = ({"INP", "OUTP"}, {"INN", "OUTN"})
 CLOCK_CLEAR = 2.5
+SIGN_CLEAR  = 1.3
+OUTPUT_CLEAR = 0.6
 BOTTOM      = ("PS",)   # PS leaves at the bottom edge, below the input trunks
 
 
@@ -294,6 +301,9 @@ def kunar_ota1(lib):
             span = (0.25, max(ys)) if lower else (min(ys), top - 0.25)
         xs = sorted(x for i, d, x, y, n, lv in terminals if n == net)
         target = xs[len(xs) // 2]
+        if net in INPUTS:
+            # both inputs look outwards from the middle of the input pair
+            target = sum(xs) / len(xs)
         for step in range(int((right + 8.0) / 0.05)):
             for x in (target + step * 0.05, target - step * 0.05):
                 x = dev.snap(x)
@@ -302,11 +312,11 @@ def kunar_ota1(lib):
                 if any(abs(sx - x) < 0.6 and sy0 < ty + 0.55 and ty - 0.55 < sy1
                        for ty in ys for sx, sy0, sy1, _ in segments):
                     continue
-                if any(abs(px - x) < (CLOCK_CLEAR if apart(net, other) else 0.85)
+                if any(abs(px - x) < max(0.85, clearance(net, other))
                        and py0 < span[1] + 0.5 and span[0] < py1 + 0.5
                        for px, py0, py1, other in placed):
                     continue
-                if any(apart(net, other) and abs(sx - x) < CLOCK_CLEAR
+                if any(abs(sx - x) < clearance(net, other)
                        and sy0 < span[1] and span[0] < sy1
                        for sx, sy0, sy1, other in segments):
                     continue
@@ -388,8 +398,16 @@ def kunar_ota1(lib):
     return cell
 
 
-def apart(net, other):
-    return (net in CLOCKS and other in INPUTS) or (net in INPUTS and other in CLOCKS)
+def clearance(net, other):
+    """Least distance from the trunk of net to a trunk or drop of other."""
+    pair = {net, other}
+    if pair & set(INPUTS) and pair & set(CLOCKS):
+        return CLOCK_CLEAR
+    if pair in SAME_SIGN:
+        return SIGN_CLEAR
+    if pair & set(INPUTS) and pair & set(OUTPUTS):
+        return OUTPUT_CLEAR
+    return 0.0
 
 
 def track_keys(track_y, net):
