@@ -56,8 +56,8 @@ TAP_W      = 0.5
 MARGIN     = 0.52    # gate strap pads beyond the diffusion
 ZONE_GAP   = 0.7     # between a channel's gate tracks and its drain tracks
 CAP_SIDE   = 12.1
-RES_W      = 1.0
-RES_L      = 6.0
+RES_W      = 1.41
+RES_L      = 8.91
 
 # The sampling clocks keep CLOCK_CLEAR from the input trunks and their drops,
 # so that INP and INN see no clock edge at all, rather than unequal ones.

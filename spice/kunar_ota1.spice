@@ -64,9 +64,9 @@ XM3N  OUTN  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8     w=42     l=0.5  nf=12 
 * 0.3 pF MIM, W = L from 2 fF/um2 with 0.15 um of edge growth
 XCCP  ZP    OUTP  sky130_fd_pr__cap_mim_m3_1 w=12.1   l=12.1
 XCCN  ZN    OUTN  sky130_fd_pr__cap_mim_m3_1 w=12.1   l=12.1
-* nulling resistors, about 2.3 kohm
-XRZP  D1P   ZP    VSS   sky130_fd_pr__res_high_po   w=1      l=6
-XRZN  D1N   ZN    VSS   sky130_fd_pr__res_high_po   w=1      l=6
+* nulling resistors, 2.28 kohm at tt, on the kit's 1.41 um model width
+XRZP  D1P   ZP    VSS   sky130_fd_pr__res_high_po   w=1.41   l=8.91
+XRZN  D1N   ZN    VSS   sky130_fd_pr__res_high_po   w=1.41   l=8.91
 
 **************************************************************************
 * Sampling-phase short

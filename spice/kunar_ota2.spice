@@ -64,9 +64,9 @@ XM3N  OUTN  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8     w=21     l=0.5  nf=6  
 * 0.15 pF MIM, W = L from 2 fF/um2 with 0.15 um of edge growth
 XCCP  ZP    OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.51   l=8.51
 XCCN  ZN    OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.51   l=8.51
-* nulling resistors, about 4.3 kohm
-XRZP  D1P   ZP    VSS   sky130_fd_pr__res_high_po   w=1      l=12
-XRZN  D1N   ZN    VSS   sky130_fd_pr__res_high_po   w=1      l=12
+* nulling resistors, 4.18 kohm at tt, on the kit's 1.41 um model width
+XRZP  D1P   ZP    VSS   sky130_fd_pr__res_high_po   w=1.41   l=17.37
+XRZN  D1N   ZN    VSS   sky130_fd_pr__res_high_po   w=1.41   l=17.37
 
 **************************************************************************
 * Sampling-phase short
