@@ -64,14 +64,14 @@ RES_L      = 8.91
 # The input trunks also keep off the output drops, and further off those of
 # the output of their own sign, since that coupling closes a positive loop
 # round the OTA which breaks the loop bench's return ratio.
-CLOCKS      = ("PS", "PSB")
-INPUTS      = ("INP", "INN")
-OUTPUTS     = ("OUTP", "OUTN")
-SAME_SIGN   = ({"INP", "OUTP"}, {"INN", "OUTN"})
-CLOCK_CLEAR = 2.5
-SIGN_CLEAR  = 1.3
+CLOCKS       = ("PS", "PSB")
+INPUTS       = ("INP", "INN")
+OUTPUTS      = ("OUTP", "OUTN")
+SAME_SIGN    = ({"INP", "OUTP"}, {"INN", "OUTN"})
+CLOCK_CLEAR  = 2.5
+SIGN_CLEAR   = 1.3
 OUTPUT_CLEAR = 0.6
-BOTTOM      = ("PS",)   # PS leaves at the bottom edge, below the input trunks
+BOTTOM       = ("PS",)   # PS leaves at the bottom edge, below the input trunks
 
 
 # ----------------------------------------------------------------------------
@@ -291,6 +291,7 @@ def kunar_ota1(lib):
         segments.append((x, min(y, ty), max(y, ty), net))
     trunk_nets = [net for net in nets_channels
                   if len(track_keys(track_y, net)) > 1 or net in ports]
+    # clocks last among equals, so that they give way to the inputs
     trunk_nets.sort(key=lambda n: (-len(track_keys(track_y, n)), n in CLOCKS))
     trunk_x, trunk_span, placed = {}, {}, []
     for net in trunk_nets:
