@@ -220,9 +220,7 @@ def capacitor_array(cell, wiring, x0, y0):
 # (name, model, w, l, nf, drain, gate, source); P-side devices on the left of
 # each row, their N-side copies at the same places on the right. "tap" is a
 # body tap. Even columns of a device are its source. The top-plate switches
-# sit at the left end, so that the summing nodes stay short. Finger widths
-# are kept to whole hundredths of a micrometre, because a finger of 4.875 um
-# put mcon cuts 5 nm too close.
+# sit at the left end, so that the summing nodes stay short.
 
 NL, PL, N, P = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 
@@ -410,12 +408,23 @@ def device_row(cell, wiring, kind, items, x0, y_top):
 OTA_NETS = {"INP": "SN", "INN": "SP", "VGD": "VG", "VGL": "VG"}
 
 # Tracks from the top. The summing nodes are nearest the OTA, so that their
-# drops stay short beside the drops of PS and PSB.
+# drops stay short. PS enters from below and PSB well clear of the input
+# ports, so that no clock drop runs beside a summing-node drop.
 OTA_TRACKS = ["CMC", "EN", "IB", "PS", "PSB", "OUTP", "OUTN", "VDD", "VSS", "SP", "SN"]
+
+
+def check_clock_ports(ports):
+    """Refuses an OTA whose clock ports sit beside its input ports."""
+    for clock in kunar_ota1.CLOCKS:
+        for net in kunar_ota1.INPUTS:
+            (_, cx, cy), (_, ix, iy) = ports[clock], ports[net]
+            if cy == iy and abs(cx - ix) < kunar_ota1.CLOCK_CLEAR:
+                raise RuntimeError(f"OTA port {clock} is {abs(cx - ix):.2f} um from {net}")
 
 
 def place_ota(cell, wiring, library, x0, y_top):
     ota = kunar_ota1.kunar_ota1(library)
+    check_clock_ports({port: (level, x, y) for port, level, x, y in kunar_ota1.PORTS})
     (_, low), (_, high) = ota.bounding_box()
     above = [(port, x, y) for port, _, x, y in kunar_ota1.PORTS if y > (low + high) / 2]
     below = [(port, x, y) for port, _, x, y in kunar_ota1.PORTS if y <= (low + high) / 2]

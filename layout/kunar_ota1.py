@@ -25,16 +25,16 @@ import devices as dev  # noqa: E402
 
 #        port     layer   x        y
 PORTS = [
-    ("INP",  "m3", 12.620, 73.660),
-    ("INN",  "m3",  7.980, 73.660),
+    ("INP",  "m3",  6.130, 73.660),
+    ("INN",  "m3",  2.630, 73.660),
     ("OUTP", "m3", 27.120,  0.250),
     ("OUTN", "m3", 28.910,  0.250),
     ("CMC",  "m3", 17.150, 73.660),
     ("VGD",  "m3", 28.050,  0.250),
     ("VGL",  "m3", 13.930,  0.250),
     ("IB",   "m3", 11.200, 73.660),
-    ("PS",   "m3",  8.855, 73.660),
-    ("PSB",  "m3", 13.485, 73.660),
+    ("PS",   "m3",  9.005,  0.250),
+    ("PSB",  "m3", 12.785, 73.660),
     ("EN",   "m3", 19.260, 73.660),
     ("VDD",  "m3", 26.240, 73.660),
     ("VSS",  "m3", 19.180,  0.250),
@@ -56,8 +56,22 @@ TAP_W      = 0.5
 MARGIN     = 0.52    # gate strap pads beyond the diffusion
 ZONE_GAP   = 0.7     # between a channel's gate tracks and its drain tracks
 CAP_SIDE   = 12.1
-RES_W      = 1.0
-RES_L      = 6.0
+RES_W      = 1.41
+RES_L      = 8.91
+
+# The sampling clocks keep CLOCK_CLEAR from the input trunks and their drops,
+# so that INP and INN see no clock edge at all, rather than unequal ones.
+# The input trunks also keep off the output drops, and further off those of
+# the output of their own sign, since that coupling closes a positive loop
+# round the OTA which breaks the loop bench's return ratio.
+CLOCKS       = ("PS", "PSB")
+INPUTS       = ("INP", "INN")
+OUTPUTS      = ("OUTP", "OUTN")
+SAME_SIGN    = ({"INP", "OUTP"}, {"INN", "OUTN"})
+CLOCK_CLEAR  = 2.5
+SIGN_CLEAR   = 1.3
+OUTPUT_CLEAR = 0.6
+BOTTOM       = ("PS",)   # PS leaves at the bottom edge, below the input trunks
 
 
 # ----------------------------------------------------------------------------
@@ -124,7 +138,7 @@ ROWS = [
         device("XMK8", N, 0.15, 0.5, ["VCAS", "VSS"], ["ENB"]),
         device("XMEN", N, 0.15, 0.5, ["ENB", "VSS"], ["EN"]),
         device("XMHN", NL, 0.15, 1.5, ["D1P", "D1N"], ["PS"]),
-        device("XMST", N, 0.5, 0.8, ["STAIL", "VSS"], ["VREF"]),
+        device("XMST", N, 0.5, 0.9, ["STAIL", "VSS"], ["VREF"]),
         device("XMSA", NL, 1.0, 1.0, ["DA", "STAIL", "DA"], ["D1P", "D1N"]),
         # diode loads gated from below, so that DA and DB stay in one channel
         island("VDD",
@@ -274,28 +288,38 @@ def kunar_ota1(lib):
     for index, direction, x, y, net, level in terminals:
         channel = index if direction == "down" else index + 1
         ty = track_y[channel][("upper" if direction == "down" else "lower", net)]
-        segments.append((x, min(y, ty), max(y, ty)))
+        segments.append((x, min(y, ty), max(y, ty), net))
     trunk_nets = [net for net in nets_channels
                   if len(track_keys(track_y, net)) > 1 or net in ports]
-    trunk_nets.sort(key=lambda n: -len(track_keys(track_y, n)))
+    # clocks last among equals, so that they give way to the inputs
+    trunk_nets.sort(key=lambda n: (-len(track_keys(track_y, n)), n in CLOCKS))
     trunk_x, trunk_span, placed = {}, {}, []
     for net in trunk_nets:
         ys = [track_y[c][(zone, net)] for c, zone in track_keys(track_y, net)]
         span = (min(ys), max(ys))
         if net in ports:
-            span = (0.25, max(ys)) if min(ys) + max(ys) < top else (min(ys), top - 0.25)
+            lower = net in BOTTOM or min(ys) + max(ys) < top
+            span = (0.25, max(ys)) if lower else (min(ys), top - 0.25)
         xs = sorted(x for i, d, x, y, n, lv in terminals if n == net)
         target = xs[len(xs) // 2]
+        if net in INPUTS:
+            # both inputs look outwards from the middle of the input pair
+            target = sum(xs) / len(xs)
         for step in range(int((right + 8.0) / 0.05)):
             for x in (target + step * 0.05, target - step * 0.05):
                 x = dev.snap(x)
                 if x < 0.5 or x > right + 6.0:
                     continue
                 if any(abs(sx - x) < 0.6 and sy0 < ty + 0.55 and ty - 0.55 < sy1
-                       for ty in ys for sx, sy0, sy1 in segments):
+                       for ty in ys for sx, sy0, sy1, _ in segments):
                     continue
-                if any(abs(px - x) < 0.85 and py0 < span[1] + 0.5 and span[0] < py1 + 0.5
-                       for px, py0, py1 in placed):
+                if any(abs(px - x) < max(0.85, clearance(net, other))
+                       and py0 < span[1] + 0.5 and span[0] < py1 + 0.5
+                       for px, py0, py1, other in placed):
+                    continue
+                if any(abs(sx - x) < clearance(net, other)
+                       and sy0 < span[1] and span[0] < sy1
+                       for sx, sy0, sy1, other in segments):
                     continue
                 break
             else:
@@ -305,7 +329,7 @@ def kunar_ota1(lib):
             raise RuntimeError(f"no room for the trunk of {net}")
         trunk_x[net] = x
         trunk_span[net] = span
-        placed.append((x, span[0], span[1]))
+        placed.append((x, span[0], span[1], net))
 
     # drops and risers
     spans = {}
@@ -373,6 +397,18 @@ def kunar_ota1(lib):
         if drawn[name] != (level, x, y):
             raise RuntimeError(f"port {name} is drawn at {drawn[name]}, not where PORTS says")
     return cell
+
+
+def clearance(net, other):
+    """Least distance from the trunk of net to a trunk or drop of other."""
+    pair = {net, other}
+    if pair & set(INPUTS) and pair & set(CLOCKS):
+        return CLOCK_CLEAR
+    if pair in SAME_SIGN:
+        return SIGN_CLEAR
+    if pair & set(INPUTS) and pair & set(OUTPUTS):
+        return OUTPUT_CLEAR
+    return 0.0
 
 
 def track_keys(track_y, net):
