@@ -56,25 +56,27 @@ def subcircuits(text):
 
 
 def transmission_gates(text):
-    """Pairs of a low-threshold NMOS and PMOS across the same two nodes."""
-    nmos = [d for d in devices(text) if d["model"] == NMOS]
-    pmos = [d for d in devices(text) if d["model"] == PMOS]
-    gates = []
-    for n in nmos:
-        ends = {n["d"], n["s"]}
-        partners = [p for p in pmos if {p["d"], p["s"]} == ends]
-        if len(partners) == 1:
-            gates.append((n, partners[0]))
-    return gates
+    """Low-threshold NMOS and PMOS fingers in parallel across the same two nodes.
+
+    An extracted layout gives each finger of a wide gate as its own device,
+    so every finger across a pair of nodes belongs to one gate.
+    """
+    groups = {}
+    for device in devices(text):
+        ends = frozenset((device["d"], device["s"]))
+        groups.setdefault(ends, {NMOS: [], PMOS: []})[device["model"]].append(device)
+    return [(group[NMOS], group[PMOS]) for group in groups.values() if group[NMOS] and group[PMOS]]
 
 
 def deck(gates, header):
     lines = ["switch_ron sweep", f".include {header}",
              "Vsupply vdd 0 {vdd}", "Vlevel level 0 0.9"]
-    for index, (n, p) in enumerate(gates):
+    for index, (nmos, pmos) in enumerate(gates):
         lines.append(f"Vstep{index} far{index} level {STEP}")
-        lines.append(f"XN{index} level vdd far{index} 0 {NMOS} {n['params']}")
-        lines.append(f"XP{index} level 0 far{index} vdd {PMOS} {p['params']}")
+        for finger, n in enumerate(nmos):
+            lines.append(f"XN{index}_{finger} level vdd far{index} 0 {NMOS} {n['params']}")
+        for finger, p in enumerate(pmos):
+            lines.append(f"XP{index}_{finger} level 0 far{index} vdd {PMOS} {p['params']}")
     start, stop, step = SWEEP
     lines += [".control", "set num_threads=1", f"dc Vlevel {start} {stop} {step}",
               "set wr_singlescale", "set wr_vecnames",
@@ -130,9 +132,10 @@ def main(argv):
             raise MeasureError("no SIGNOFF_NETLIST to read")
         gates, names = [], []
         for cell, body in sorted(subcircuits(Path(netlist).read_text()).items()):
-            for n, p in transmission_gates(body):
-                gates.append((n, p))
-                names.append(f"{cell}:{n['name']}:{n['d']}:{n['s']}")
+            for nmos, pmos in transmission_gates(body):
+                gates.append((nmos, pmos))
+                first = nmos[0]
+                names.append(f"{cell}:{first['name']}:{first['d']}:{first['s']}")
         if not gates:
             raise MeasureError("no transmission gate found")
         (folder / "switch_ron.sp").write_text(deck(gates, header))

@@ -32,20 +32,20 @@ XCBN2 SN    BN    sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
 **************************************************************************
 * Input transmission gates
 **************************************************************************
-* width in proportion to the plate; the three gates of a side peak near
-* 0.2 kohm together at ss_cold
-XIFPN INP   PS    FP    VSS   sky130_fd_pr__nfet_01v8_lvt w=19.5   l=0.15 ad=5.655 as=5.655 pd=39.58 ps=39.58
-XIFPP INP   PSB   FP    VDD   sky130_fd_pr__pfet_01v8_lvt w=39     l=0.35 ad=11.31 as=11.31 pd=78.58 ps=78.58
-XIAPN INP   PS    AP    VSS   sky130_fd_pr__nfet_01v8_lvt w=9.75   l=0.15 ad=2.827 as=2.827 pd=20.08 ps=20.08
-XIAPP INP   PSB   AP    VDD   sky130_fd_pr__pfet_01v8_lvt w=19.5   l=0.35 ad=5.655 as=5.655 pd=39.58 ps=39.58
-XIBPN INP   PS    BP    VSS   sky130_fd_pr__nfet_01v8_lvt w=9.75   l=0.15 ad=2.827 as=2.827 pd=20.08 ps=20.08
-XIBPP INP   PSB   BP    VDD   sky130_fd_pr__pfet_01v8_lvt w=19.5   l=0.35 ad=5.655 as=5.655 pd=39.58 ps=39.58
-XIFNN INN   PS    FN    VSS   sky130_fd_pr__nfet_01v8_lvt w=19.5   l=0.15 ad=5.655 as=5.655 pd=39.58 ps=39.58
-XIFNP INN   PSB   FN    VDD   sky130_fd_pr__pfet_01v8_lvt w=39     l=0.35 ad=11.31 as=11.31 pd=78.58 ps=78.58
-XIANN INN   PS    AN    VSS   sky130_fd_pr__nfet_01v8_lvt w=9.75   l=0.15 ad=2.827 as=2.827 pd=20.08 ps=20.08
-XIANP INN   PSB   AN    VDD   sky130_fd_pr__pfet_01v8_lvt w=19.5   l=0.35 ad=5.655 as=5.655 pd=39.58 ps=39.58
-XIBNN INN   PS    BN    VSS   sky130_fd_pr__nfet_01v8_lvt w=9.75   l=0.15 ad=2.827 as=2.827 pd=20.08 ps=20.08
-XIBNP INN   PSB   BN    VDD   sky130_fd_pr__pfet_01v8_lvt w=19.5   l=0.35 ad=5.655 as=5.655 pd=39.58 ps=39.58
+* width in proportion to the plate, in 3.9 um fingers as drawn; the three
+* gates of a side peak near 0.2 kohm together at ss_cold
+XIFPN INP   PS    FP    VSS   sky130_fd_pr__nfet_01v8_lvt w=23.4   l=0.15 nf=6  ad=3.393 as=3.393 pd=26.32 ps=26.32
+XIFPP INP   PSB   FP    VDD   sky130_fd_pr__pfet_01v8_lvt w=46.8   l=0.35 nf=12 ad=6.786 as=6.786 pd=52.06 ps=52.06
+XIAPN INP   PS    AP    VSS   sky130_fd_pr__nfet_01v8_lvt w=11.7   l=0.15 nf=3  ad=1.696 as=1.696 pd=13.45 ps=13.45
+XIAPP INP   PSB   AP    VDD   sky130_fd_pr__pfet_01v8_lvt w=23.4   l=0.35 nf=6  ad=3.393 as=3.393 pd=26.32 ps=26.32
+XIBPN INP   PS    BP    VSS   sky130_fd_pr__nfet_01v8_lvt w=11.7   l=0.15 nf=3  ad=1.696 as=1.696 pd=13.45 ps=13.45
+XIBPP INP   PSB   BP    VDD   sky130_fd_pr__pfet_01v8_lvt w=23.4   l=0.35 nf=6  ad=3.393 as=3.393 pd=26.32 ps=26.32
+XIFNN INN   PS    FN    VSS   sky130_fd_pr__nfet_01v8_lvt w=23.4   l=0.15 nf=6  ad=3.393 as=3.393 pd=26.32 ps=26.32
+XIFNP INN   PSB   FN    VDD   sky130_fd_pr__pfet_01v8_lvt w=46.8   l=0.35 nf=12 ad=6.786 as=6.786 pd=52.06 ps=52.06
+XIANN INN   PS    AN    VSS   sky130_fd_pr__nfet_01v8_lvt w=11.7   l=0.15 nf=3  ad=1.696 as=1.696 pd=13.45 ps=13.45
+XIANP INN   PSB   AN    VDD   sky130_fd_pr__pfet_01v8_lvt w=23.4   l=0.35 nf=6  ad=3.393 as=3.393 pd=26.32 ps=26.32
+XIBNN INN   PS    BN    VSS   sky130_fd_pr__nfet_01v8_lvt w=11.7   l=0.15 nf=3  ad=1.696 as=1.696 pd=13.45 ps=13.45
+XIBNP INN   PSB   BN    VDD   sky130_fd_pr__pfet_01v8_lvt w=23.4   l=0.35 nf=6  ad=3.393 as=3.393 pd=26.32 ps=26.32
 
 **************************************************************************
 * Top-plate switches, open on PSE falling

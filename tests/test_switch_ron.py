@@ -25,12 +25,36 @@ XF OUT PA REF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 .ends kunar_mdac1
 """
 
+# an extracted gate: three NMOS and two PMOS fingers, drain and source either way
+EXTRACTED = """
+.subckt kunar_mdac1 INP INN VDD VSS
+X0 fp PS INP VSS sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15
+X1 INP PS fp VSS sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15
+X2 fp PS INP VSS sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15
+X3 INP PSB fp VDD sky130_fd_pr__pfet_01v8_lvt w=19.5 l=0.35
+X4 fp PSB INP VDD sky130_fd_pr__pfet_01v8_lvt w=19.5 l=0.35
+X5 fn PS INN VSS sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15
+.ends kunar_mdac1
+"""
+
 
 def test_gates_are_pairs_across_the_same_nodes():
     bodies = switch_ron.subcircuits(NETLIST)
     gates = switch_ron.transmission_gates(bodies["kunar_mdac1"])
-    assert [(n["name"], p["name"]) for n, p in gates] == [("XA", "XB"), ("XC", "XD")]
-    assert "l=0.35" in gates[0][1]["params"]
+    assert [([n["name"] for n in nmos], [p["name"] for p in pmos]) for nmos, pmos in gates] == \
+        [(["XA"], ["XB"]), (["XC"], ["XD"])]
+    assert "l=0.35" in gates[0][1][0]["params"]
+
+
+def test_fingers_of_an_extracted_gate_form_one_gate():
+    gates = switch_ron.transmission_gates(switch_ron.subcircuits(EXTRACTED)["kunar_mdac1"])
+    assert len(gates) == 1
+    nmos, pmos = gates[0]
+    assert [n["name"] for n in nmos] == ["X0", "X1", "X2"]
+    assert [p["name"] for p in pmos] == ["X3", "X4"]
+    deck = switch_ron.deck(gates, "header.spice")
+    assert deck.count("sky130_fd_pr__nfet_01v8_lvt") == 3
+    assert deck.count("sky130_fd_pr__pfet_01v8_lvt") == 2
 
 
 def sweep(peaks):
