@@ -15,17 +15,19 @@ RCM   VCMS  VCM   10
 VEN   EN    0     {vdd}
 VLO   LO    0     0
 
-* kunar_bias stand-ins: 5 uA sink and the VCMI target on a bench replica
-IB    IB    0     5u
-XREP  RG    RG    VDD   VDD   sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-IREP  RG    0     10u
-EVCMI VCMIS 0     VOL='V(RG) - 0.3'
-RVCMI VCMIS VCMI  10
+* bias block, IB2 to the next stage and the other outputs into OTA-like
+* diodes; the ammeter reads the OTA's own bias current
+XBIAS EN    IBO   IB2   IB3   IB4   IB5   IB6   VCMI  VDD   0     kunar_bias
+VAIB  IBO   IB    0
+XD3   IB3   IB3   VDD   VDD   sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XD4   IB4   IB4   VDD   VDD   sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XD5   IB5   IB5   VDD   VDD   sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XD6   IB6   IB6   VDD   VDD   sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
 **************************************************************************
 * OTA3 with its loop probes
 **************************************************************************
-XDUT  BP BN OUTP OUTN BC VG VG IB LO VDD EN VDD 0 kunar_ota3
+XDUT  BP BN OUTP OUTN BC GD GL IB LO VDD EN VDD 0 kunar_ota3
 * differential probe, B at the OTA pin, A at the summing node
 VZP   BP    SN    DC 0 AC 1
 VZN   BN    SP    DC 0 AC 1 180
@@ -34,6 +36,9 @@ IZN   0     BN    DC 0 AC 0
 * common-mode probe, B at CMC, A at the sense capacitors
 VZC   BC    CA    DC 0 AC 0
 IZC   0     BC    DC 0 AC 0
+* first-stage common-mode probe, B at the load gates, A at the drive
+VZG   GL    GD    DC 0 AC 0
+IZG   0     GL    DC 0 AC 0
 
 **************************************************************************
 * Amplify network, d = 0
@@ -84,7 +89,6 @@ RSRV  SRV   CA    {1/(fclk*125f)}
 **************************************************************************
 * stage 4 with static sampling-phase levels and two comparator inputs
 * estimated at 20 fF each, a heavier load than the flash after stage 6
-IB2   IB2   0     5u
 XNEXT OUTP OUTN R2P R2N LO VDD LO VDD VDD LO VDD LO LO VDD LO VDD EN IB2 VCMI VCM
 + REFP REFN VDD 0 kunar_mdac3
 CKP   OUTP  0     40f
@@ -92,7 +96,7 @@ CKN   OUTN  0     40f
 
 .control
 set num_threads=1
-save v(SN) v(SP) v(BP) v(BN) v(CA) v(BC) vzp#branch vzn#branch vzc#branch v(OUTP) v(OUTN)
+save v(SN) v(SP) v(BP) v(BN) v(CA) v(BC) vzp#branch vzn#branch vzc#branch v(GD) v(GL) vzg#branch v(OUTP) v(OUTN) vaib#branch v(VCMI)
 
 * differential, voltage then current injection
 ac dec 20 10 10g
@@ -121,5 +125,25 @@ let ic = vzc#branch
 let tic = ic/(1 - ic)
 let tcm = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
 wrdata loop_cm.dat tcm
+
+* first-stage common mode, voltage then current injection
+alter @izc[acmag] = 0
+alter @vzg[acmag] = 1
+ac dec 20 10 10g
+let tvg = -v(GD)/v(GL)
+alter @vzg[acmag] = 0
+alter @izg[acmag] = 1
+ac dec 20 10 10g
+let ig = vzg#branch
+let tig = ig/(1 - ig)
+let tvgl = (ac5.tvg*tig - 1)/(ac5.tvg + tig + 2)
+wrdata loop_vg.dat tvgl
+
+* bias current of the OTA from the bias block
+op
+let ib_ua = -vaib#branch*1e6
+let vcmi_v = v(VCMI)
+echo "ib_ua = $&ib_ua"
+echo "vcmi_v = $&vcmi_v"
 .endc
 .end
