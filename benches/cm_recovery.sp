@@ -36,33 +36,48 @@ Ecm6 cm6 0 vol='(v(xadc.r6p) + v(xadc.r6n))/2'
 
 .control
 set num_threads=1
-save v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6)
-tran 0.5n 1.9u
+save v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6) v(xadc.p1) v(xadc.p2)
+tran 0.5n 2.0u
+wrdata cm_waves.dat v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6) v(xadc.p1) v(xadc.p2)
 
-* Each stage at the end of its amplify phase of sample 6, against sample 5
-meas tran cm1_before avg v(cm1) from=1094n to=1095n
-meas tran cm1_after  avg v(cm1) from=1294n to=1295n
-meas tran cm2_before avg v(cm2) from=1194n to=1195n
-meas tran cm2_after  avg v(cm2) from=1394n to=1395n
-meas tran cm3_before avg v(cm3) from=1294n to=1295n
-meas tran cm3_after  avg v(cm3) from=1494n to=1495n
-meas tran cm4_before avg v(cm4) from=1394n to=1395n
-meas tran cm4_after  avg v(cm4) from=1594n to=1595n
-meas tran cm5_before avg v(cm5) from=1494n to=1495n
-meas tran cm5_after  avg v(cm5) from=1694n to=1695n
-meas tran cm6_before avg v(cm6) from=1594n to=1595n
-meas tran cm6_after  avg v(cm6) from=1794n to=1795n
+* Odd stages end an amplify phase at 1094 ns plus a whole number of periods,
+* even stages at 1194 ns. "before" is the last end ahead of the force,
+* "after" the first behind it and "settled" the last of the run.
+meas tran cm1_before  avg v(cm1) from=1094n to=1095n
+meas tran cm1_after   avg v(cm1) from=1294n to=1295n
+meas tran cm1_settled avg v(cm1) from=1894n to=1895n
+meas tran cm2_before  avg v(cm2) from=1194n to=1195n
+meas tran cm2_after   avg v(cm2) from=1394n to=1395n
+meas tran cm2_settled avg v(cm2) from=1994n to=1995n
+meas tran cm3_before  avg v(cm3) from=1094n to=1095n
+meas tran cm3_after   avg v(cm3) from=1294n to=1295n
+meas tran cm3_settled avg v(cm3) from=1894n to=1895n
+meas tran cm4_before  avg v(cm4) from=1194n to=1195n
+meas tran cm4_after   avg v(cm4) from=1394n to=1395n
+meas tran cm4_settled avg v(cm4) from=1994n to=1995n
+meas tran cm5_before  avg v(cm5) from=1094n to=1095n
+meas tran cm5_after   avg v(cm5) from=1294n to=1295n
+meas tran cm5_settled avg v(cm5) from=1894n to=1895n
+meas tran cm6_before  avg v(cm6) from=1194n to=1195n
+meas tran cm6_after   avg v(cm6) from=1394n to=1395n
+meas tran cm6_settled avg v(cm6) from=1994n to=1995n
 echo "cm1_before = $&cm1_before" > common_modes.txt
 echo "cm1_after = $&cm1_after" >> common_modes.txt
+echo "cm1_settled = $&cm1_settled" >> common_modes.txt
 echo "cm2_before = $&cm2_before" >> common_modes.txt
 echo "cm2_after = $&cm2_after" >> common_modes.txt
+echo "cm2_settled = $&cm2_settled" >> common_modes.txt
 echo "cm3_before = $&cm3_before" >> common_modes.txt
 echo "cm3_after = $&cm3_after" >> common_modes.txt
+echo "cm3_settled = $&cm3_settled" >> common_modes.txt
 echo "cm4_before = $&cm4_before" >> common_modes.txt
 echo "cm4_after = $&cm4_after" >> common_modes.txt
+echo "cm4_settled = $&cm4_settled" >> common_modes.txt
 echo "cm5_before = $&cm5_before" >> common_modes.txt
 echo "cm5_after = $&cm5_after" >> common_modes.txt
+echo "cm5_settled = $&cm5_settled" >> common_modes.txt
 echo "cm6_before = $&cm6_before" >> common_modes.txt
 echo "cm6_after = $&cm6_after" >> common_modes.txt
+echo "cm6_settled = $&cm6_settled" >> common_modes.txt
 .endc
 .end
