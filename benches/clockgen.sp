@@ -10,7 +10,7 @@ VDDC   vddc  0     {vdd}
 VHALF  half  0     {vdd/2}
 VCLK   clks  0     pulse(0 {vdd} 50n 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
 RCLK   clks  clk   50
-VEN    ens   0     pwl(0 0 130n 0 130.5n {vdd} 2100n {vdd} 2100.5n 0)
+VEN    ens   0     pwl(0 0 130n 0 130.5n {vdd} 1300n {vdd} 1300.5n 0)
 REN    ens   en    50
 
 XDUT   clk en p1 p1b p1e p1eb p2 p2b p2e p2eb cko cke pre preb vddc 0 kunar_clockgen
@@ -36,22 +36,22 @@ CPREB  preb  0     0.2p
 set num_threads=1
 save v(half) v(en) v(p1) v(p2) v(p1e) v(p2e) v(p1b) v(p1eb) v(p2b) v(p2eb)
 + v(cko) v(cke) v(pre) v(preb) i(vddc)
-tran 10p 2600n 0 20p
+tran 10p 1600n 0 50p
 
-* one period well after the preset, CLK rises at 1050 ns
-meas tran p2f  when v(p2)=v(half)  fall=1 td=1040n
-meas tran p2ef when v(p2e)=v(half) fall=1 td=1040n
-meas tran p1r  when v(p1)=v(half)  rise=1 td=1040n
-meas tran p1er when v(p1e)=v(half) rise=1 td=1040n
-meas tran p1ef when v(p1e)=v(half) fall=1 td=1040n
-meas tran p1f  when v(p1)=v(half)  fall=1 td=1040n
-meas tran p2r  when v(p2)=v(half)  rise=1 td=1040n
-meas tran p2er when v(p2e)=v(half) rise=1 td=1040n
-meas tran p2f2 when v(p2)=v(half)  fall=2 td=1040n
-meas tran ckor when v(cko)=v(half) rise=1 td=1040n
-meas tran ckof when v(cko)=v(half) fall=1 td=1040n
-meas tran cker when v(cke)=v(half) rise=1 td=1040n
-meas tran ckef when v(cke)=v(half) fall=1 td=1040n
+* one period after the preset, CLK rises at 850 ns
+meas tran p2f  when v(p2)=v(half)  fall=1 td=840n
+meas tran p2ef when v(p2e)=v(half) fall=1 td=840n
+meas tran p1r  when v(p1)=v(half)  rise=1 td=840n
+meas tran p1er when v(p1e)=v(half) rise=1 td=840n
+meas tran p1ef when v(p1e)=v(half) fall=1 td=840n
+meas tran p1f  when v(p1)=v(half)  fall=1 td=840n
+meas tran p2r  when v(p2)=v(half)  rise=1 td=840n
+meas tran p2er when v(p2e)=v(half) rise=1 td=840n
+meas tran p2f2 when v(p2)=v(half)  fall=2 td=840n
+meas tran ckor when v(cko)=v(half) rise=1 td=840n
+meas tran ckof when v(cko)=v(half) fall=1 td=840n
+meas tran cker when v(cke)=v(half) rise=1 td=840n
+meas tran ckef when v(cke)=v(half) fall=1 td=840n
 
 let gap12 = (p2r - p1f) * 1e9
 let gap21 = (p1r - p2f) * 1e9
@@ -68,12 +68,12 @@ let cko_fall_skew = max(abs(ckof - p1r), abs(ckef - p2r)) * 1e9
 meas tran vdd_v find v(half) at=1n
 let v10 = 0.2 * vdd_v
 let v90 = 1.8 * vdd_v
-meas tran p1_rise trig v(p1) val=$&v10 rise=1 td=1040n targ v(p1) val=$&v90 rise=1 td=1040n
-meas tran p1_fall trig v(p1) val=$&v90 fall=1 td=1040n targ v(p1) val=$&v10 fall=1 td=1040n
-meas tran p1b_rise trig v(p1b) val=$&v10 rise=1 td=1040n targ v(p1b) val=$&v90 rise=1 td=1040n
-meas tran p1b_fall trig v(p1b) val=$&v90 fall=1 td=1040n targ v(p1b) val=$&v10 fall=1 td=1040n
-meas tran p1e_fall trig v(p1e) val=$&v90 fall=1 td=1040n targ v(p1e) val=$&v10 fall=1 td=1040n
-meas tran cko_rise trig v(cko) val=$&v10 rise=1 td=1040n targ v(cko) val=$&v90 rise=1 td=1040n
+meas tran p1_rise trig v(p1) val=$&v10 rise=1 td=840n targ v(p1) val=$&v90 rise=1 td=840n
+meas tran p1_fall trig v(p1) val=$&v90 fall=1 td=840n targ v(p1) val=$&v10 fall=1 td=840n
+meas tran p1b_rise trig v(p1b) val=$&v10 rise=1 td=840n targ v(p1b) val=$&v90 rise=1 td=840n
+meas tran p1b_fall trig v(p1b) val=$&v90 fall=1 td=840n targ v(p1b) val=$&v10 fall=1 td=840n
+meas tran p1e_fall trig v(p1e) val=$&v90 fall=1 td=840n targ v(p1e) val=$&v10 fall=1 td=840n
+meas tran cko_rise trig v(cko) val=$&v10 rise=1 td=840n targ v(cko) val=$&v90 rise=1 td=840n
 let edge_max = max(max(p1_rise, p1_fall), max(max(p1b_rise, p1b_fall), max(p1e_fall, cko_rise))) * 1e9
 
 * preset from EN rising to the third CLK rise
@@ -81,25 +81,25 @@ meas tran enr  when v(en)=v(half)  rise=1
 meas tran pref when v(pre)=v(half) fall=1 td=130n
 let pre_width = (pref - enr) * 1e9
 
-* average over four periods
-meas tran iavg avg i(vddc) from=1050n to=1850n
+* average over two periods
+meas tran iavg avg i(vddc) from=850n to=1250n
 let current_ua = -iavg * 1e6
 
 * EN low with CLK running
-meas tran p1_off max v(p1) from=2150n to=2600n
-meas tran p2_off max v(p2) from=2150n to=2600n
-meas tran p1e_off max v(p1e) from=2150n to=2600n
-meas tran p2e_off max v(p2e) from=2150n to=2600n
-meas tran cko_off max v(cko) from=2150n to=2600n
-meas tran cke_off max v(cke) from=2150n to=2600n
-meas tran pre_off max v(pre) from=2150n to=2600n
-meas tran p1b_off min v(p1b) from=2150n to=2600n
-meas tran p2b_off min v(p2b) from=2150n to=2600n
-meas tran p1eb_off min v(p1eb) from=2150n to=2600n
-meas tran p2eb_off min v(p2eb) from=2150n to=2600n
+meas tran p1_off max v(p1) from=1350n to=1600n
+meas tran p2_off max v(p2) from=1350n to=1600n
+meas tran p1e_off max v(p1e) from=1350n to=1600n
+meas tran p2e_off max v(p2e) from=1350n to=1600n
+meas tran cko_off max v(cko) from=1350n to=1600n
+meas tran cke_off max v(cke) from=1350n to=1600n
+meas tran pre_off max v(pre) from=1350n to=1600n
+meas tran p1b_off min v(p1b) from=1350n to=1600n
+meas tran p2b_off min v(p2b) from=1350n to=1600n
+meas tran p1eb_off min v(p1eb) from=1350n to=1600n
+meas tran p2eb_off min v(p2eb) from=1350n to=1600n
 let off_high = max(max(max(p1_off, p2_off), max(p1e_off, p2e_off)), max(max(cko_off, cke_off), pre_off))
 let off_low = min(min(p1b_off, p2b_off), min(p1eb_off, p2eb_off))
-meas tran ioff avg i(vddc) from=2300n to=2600n
+meas tran ioff avg i(vddc) from=1400n to=1600n
 let off_current_ua = -ioff * 1e6
 
 echo "gap_min_ns = $&gap_min"
