@@ -33,9 +33,10 @@ CFP   SP    OUTP  250f
 CSNA  SN    REFP  125f
 CSNB  SN    REFN  125f
 CFN   SN    OUTN  250f
-* bench only: summing nodes returned to VCMI, 0.5 us against 4 us of run
-RSP   SP    VCMI  1meg
-RSN   SN    VCMI  1meg
+* bench only: summing nodes returned to VCMI, 50 ns against the 1 us that
+* VCMI takes to settle
+RSP   SP    VCMI  100k
+RSN   SN    VCMI  100k
 * bench only: steady state of the SC CMFB, CMC = IB + (Vocm - VCM)
 ECMC  CMC   0     VOL='V(IB) + (V(OUTP) + V(OUTN))/2 - V(VCM)'
 * estimated next-stage load
@@ -47,26 +48,26 @@ set num_threads=1
 save v(VDD) v(xdut.vref) v(OUTP) v(OUTN) v(SP) v(SN) v(IB) v(VCMI) v(xdut.tail) v(xdut.d1p) v(xdut.d1n) v(xdut.s1p)
 + @m.xdut.xmt.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmt.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xm3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm3n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vdsat] vdd#branch
-tran 2n 4u
+tran 2n 2u
 let vsd = v(VDD) - v(xdut.tail)
 let headroom = vsd - @m.xdut.xmt.msky130_fd_pr__pfet_01v8[vdsat]
 let first = 1e6*abs(@m.xdut.xmt.msky130_fd_pr__pfet_01v8[id])
 let second = 1e6*(abs(@m.xdut.xm3p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xm3n.msky130_fd_pr__pfet_01v8[id]))
 let ocm = (v(OUTP) + v(OUTN))/2
 let supply = -1e6*vdd#branch
-meas tran tail_headroom_v find headroom at=3.9u
-meas tran tail_vsd_v find vsd at=3.9u
-meas tran first_stage_ua find first at=3.9u
-meas tran second_stage_ua find second at=3.9u
-meas tran output_cm_v find ocm at=3.9u
-meas tran supply_ua find supply at=3.9u
-meas tran vcmi_v find v(VCMI) at=3.9u
-meas tran ib_v find v(IB) at=3.9u
-meas tran d1p_v find v(xdut.d1p) at=3.9u
-meas tran s1p_v find v(xdut.s1p) at=3.9u
-meas tran vdsat_load find @m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vdsat] at=3.9u
-meas tran sp_v find v(SP) at=3.9u
-meas tran vref_v find v(xdut.vref) at=3.9u
-meas tran diff_v find v(OUTP) at=3.9u
+meas tran tail_headroom_v find headroom at=1.9u
+meas tran tail_vsd_v find vsd at=1.9u
+meas tran first_stage_ua find first at=1.9u
+meas tran second_stage_ua find second at=1.9u
+meas tran output_cm_v find ocm at=1.9u
+meas tran supply_ua find supply at=1.9u
+meas tran vcmi_v find v(VCMI) at=1.9u
+meas tran ib_v find v(IB) at=1.9u
+meas tran d1p_v find v(xdut.d1p) at=1.9u
+meas tran s1p_v find v(xdut.s1p) at=1.9u
+meas tran vdsat_load find @m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vdsat] at=1.9u
+meas tran sp_v find v(SP) at=1.9u
+meas tran vref_v find v(xdut.vref) at=1.9u
+meas tran diff_v find v(OUTP) at=1.9u
 .endc
 .end

@@ -101,8 +101,10 @@ XPDR   DT   ENB  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4     l=0.18  ad=1.16  as=
 * R1 146 kohm, RG 526 kohm
 XRT    DT   S    VSS  sky130_fd_pr__res_high_po     w=0.35  l=145.5
 XRG    S    VCMI VSS  sky130_fd_pr__res_high_po     w=0.35  l=527
-* replica of the OTA input pair at 1 uA/um and L = 0.5 um, bulk on source
-XMR    A    A    S    S    sky130_fd_pr__pfet_01v8  w=1     l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+* replica of the OTA input pairs at their length and W/L = 2, bulk on
+* source; at L = 0.5 um its VSG sat 75 mV below that of the pairs and took
+* as much from the tail headroom
+XMR    A    A    S    S    sky130_fd_pr__pfet_01v8  w=2     l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58
 * replica and level-shift current, 2 uA
 XSKA   A    VN   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2     l=2     ad=0.58  as=0.58  pd=4.58  ps=4.58
 XSKB   A    VN   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2     l=2     ad=0.58  as=0.58  pd=4.58  ps=4.58
