@@ -3,6 +3,8 @@ bias_startup: kunar_bias enable and supply ramp
 * bias_startup.sp   bias start-up from enable and from power-on
 **********************************************************************
 
+.include preset_load.inc
+
 *---------------------------------------------------------------------
 * Enable case, VDD present, EN rises at 1 us
 *---------------------------------------------------------------------
@@ -12,35 +14,28 @@ VEN    ens   0     pwl(0 0 1u 0 1.0005u {vdd})
 REN    ens   ene   50
 XE     ene ie1 ie2 ie3 ie4 ie5 ie6 vcmie vdde 0 kunar_bias
 
-* Each IB pin sees the stage-1 OTA bias diode (pfet_01v8 W = 3.5 um,
-* L = 0.5 um) through an ammeter, with 0.2 pF for the mirror gates and
-* the CMFB refresh capacitors on that node (estimate).
+* Each IB pin drives its MDAC through an ammeter. While PRE is high the
+* CMFB capacitors of each MDAC sit between its IB node and the ladder's
+* middle tap. CLK runs six periods from 1.1 us, so PRE ends at 1.5 us, and
+* then stops low so that the final currents carry no switching.
 VAE1   le1   ie1   0
 VAE2   le2   ie2   0
 VAE3   le3   ie3   0
 VAE4   le4   ie4   0
 VAE5   le5   ie5   0
 VAE6   le6   ie6   0
-XLE1   le1 le1 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
-XLE2   le2 le2 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
-XLE3   le3 le3 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
-XLE4   le4 le4 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
-XLE5   le5 le5 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
-XLE6   le6 le6 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
-CLE1   le1   vddel 0.2p
-CLE2   le2   vddel 0.2p
-CLE3   le3   vddel 0.2p
-CLE4   le4   vddel 0.2p
-CLE5   le5   vddel 0.2p
-CLE6   le6   vddel 0.2p
-
-* top-plate switches of six MDACs on VCMI (estimate)
-CVE1   vcmie 0     0.1p
-CVE2   vcmie 0     0.1p
-CVE3   vcmie 0     0.1p
-CVE4   vcmie 0     0.1p
-CVE5   vcmie 0     0.1p
-CVE6   vcmie 0     0.1p
+VCLKE  clkes 0     pulse(0 {vdd} 1.1u 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk} 6)
+RCLKE  clkes clke  50
+VREFPE refpes 0    1.3
+VREFNE refnes 0    0.5
+RREFPE refpes refpe 10
+RREFNE refnes refne 10
+VINE   vines 0     0.9
+RINPE  vines vinpe 50
+RINNE  vines vinne 50
+XLADE  refpe refne ene te07 te08 te09 te10 te11 vddel 0 kunar_refladder
+XLOADE clke ene vinpe vinne le1 le2 le3 le4 le5 le6 vcmie te09 refpe refne ckoe ckee vddel 0
++      preset_load
 
 *---------------------------------------------------------------------
 * Power-on case, 10 us supply ramp, EN tied high
@@ -88,11 +83,17 @@ IREF   rg    0     8u
 XREFB  rgb rgb rs rb sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 IREFB  rgb   0     8u
 
+* Gear integration: the trapezoidal rule rings point to point in the
+* ammeter currents of the switched MDAC load and hides the settled level
+.option method=gear
+.option klu
+
 .control
 set num_threads=1
-save i(vdde) i(vae1) i(vae2) i(vae3) i(vae4) i(vae5) i(vae6)
+save v(xloade.pre) v(vdde) i(vdde) i(vae1) i(vae2) i(vae3) i(vae4) i(vae5) i(vae6)
 + i(vap1) i(vap2) i(vap3) i(vap4) i(vap5) i(vap6) v(vcmie) v(vcmip) v(rg) v(rgb)
-tran 1n 40u 0 5n
+tran 1n 40u 0 20n
+wrdata bias_waves.dat i(vae1) i(vae2) i(vae3) i(vae6) v(xloade.pre) v(vcmie)
 
 *---------------------------------------------------------------------
 * Power-down current, EN low
@@ -120,6 +121,23 @@ foreach k 1 2 3 4 5 6
   let outputs = outputs + ie_fin$k
 end
 meas tran pin_fin avg i(vdde) from=30u to=40u
+
+*---------------------------------------------------------------------
+* Preset, each output at the end of PRE against the same mean
+*---------------------------------------------------------------------
+meas tran vdd_e find v(vdde) at=1n
+let half_e = vdd_e / 2
+meas tran tpre when v(xloade.pre)=half_e fall=1
+let tpreset = tpre - 1e-9
+let preset_error_pct = 0
+foreach k 1 2 3 4 5 6
+  meas tran ie_pre$k find i(vae$k) at=$&tpreset
+  let err = abs(ie_pre$k - ie_fin$k) / abs(ie_fin$k) * 100
+  if err > preset_error_pct
+    let preset_error_pct = err
+  end
+end
+let preset_ns = (tpre - 1e-6) * 1e9
 let supply_current_ua = (outputs - pin_fin) * 1e6
 let ib_ua = ie_fin1 * 1e6
 
@@ -155,6 +173,8 @@ let vcmi_target_error_mv = (ve_fin - vref_fin) * 1000
 let vcmi_bulk_vdd_error_mv = (ve_fin - vrefb_fin) * 1000
 
 echo "enable_error_pct = $&enable_error_pct"
+echo "preset_error_pct = $&preset_error_pct"
+echo "preset_ns = $&preset_ns"
 echo "power_on_error_pct = $&power_on_error_pct"
 echo "ib_ua = $&ib_ua"
 echo "vcmi_v = $&vcmi_v"

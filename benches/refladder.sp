@@ -1,10 +1,11 @@
 * KUNAR reference ladder testbench
 *******************************************************************************
-* refladder.sp   tap settling, kickback and current of kunar_refladder
+* refladder.sp   tap settling under the preset, kickback and ladder current
 *******************************************************************************
 
 .include ../spice/kunar_subadc.spice
 .include ../spice/kunar_flash.spice
+.include preset_load.inc
 
 .param period = {1/fclk}
 
@@ -25,16 +26,14 @@ vperiod   period  0     {period}
 rperiod   period  0     1meg
 
 *==============================================================================
-* Enable and comparator clocks
+* Enable and clock
 *==============================================================================
-* EN high from 50 ns to 2.1 us, then power-down to the end of the run. The
-* comparator clocks run eight periods from 400 ns and stop low before EN falls.
-ven       ens     0     pwl(0 0 50n 0 50.5n {vdd} 2100n {vdd} 2100.5n 0)
+* EN rises at 50 ns and CLK at 100 ns and every period after, so the preset
+* ends at 500 ns.
+ven       ens     0     pwl(0 0 50n 0 50.5n {vdd})
 ren       ens     en    50
-vcko      ckos    0     pulse(0 {vdd} 400n 0.5n 0.5n {period/2-0.5n} {period} 8)
-vcke      ckes    0     pulse(0 {vdd} {400n+period/2} 0.5n 0.5n {period/2-0.5n} {period} 8)
-rcko      ckos    cko   50
-rcke      ckes    cke   50
+vclk      clks    0     pulse(0 {vdd} 100n 0.5n 0.5n {period/2-0.5n} {period})
+rclk      clks    clk   50
 
 *==============================================================================
 * Ladder
@@ -42,10 +41,21 @@ rcke      ckes    cke   50
 x_ladder  vrefp vrefn en t07 t08 t09 t10 t11 vddr vss kunar_refladder
 
 *==============================================================================
-* Comparator load
+* Converter load
 *==============================================================================
-* The six sub-ADCs and the flash of the converter. Odd stages see +0.3 V and
-* even stages -0.3 V, so every tap takes its kickback in one direction.
+* While PRE is high every MDAC holds its CMFB capacitors between T09 and its
+* IB node, about 1.9 pF on T09 in all, and the bias block drives the IB nodes.
+xbias     en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vdd vss kunar_bias
+vinp      vinps   0     0.9
+vinn      vinns   0     0.9
+rinp      vinps   vinp  50
+rinn      vinns   vinn  50
+xload     clk en vinp vinn ib1 ib2 ib3 ib4 ib5 ib6 vcmi t09 vrefp vrefn cko cke vdd vss
++         preset_load
+
+* The six sub-ADCs and the flash of the converter, clocked by the clock
+* generator. Odd stages see +0.3 V and even stages -0.3 V, so every tap
+* takes its kickback in one direction.
 vsp_odd   sp_odds  0    1.05
 vsn_odd   sn_odds  0    0.75
 vsp_even  sp_evens 0    0.75
@@ -108,80 +118,73 @@ c_f3      f3    0  5f
 *==============================================================================
 * Analysis
 *==============================================================================
-.tran 0.1n 3000n
+.option klu
 
 .control
 set num_threads=1
-save v(vdd) v(x_ladder.top) v(vrefn) v(en) v(cko) v(cke) v(t07) v(t08) v(t09) v(t10) v(t11) v(period) i(vrefp) i(vrefn) i(vdd_ref)
-run
+save v(vdd) v(x_ladder.top) v(vrefn) v(cko) v(cke) v(xload.pre) v(t07) v(t08) v(t09) v(t10) v(t11) v(period) i(vrefp)
+tran 0.5n 950n 0 1n
+wrdata refladder_waves.dat v(t07) v(t08) v(t09) v(t10) v(t11) v(xload.pre) v(cko) v(cke)
 
 meas tran supply find v(vdd) at=1n
 meas tran tper find v(period) at=1n
+let half = supply / 2
 
-* settled taps, at the end of the last reset with EN high
-let tfinal = 400e-9 + 8 * tper - 1e-9
+* end of the preset, and the same clock phase two periods later
+meas tran tpre when v(xload.pre)=half fall=1
+let tpreset = tpre - 1e-9
+let tfinal = tpre + 2 * tper - 1e-9
 meas tran f07 find v(t07) at=$&tfinal
 meas tran f08 find v(t08) at=$&tfinal
 meas tran f09 find v(t09) at=$&tfinal
 meas tran f10 find v(t10) at=$&tfinal
 meas tran f11 find v(t11) at=$&tfinal
-
-* settling 250 ns after EN
-meas tran ten when v(en)=0.9 rise=1
-let tcheck = ten + 250e-9
-meas tran s07 find v(t07) at=$&tcheck
-meas tran s08 find v(t08) at=$&tcheck
-meas tran s09 find v(t09) at=$&tcheck
-meas tran s10 find v(t10) at=$&tcheck
-meas tran s11 find v(t11) at=$&tcheck
-let settle = 1e3 * max(max(max(abs(s07-f07), abs(s08-f08)), max(abs(s09-f09), abs(s10-f10))), abs(s11-f11))
-
-* time for every tap to come within 10 mV
-let err = max(max(max(abs(v(t07)-f07), abs(v(t08)-f08)), max(abs(v(t09)-f09), abs(v(t10)-f10))), abs(v(t11)-f11))
-meas tran tin when err=10m fall=last from=$&ten to=400n
+meas tran e07 find v(t07) at=$&tpreset
+meas tran e08 find v(t08) at=$&tpreset
+meas tran e09 find v(t09) at=$&tpreset
+meas tran e10 find v(t10) at=$&tpreset
+meas tran e11 find v(t11) at=$&tpreset
+let preset = 1e3 * max(max(max(abs(e07-f07), abs(e08-f08)), max(abs(e09-f09), abs(e10-f10))), abs(e11-f11))
 
 * tap levels against the ideal 0.7 V to 1.1 V
 let level = 1e3 * max(max(max(abs(f07-0.7), abs(f08-0.8)), max(abs(f09-0.9), abs(f10-1.0))), abs(f11-1.1))
 
-* kickback of the last CKO edge: worst tap, threshold pairs at the decision,
-* and what is left at the next CKE edge
-let tkick = 400e-9 + 7 * tper
-let tpre = tkick - 1e-9
+* kickback of the first CKO edge a period after the preset: worst tap,
+* threshold pairs at the decision, and what is left at the next CKE edge
+let tsearch = tpre + tper
+meas tran tkick when v(cko)=half rise=1 td=$&tsearch
+meas tran tcke when v(cke)=half rise=1 td=$&tkick
+let tbefore = tkick - 1e-9
 let tdecide = tkick + 1e-9
 let tafter = tkick + 5e-9
-let tnext = tkick + tper / 2 - 1e-9
-meas tran p07 find v(t07) at=$&tpre
-meas tran p08 find v(t08) at=$&tpre
-meas tran p09 find v(t09) at=$&tpre
-meas tran p10 find v(t10) at=$&tpre
-meas tran p11 find v(t11) at=$&tpre
+let tnext = tcke - 1e-9
+meas tran p07 find v(t07) at=$&tbefore
+meas tran p08 find v(t08) at=$&tbefore
+meas tran p09 find v(t09) at=$&tbefore
+meas tran p10 find v(t10) at=$&tbefore
+meas tran p11 find v(t11) at=$&tbefore
 let kick = max(max(max(abs(v(t07)-p07), abs(v(t08)-p08)), max(abs(v(t09)-p09), abs(v(t10)-p10))), abs(v(t11)-p11))
 let pair = max(abs(v(t10)-v(t08)-p10+p08), abs(v(t11)-v(t07)-p11+p07))
-meas tran kpeak max kick from=$&tpre to=$&tnext
+meas tran kpeak max kick from=$&tbefore to=$&tnext
 meas tran kafter find kick at=$&tafter
 meas tran knext find kick at=$&tnext
 meas tran kpair find pair at=$&tdecide
 
-* currents: ladder over four settled periods, then power-down
-let tstart = 400e-9 + 4 * tper
-let tstop = 400e-9 + 8 * tper
-meas tran iladder avg i(vrefp) from=$&tstart to=$&tstop
-meas tran vladder avg v(x_ladder.top) from=$&tstart to=$&tstop
-meas tran vbottom avg v(vrefn) from=$&tstart to=$&tstop
-meas tran pdp avg i(vrefp) from=2500n to=3000n
-meas tran pdn avg i(vrefn) from=2500n to=3000n
-meas tran pdd avg i(vdd_ref) from=2500n to=3000n
+* ladder current over the two periods before the settled point
+let tstart = tfinal - 2 * tper
+meas tran iladder avg i(vrefp) from=$&tstart to=$&tfinal
+meas tran vladder avg v(x_ladder.top) from=$&tstart to=$&tfinal
+meas tran vbottom avg v(vrefn) from=$&tstart to=$&tfinal
 
-let enable_ns = (tin - ten) * 1e9
+let preset_ns = (tpre - 50e-9) * 1e9
 let kick_mv = kpeak * 1e3
 let kick_5ns_mv = kafter * 1e3
 let kick_next_mv = knext * 1e3
 let kick_pair_mv = kpair * 1e3
 let ladder_ua = -iladder * 1e6
 let ladder_kohm = (vladder - vbottom) / (-iladder) * 1e-3
-let pd_na = (abs(pdp) + abs(pdn) + abs(pdd)) * 1e9
-echo "settle_error_mv = $&settle"
-echo "settle_ns = $&enable_ns"
+echo "preset_tap_error_mv = $&preset"
+echo "preset_ns = $&preset_ns"
 echo "tap_error_mv = $&level"
 echo "kick_mv = $&kick_mv"
 echo "kick_5ns_mv = $&kick_5ns_mv"
@@ -189,7 +192,6 @@ echo "kick_next_edge_mv = $&kick_next_mv"
 echo "threshold_kick_mv = $&kick_pair_mv"
 echo "ladder_ua = $&ladder_ua"
 echo "ladder_kohm = $&ladder_kohm"
-echo "powerdown_na = $&pd_na"
 .endc
 
 .end
