@@ -95,9 +95,9 @@ save v(xloade.pre) v(vdde) i(vdde) i(vae1) i(vae2) i(vae3) i(vae4) i(vae5) i(vae
 + i(vap1) i(vap2) i(vap3) i(vap4) i(vap5) i(vap6) v(vcmie) v(vcmip) v(rg) v(rgb)
 tran 1n 40u 0 20n
 
-* The OTA bias diode carries the current that each OTA mirrors. The ammeter
-* also carries the charge of the IB node, so while the node slews it reads
-* the sink's full current.
+* The ammeters read what the bias block delivers. The OTA bias diode carries
+* the current that each OTA mirrors, less the charge into the IB node and its
+* preset load, so it shows a node that is still slewing.
 let id1 = abs(@m.xloade.xmdac1.xota.xmb0.msky130_fd_pr__pfet_01v8[id])
 let id2 = abs(@m.xloade.xmdac2.xota.xmb0.msky130_fd_pr__pfet_01v8[id])
 let id3 = abs(@m.xloade.xmdac3.xota.xmb0.msky130_fd_pr__pfet_01v8[id])
@@ -118,23 +118,24 @@ end
 let powerdown_current_ua = (pd_out - pd_pin) * 1e6
 
 *---------------------------------------------------------------------
-* Enable, 500 ns after EN against the mean of 30 to 40 us
+* Enable, 500 ns after EN against the mean of 30 to 40 us, at the
+* outputs and in the OTAs
 *---------------------------------------------------------------------
 let enable_error_pct = 0
-let enable_sink_error_pct = 0
+let enable_ota_error_pct = 0
 let outputs = 0
 foreach k 1 2 3 4 5 6
   meas tran ie_at$k find i(vae$k) at=1.5u
   meas tran ie_fin$k avg i(vae$k) from=30u to=40u
   meas tran id_at$k find id$k at=1.5u
   meas tran id_fin$k avg id$k from=30u to=40u
-  let err = abs(id_at$k - id_fin$k) / id_fin$k * 100
+  let err = abs(ie_at$k - ie_fin$k) / abs(ie_fin$k) * 100
   if err > enable_error_pct
     let enable_error_pct = err
   end
-  let err = abs(ie_at$k - ie_fin$k) / abs(ie_fin$k) * 100
-  if err > enable_sink_error_pct
-    let enable_sink_error_pct = err
+  let err = abs(id_at$k - id_fin$k) / id_fin$k * 100
+  if err > enable_ota_error_pct
+    let enable_ota_error_pct = err
   end
   let outputs = outputs + ie_fin$k
 end
@@ -148,11 +149,17 @@ let half_e = vdd_e / 2
 meas tran tpre when v(xloade.pre)=half_e fall=1
 let tpreset = tpre - 1e-9
 let preset_error_pct = 0
+let preset_sink_error_pct = 0
 foreach k 1 2 3 4 5 6
   meas tran id_pre$k find id$k at=$&tpreset
+  meas tran ie_pre$k find i(vae$k) at=$&tpreset
   let err = abs(id_pre$k - id_fin$k) / id_fin$k * 100
   if err > preset_error_pct
     let preset_error_pct = err
+  end
+  let err = abs(ie_pre$k - ie_fin$k) / abs(ie_fin$k) * 100
+  if err > preset_sink_error_pct
+    let preset_sink_error_pct = err
   end
 end
 let preset_ns = (tpre - 1e-6) * 1e9
@@ -191,8 +198,9 @@ let vcmi_target_error_mv = (ve_fin - vref_fin) * 1000
 let vcmi_bulk_vdd_error_mv = (ve_fin - vrefb_fin) * 1000
 
 echo "enable_error_pct = $&enable_error_pct"
-echo "enable_sink_error_pct = $&enable_sink_error_pct"
+echo "enable_ota_error_pct = $&enable_ota_error_pct"
 echo "preset_error_pct = $&preset_error_pct"
+echo "preset_sink_error_pct = $&preset_sink_error_pct"
 echo "preset_ns = $&preset_ns"
 echo "power_on_error_pct = $&power_on_error_pct"
 echo "ib_ua = $&ib_ua"
