@@ -37,6 +37,22 @@ XLADE  refpe refne ene te07 te08 te09 te10 te11 vddel 0 kunar_refladder
 XLOADE clke ene vinpe vinne le1 le2 le3 le4 le5 le6 vcmie te09 refpe refne ckoe ckee vddel 0
 +      preset_load
 
+* Bench only: a copy of the OTA bias diode (pfet_01v8 3.5/0.5 um) on each IB
+* node, its drain held at the node by a follower, reads the current that the
+* OTA mirrors without loading the node; the probe works on drawn cells too
+EREP1  drep1 0     le1 0 1
+XREP1  drep1 le1 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+EREP2  drep2 0     le2 0 1
+XREP2  drep2 le2 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+EREP3  drep3 0     le3 0 1
+XREP3  drep3 le3 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+EREP4  drep4 0     le4 0 1
+XREP4  drep4 le4 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+EREP5  drep5 0     le5 0 1
+XREP5  drep5 le5 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+EREP6  drep6 0     le6 0 1
+XREP6  drep6 le6 vddel vddel sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+
 *---------------------------------------------------------------------
 * Power-on case, 10 us supply ramp, EN tied high
 *---------------------------------------------------------------------
@@ -91,19 +107,19 @@ IREFB  rgb   0     8u
 .control
 set num_threads=1
 save v(xloade.pre) v(vdde) i(vdde) i(vae1) i(vae2) i(vae3) i(vae4) i(vae5) i(vae6)
-+ @m.xloade.xmdac1.xota.xmb0.msky130_fd_pr__pfet_01v8[id] @m.xloade.xmdac2.xota.xmb0.msky130_fd_pr__pfet_01v8[id] @m.xloade.xmdac3.xota.xmb0.msky130_fd_pr__pfet_01v8[id] @m.xloade.xmdac4.xota.xmb0.msky130_fd_pr__pfet_01v8[id] @m.xloade.xmdac5.xota.xmb0.msky130_fd_pr__pfet_01v8[id] @m.xloade.xmdac6.xota.xmb0.msky130_fd_pr__pfet_01v8[id]
++ i(erep1) i(erep2) i(erep3) i(erep4) i(erep5) i(erep6)
 + i(vap1) i(vap2) i(vap3) i(vap4) i(vap5) i(vap6) v(vcmie) v(vcmip) v(rg) v(rgb)
 tran 1n 40u 0 20n
 
-* The ammeters read what the bias block delivers. The OTA bias diode carries
-* the current that each OTA mirrors, less the charge into the IB node and its
-* preset load, so it shows a node that is still slewing.
-let id1 = abs(@m.xloade.xmdac1.xota.xmb0.msky130_fd_pr__pfet_01v8[id])
-let id2 = abs(@m.xloade.xmdac2.xota.xmb0.msky130_fd_pr__pfet_01v8[id])
-let id3 = abs(@m.xloade.xmdac3.xota.xmb0.msky130_fd_pr__pfet_01v8[id])
-let id4 = abs(@m.xloade.xmdac4.xota.xmb0.msky130_fd_pr__pfet_01v8[id])
-let id5 = abs(@m.xloade.xmdac5.xota.xmb0.msky130_fd_pr__pfet_01v8[id])
-let id6 = abs(@m.xloade.xmdac6.xota.xmb0.msky130_fd_pr__pfet_01v8[id])
+* The ammeters read what the bias block delivers. The diode copies carry the
+* current that each OTA mirrors, less the charge into the IB node and its
+* preset load, so they show a node that is still slewing.
+let id1 = abs(i(erep1))
+let id2 = abs(i(erep2))
+let id3 = abs(i(erep3))
+let id4 = abs(i(erep4))
+let id5 = abs(i(erep5))
+let id6 = abs(i(erep6))
 wrdata bias_waves.dat i(vae1) i(vae2) i(vae3) i(vae6) v(xloade.pre) v(vcmie) id1 id2 id3 id6
 
 *---------------------------------------------------------------------

@@ -43,18 +43,30 @@ ECMC  CMC   0     VOL='V(IB) + (V(OUTP) + V(OUTN))/2 - V(VCM)'
 CLP   OUTP  0     0.45p
 CLN   OUTN  0     0.45p
 
+* Bench only: copies of the tail XMT, the loads XM3P and XM3N and the
+* first-stage load XMLP at the OTA's own terminal voltages, through followers,
+* give their Vdsat and current on the drawn cell as on the schematic
+ERT   DRT   0     xdut.tail 0 1
+XRT   DRT   IB    VDD   VDD   sky130_fd_pr__pfet_01v8 w=21 l=0.5 nf=6 ad=3.05 as=3.05 pd=28.0 ps=28.0
+ER3P  DR3P  0     OUTP  0 1
+XR3P  DR3P  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8 w=42 l=0.5 nf=12 ad=6.09 as=6.09 pd=49.0 ps=49.0
+ER3N  DR3N  0     OUTN  0 1
+XR3N  DR3N  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8 w=42 l=0.5 nf=12 ad=6.09 as=6.09 pd=49.0 ps=49.0
+ERLP  DRLP  0     xdut.s1p 0 1
+XRLP  DRLP  VG    0     0     sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.16 as=1.16 pd=18.3 ps=18.3
+
 .control
 set num_threads=1
 save v(VDD) v(xdut.vref) v(OUTP) v(OUTN) v(SP) v(SN) v(IB) v(VCMI) v(xdut.tail) v(xdut.d1p) v(xdut.d1n) v(xdut.s1p)
-+ @m.xdut.xmt.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmt.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xm3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm3n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vdsat] vdd#branch
++ @m.xrt.msky130_fd_pr__pfet_01v8[vdsat] i(ert) i(er3p) i(er3n) @m.xrlp.msky130_fd_pr__nfet_01v8[vdsat] vdd#branch
 tran 2n 2u
 let vsd = v(VDD) - v(xdut.tail)
-let headroom = vsd - @m.xdut.xmt.msky130_fd_pr__pfet_01v8[vdsat]
-let first = 1e6*abs(@m.xdut.xmt.msky130_fd_pr__pfet_01v8[id])
-let second = 1e6*(abs(@m.xdut.xm3p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xm3n.msky130_fd_pr__pfet_01v8[id]))
+let headroom = vsd - @m.xrt.msky130_fd_pr__pfet_01v8[vdsat]
+let first = 1e6*abs(i(ert))
+let second = 1e6*(abs(i(er3p)) + abs(i(er3n)))
 let ocm = (v(OUTP) + v(OUTN))/2
-let supply = -1e6*vdd#branch
+* the copies draw from VDD too
+let supply = -1e6*vdd#branch - first - second
 meas tran tail_headroom_v find headroom at=1.9u
 meas tran tail_vsd_v find vsd at=1.9u
 meas tran first_stage_ua find first at=1.9u
@@ -65,7 +77,7 @@ meas tran vcmi_v find v(VCMI) at=1.9u
 meas tran ib_v find v(IB) at=1.9u
 meas tran d1p_v find v(xdut.d1p) at=1.9u
 meas tran s1p_v find v(xdut.s1p) at=1.9u
-meas tran vdsat_load find @m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vdsat] at=1.9u
+meas tran vdsat_load find @m.xrlp.msky130_fd_pr__nfet_01v8[vdsat] at=1.9u
 meas tran sp_v find v(SP) at=1.9u
 meas tran vref_v find v(xdut.vref) at=1.9u
 meas tran diff_v find v(OUTP) at=1.9u
