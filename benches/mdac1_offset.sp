@@ -8,7 +8,7 @@ Vinn vinn_src 0 0.9
 .control
 set num_threads=1
 save v(r1p) v(r1n) v(p2e) v(d1h) v(d1l)
-tran 0.5n 1.4u
+tran 0.5n 1.4u 0 5n
 let residue = v(r1p) - v(r1n)
 
 * Residue of sample 6 at the end of its amplify phase, d = 0, gain 2

@@ -29,7 +29,7 @@ Vinn   vinn_src  0  0.75
 .control
 set num_threads=1
 save i(vdd) i(vrefp) i(vrefn)
-tran 1n 8u
+tran 1n 8u 0 10n
 
 * Operating current as a check that the converter ran, then sleep
 meas tran ivdd_run avg i(vdd) from=1.0u to=2.0u

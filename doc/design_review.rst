@@ -145,7 +145,131 @@ The second review worked two more cases through the plan.
      - powerdown_current: pd converts for ten periods, then EN falls, the
        clock stops, and the current is averaged 4 us to 6 us later.
 
-3. Changes made in the build
+3. Findings of the review of the first landed circuit
+====================================================
+
+The converter that first converted on transistors was reviewed from its
+netlists, benches and measurements. The following table holds those findings
+and what answers each in this build. Figures name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - The wake-up sample sat at code 180, where the stage-1 residue is only
+       -0.14 V, so a stage 1 still waking could hide 8 % of gain error.
+     - medium
+     - adc_dc takes its wake sample at code 252 (stage-1 residue +0.756 V)
+       and wake_cmfb holds code 3 (-0.756 V), each against a settled sample
+       of the same input.
+     - wakeup (adc_dc) and wakeup_negative_full_scale (wake_cmfb, with every
+       CMFB node forced to 0 V and to VDD), at every corner.
+   * - 14
+     - The first-stage common-mode loop of each OTA was broken in no bench, and
+       OTA1's control-diode pole sat inside its crossover.
+     - high
+     - The loop benches break it between VGD and VGL. The loop has one
+       right-half-plane pole with VGL held (the floating summing nodes close a
+       positive loop), so the margin comes from the Nyquist test with that
+       pole declared. OTA1's control diode is now two fingers and its mirror
+       four, which moves the pole from 13 MHz to about 25 MHz.
+     - ota1_vg_phase_margin, ota2_vg_phase_margin, ota3_vg_phase_margin
+       (at least 45 deg at every corner and -40, 27 and 85 C);
+       ``tests/test_loop_margin.py``.
+   * - 15
+     - The loop benches fed IB and VCMI from ideal sources.
+     - medium
+     - Each loop bench instantiates kunar_bias, with its other outputs on
+       OTA-like diodes.
+     - The phase margin rows of every OTA.
+   * - 16
+     - Bias and ladder start-up were benched without the preset's load.
+     - medium
+     - bias_startup and refladder carry the clock generator and six MDACs
+       through the preset, and read each OTA's bias current through a copy
+       of its diode on the IB node. The rows miss: the IB nodes slew 1.2 V
+       onto the preset's 1.15 pF each, and the fall couples into T09 through
+       1.9 pF. The converter's own wake-up rows hold at every corner.
+     - bias_preset_error and ladder_preset_error, listed as measured misses
+       in ``signoff/pending``.
+   * - 17
+     - cm_recovery read stages 3 to 6 after the force, so a stage held at
+       1.2 V read 0 mV.
+     - medium
+     - Each stage is read at its own amplify ends before, one phase after and
+       long after the force, and the settled level is bounded against 0.9 V.
+     - cm_recovery, cm_settled; ``tests/test_cm_recovery.py`` holds a stage
+       at 1.2 V and fails the row.
+   * - 18
+     - The VALID wake count is fixed when the logic is built.
+     - medium
+     - A RATE input is part of the logic work that follows.
+     - Not built yet; listed in ``signoff/pending``.
+   * - 19
+     - The staircase outran its time-out under a full CI load.
+     - high
+     - Every transient deck selects KLU, and the converter decks bound the
+       step at 5 ns. ngspice's statistics showed 83 % of the accepted points
+       within 5 ns of a clock edge, where the clock generator, switches and
+       comparators move; the step bound had held the settled parts of each
+       phase at 0.5 ns. The staircase fell from 19,407 to 10,801 accepted
+       points at tt with equal codes and power within 0.01 %.
+     - The README's table of bench runs and CPU time.
+   * - 20
+     - Six design decks were run by no configuration.
+     - low
+     - clockgen, comparator and refladder are judged with rows of their own;
+       the stage transient decks are removed.
+     - clock_gap_min, clock_gap_max, clock_early_lead, comparator_delay,
+       ladder_preset_error.
+   * - 21
+     - Stage 2 was seen holding its output common mode 100 mV low at ss_cold.
+     - high
+     - The 100 mV did not appear in this build's runs. Stages 1 and 2 sat
+       27 mV to 32 mV low and stages 3 to 6 about 8 mV high at ss_cold,
+       because the split-gate tail of OTA1 and OTA2 gave too little current
+       and unbalanced the first-stage common-mode pair
+       (``failures/ota-first-stage-level.rst``). XMST is 0.9 um wide now, and
+       the worst stage reads 17 mV at ss_cold.
+     - output_common_mode (adc_dc, every stage at the end of every amplify
+       phase of the staircase, at most 30 mV from 0.9 V at every corner);
+       cm_settled.
+   * - 22
+     - The redundancy was shown on no transistor run.
+     - high
+     - A bench-only copy of the top level moves both thresholds of stages 1
+       and 2 by 150 mV, spreads stage 3's and squeezes stage 4's by 100 mV,
+       in both signs. The review's own case (stages 1 to 3 at -150, +150 and
+       -100 mV, code 180 held through a whole staircase run at tt) gave every
+       code exact in this build. No mechanism was found to mend.
+     - redundancy (tt, eight inputs, both signs, in CI); ``make
+       redundancy-record`` (ss_cold, the 16 staircase inputs and both
+       extremes), recorded in ``records.rst``.
+   * - 23
+     - The whole CI could not hold the work ahead.
+     - high
+     - Each bench's runs and CPU time are tabled in the README. New cases run
+       inside existing runs where they fit, and long sweeps are make targets.
+     - The README's table and the CI time of each landing.
+   * - 24
+     - The first-stage loop could be broken only outside the product cell.
+     - medium
+     - Each OTA brings out VGD and VGL as a pair of ports that its MDAC joins,
+       so the loop bench breaks the loop on the drawn OTA1 too.
+     - ota1_vg_phase_margin on the extracted OTA1.
+   * - 25
+     - A model fed one gain would not see distortion.
+     - medium
+     - Part of the model work that follows.
+     - Not built yet; listed in ``signoff/pending``.
+
+4. Changes made in the build
 ============================
 
 The build changed the plan where a simulation showed it wrong or a check could
@@ -160,3 +284,12 @@ not be made otherwise.
   (``failures/leakage-minimum-length-pmos.rst``).
 - The CMFB preset opens the sense plates from the OTA outputs, because tying the
   outputs to VCM let six OTAs pull the ladder taps to 1.6 V.
+- The stage-1 input gates are 20 % wider, in 3.9 um fingers, because the
+  drawn gates, simulated finger by finger, spread 217 ohm against the 200 ohm
+  bound at ss_cold where the schematic's single wide devices had read 190 ohm.
+- Every nulling resistor is res_high_po at 1.41 um, a width the kit models,
+  with its length set for the same resistance.
+- The gain bench of ``signoff/kunar_mdac1.toml`` lists only the drawn cells
+  and includes the other blocks as schematics, as they stand in the
+  converter, so the row is judged on the extracted stage 1 with its real
+  neighbours.

@@ -28,15 +28,15 @@ PORTS = [
     ("INP",  "m3",  6.130, 73.660),
     ("INN",  "m3",  2.630, 73.660),
     ("OUTP", "m3", 26.220,  0.250),
-    ("OUTN", "m3", 28.910,  0.250),
+    ("OUTN", "m3", 27.110,  0.250),
     ("CMC",  "m3", 17.150, 73.660),
-    ("VGD",  "m3", 28.020,  0.250),
+    ("VGD",  "m3", 29.760,  0.250),
     ("VGL",  "m3", 13.930,  0.250),
     ("IB",   "m3", 11.200, 73.660),
     ("PS",   "m3",  9.005,  0.250),
     ("PSB",  "m3",  9.535, 73.660),
     ("EN",   "m3", 13.210, 73.660),
-    ("VDD",  "m3", 27.140, 73.660),
+    ("VDD",  "m3", 28.890, 73.660),
     ("VSS",  "m3", 18.830,  0.250),
 ]
 
@@ -128,7 +128,7 @@ ROWS = [
         device("XMCN", N, 0.5, 2.0, ["D1N", "S1N", "D1N"], ["VCAS", "VCAS"]),
         device("XMCP2", N, 0.5, 2.0, ["D1P", "S1P"], ["VCAS"]),
         device("XMB2", N, 0.5, 2.0, ["VREF", "VSS"], ["VREF"]),
-        device("XMSN", N, 2.0, 1.0, ["VGD", "VSS", "VGD"], ["VGD", "VGD"]),
+        device("XMSN", N, 2.0, 1.0, ["VGD", "VSS", "VGD", "VSS"], ["VGD"] * 3),
         device("XMB4", N, 4.0, 0.5, ["VCAS", "VSS"], ["VCAS"]),
     ]},
     # power-down sinks, sampling short, split-gate pair round its diode loads
@@ -142,7 +142,7 @@ ROWS = [
         device("XMSA", NL, 1.0, 1.0, ["DA", "STAIL", "DA"], ["D1P", "D1N"]),
         # diode loads gated from below, so that DA and DB stay in one channel
         island("VDD",
-               device("XMSP", P, 0.5, 1.0, ["DA", "VDD", "VGD", "VDD", "VGD", "VDD"], ["DA"] * 5, "bbbbb"),
+               device("XMSP", P, 0.5, 1.0, ["DA", "VDD", "VGD", "VDD", "VGD", "VDD", "VGD", "VDD"], ["DA"] * 7, "b" * 7),
                device("XMK3", P, 0.18, 0.5, ["DA", "VDD"], ["EN"]),
                device("XMSPB", P, 0.5, 1.0, ["VDD", "DB"], ["DB"], "b")),
         device("XMSB", NL, 1.0, 1.0, ["DB", "STAIL", "DB"], ["VREF", "VREF"]),

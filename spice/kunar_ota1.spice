@@ -26,7 +26,7 @@ XMIN  D1N   INN   TAIL  TAIL  sky130_fd_pr__pfet_01v8     w=24     l=1    nf=4  
 * cascodes
 XMCP  D1P   VCAS  S1P   VSS   sky130_fd_pr__nfet_01v8     w=4      l=0.5  nf=2  ad=0.58  as=0.58  pd=5.16  ps=5.16
 XMCN  D1N   VCAS  S1N   VSS   sky130_fd_pr__nfet_01v8     w=4      l=0.5  nf=2  ad=0.58  as=0.58  pd=5.16  ps=5.16
-* loads 15 uA, four times the control diode, long for matching
+* loads 15 uA, eight thirds of the control diode, long for matching
 XMLP  S1P   VGL   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8      l=2    nf=8  ad=1.16  as=1.16  pd=18.3  ps=18.3
 XMLN  S1N   VGL   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8      l=2    nf=8  ad=1.16  as=1.16  pd=18.3  ps=18.3
 
@@ -45,11 +45,11 @@ XMSB1 DB    VREF  STAIL VSS   sky130_fd_pr__nfet_01v8_lvt w=1      l=1    nf=1  
 XMSB2 DB    VREF  STAIL VSS   sky130_fd_pr__nfet_01v8_lvt w=1      l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMSPA DA    DA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMSPB DB    DB    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1      l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-* The control diode is two fingers at 3 uA so that its pole on the 0.2 pF of
-* load gates sits near 25 MHz; one finger put it at 13 MHz, inside the
-* loop's 15 to 20 MHz crossover, and left 40 deg at ff_hot.
-XMSPC VGD   DA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=4      l=0.5  nf=4  ad=0.58  as=0.58  pd=5.16  ps=5.16
-XMSN  VGD   VGD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2      l=2    nf=2  ad=0.29  as=0.29  pd=3.16  ps=3.16
+* The control diode is three fingers at 4.5 uA so that its pole on the load
+* gates and their drawn wiring stays above the loop's crossover; two fingers
+* left the drawn OTA1 42 deg at ff_hot, one finger 40 deg on the schematic.
+XMSPC VGD   DA    VDD   VDD   sky130_fd_pr__pfet_01v8     w=6      l=0.5  nf=6  ad=0.87  as=0.87  pd=7.74  ps=7.74
+XMSN  VGD   VGD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=3      l=2    nf=3  ad=0.44  as=0.44  pd=4.74  ps=4.74
 
 **************************************************************************
 * Second stage

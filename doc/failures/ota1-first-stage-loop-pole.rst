@@ -11,6 +11,12 @@ load mirror ratio falls from eight to four, the loop gain stays the same and
 the pole moves to about 25 MHz. The margin is now 50 deg to 61 deg over the
 three corners and -40, 27 and 85 C, for 1.5 uA more supply current.
 
+The drawn OTA1 adds the wiring of the joined VGD and VGL nets and read
+41.9 deg at ff_hot and 85 C with two fingers. The diode is now three fingers
+and the mirror six, the load ratio eight thirds, and the drawn OTA1 reads
+46.7 deg there (52.3 deg at tt, 57.8 deg at ss_cold, both at 85 C, the worst
+temperature).
+
 With VGL held, the floating summing nodes close a positive loop through the
 output common mode, Cf and the input pair, so the circuit with this loop
 broken has one pole in the right half-plane (the first stage runs to a rail
