@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := rtl/kunar_digital.sv
 COSIM    := build/rtl/kunar_digital_cosim.vvp
 
-.PHONY: all rtl inputs tables comparator-offset-table test test-python test-logic check signoff clean
+.PHONY: all rtl inputs tables comparator-offset-table test test-python test-logic check signoff crossings offset-300 clean
 
 # ----------------------------------------------------------------------------
 # Whole converter at typical
@@ -67,6 +67,53 @@ check: rtl inputs tables test signoff
 
 signoff: rtl inputs
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+
+OFFSET_JOBS ?= 2
+
+# Supply and temperature crossings are the locked corners at another supply
+# or temperature. Rows with a temperature sweep would otherwise repeat the
+# crossing at every temperature, so each crossing names its own.
+CROSSINGS := slow_hot_low fast_cold_high fast_hot_low tt_passives_high \
+             tt_passives_low ss_passives_low ff_passives_high
+
+AT_slow_hot_low     := --corner ss_cold          --at temp=85
+AT_fast_cold_high   := --corner ff_hot           --at temp=-40
+AT_fast_hot_low     := --corner ff_hot           --at temp=85 --at vdd=1.7
+AT_tt_passives_high := --corner tt_passives_high --at temp=27
+AT_tt_passives_low  := --corner tt_passives_low  --at temp=27
+AT_ss_passives_low  := --corner ss_passives_low  --at temp=-40
+AT_ff_passives_high := --corner ff_passives_high --at temp=85
+
+CROSSING_BENCHES := bias_startup clockgen refladder comparator ota1_loop ota2_loop \
+                    ota3_loop mdac1_gain wake_cmfb
+
+AT_wake_cmfb := --at cmfb_level=0
+
+CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)/$(b).log))
+
+# A run that misses a row or fails still leaves its log, so that every run
+# is made; the record script then fails on any run that did not finish.
+build/crossings/%.log: | records/crossings.toml
+	mkdir -p $(dir $@)
+	/usr/bin/time -f "cpu_seconds = %U %S" -o $@.time \
+	  $(SIGNOFF) sim records/crossings.toml $(notdir $*) $(AT_$(patsubst %/,%,$(dir $*))) \
+	  $(AT_$(notdir $*)) -j 1 --out build/crossings/$* > $@.tmp 2>&1; \
+	echo "exit = $$?" >> $@.tmp; mv $@.tmp $@
+
+crossings: rtl inputs $(CROSSING_RUNS)
+	$(PYTHON) scripts/crossings_record.py build/crossings records/crossings_figures.csv \
+	  records/crossings_rows.csv --crossings "$(CROSSINGS)" --benches "$(CROSSING_BENCHES)" \
+	  --document doc/crossings.rst
+
+offset-300: rtl inputs
+	mkdir -p build
+	nice -n 10 $(SIGNOFF) sim signoff/kunar.toml mdac1_offset --corner tt --samples 300 \
+	  -j $(OFFSET_JOBS) --out build/offset-300 > build/offset-300.log 2>&1; \
+	status=$$?; cat build/offset-300.log; exit $$status
 
 clean:
 	rm -rf build
