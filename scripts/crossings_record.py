@@ -10,6 +10,7 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(.*)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+) ?(\S*) \((.*)\) at (.*)$")
+UNJUDGED = re.compile(r"^row (\w+), (.*)$")
 EXIT = re.compile(r"^exit = (-?\d+)$")
 BEGIN = ".. crossings_record.py begin"
 END = ".. crossings_record.py end"
@@ -53,6 +54,11 @@ def read_summary(path):
             name, verdict, value, unit, limit, where = match.groups()
             rows.append({"row": name, "verdict": verdict, "value": float(value),
                          "unit": unit, "limit": limit, "where": where})
+            continue
+        match = UNJUDGED.match(line)
+        if match:
+            rows.append({"row": match.group(1), "verdict": match.group(2), "value": None,
+                         "unit": "", "limit": "", "where": ""})
             continue
         match = EXIT.match(line)
         if match:
@@ -102,12 +108,16 @@ def row_table(crossings, records):
     for crossing in crossings:
         for bench_rows, _, _ in records[crossing].values():
             for row in bench_rows:
-                limits.setdefault(row["row"], f"{row['limit']} {row['unit']}".strip())
-                text = number(row["value"])
-                if not row["verdict"].startswith("met"):
-                    text = f"**{text}** ({row['verdict']})"
+                if row["limit"]:
+                    limits[row["row"]] = f"{row['limit']} {row['unit']}".strip()
+                if row["value"] is None:
+                    text = "**not judged**"
+                else:
+                    text = number(row["value"])
+                    if not row["verdict"].startswith("met"):
+                        text = f"**{text}** ({row['verdict'].split()[0]})"
                 cells.setdefault(row["row"], {})[crossing] = text
-    lines = [[name, limits[name]] + [cells[name].get(crossing, "") for crossing in crossings]
+    lines = [[name, limits.get(name, "")] + [cells[name].get(crossing, "") for crossing in crossings]
              for name in cells]
     return simple_table(["Row", "Limit"] + crossings, lines)
 
@@ -128,7 +138,7 @@ def tables(crossings, benches, records):
     text += row_table(crossings, records)
     for bench in benches:
         text += ["", bench, "-" * len(bench), "",
-                 f"The table gives every result figure that {bench} printed at each crossing.", ""]
+                 f"The table gives every figure that {bench} printed as a bare name and value at each crossing.", ""]
         text += bench_table(crossings, records, bench)
     return text
 
@@ -167,7 +177,8 @@ def main(argv):
             records[crossing] = {}
             for bench in benches:
                 records[crossing][bench] = read_crossing(args.root, crossing, bench)
-                if records[crossing][bench][1] != 0:
+                rows, status, _ = records[crossing][bench]
+                if status != 0 or any(row["value"] is None for row in rows):
                     failed.append(f"{crossing}/{bench}")
     except RecordError as error:
         print(f"crossings_record: {error}", file=sys.stderr)
@@ -186,7 +197,8 @@ def main(argv):
         for crossing in crossings:
             for bench in benches:
                 for row in records[crossing][bench][0]:
-                    writer.writerow([crossing, bench, row["row"], row["verdict"], repr(row["value"]),
+                    value = "" if row["value"] is None else repr(row["value"])
+                    writer.writerow([crossing, bench, row["row"], row["verdict"], value,
                                      row["unit"], row["limit"], row["where"]])
 
     if args.document:
@@ -197,7 +209,8 @@ def main(argv):
             return 1
 
     if failed:
-        print(f"crossings_record: signoff sim failed at {', '.join(failed)}", file=sys.stderr)
+        print(f"crossings_record: a run failed or left a row unjudged at {', '.join(failed)}",
+              file=sys.stderr)
         return 1
     return 0
 

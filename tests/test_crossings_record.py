@@ -91,7 +91,7 @@ def test_document_marks_a_miss(tmp_path):
     assert text.endswith("After\n")
     line = next(line for line in text.splitlines() if line.startswith("clockgen_gap_min_target"))
     assert "2.1 " in line
-    assert "**0.8** (missed on the schematic)" in line
+    assert "**0.8** (missed)" in line
     assert line.index("2.1") < line.index("**0.8**")
 
 
@@ -125,3 +125,16 @@ def test_document_without_markers_fails(tmp_path):
     document = tmp_path / "crossings.rst"
     document.write_text("Title\n")
     assert record(tmp_path / "runs", tmp_path, ["slow_hot_low"], document) == 1
+
+
+def test_unjudged_row_is_kept_marked_and_fails(tmp_path):
+    summary = ("row refladder_settle_target, not measured: settle_error_mv is 0.2793 against at most 10 mV\n"
+               "exit = 0\n")
+    make_run(tmp_path / "runs", "slow_hot_low", summary=summary)
+    document = tmp_path / "crossings.rst"
+    document.write_text(f"{crossings_record.BEGIN}\n{crossings_record.END}\n")
+    assert record(tmp_path / "runs", tmp_path, ["slow_hot_low"], document) == 1
+    row = next(csv.DictReader((tmp_path / "rows.csv").open()))
+    assert row["verdict"].startswith("not measured")
+    assert row["value"] == ""
+    assert "**not judged**" in document.read_text()
