@@ -137,7 +137,9 @@ offset-300: rtl inputs layout
 	mkdir -p build
 	nice -n 10 $(SIGNOFF) sim signoff/kunar.toml mdac1_offset --corner tt --samples 300 \
 	  -j $(OFFSET_JOBS) --out build/offset-300 > build/offset-300.log 2>&1; \
-	status=$$?; cat build/offset-300.log; exit $$status
+	status=$$?; cat build/offset-300.log; \
+	$(PYTHON) scripts/sample_stats.py build/offset-300/spec/mdac1_offset offset_mv --count 300 \
+	  > build/offset-300.stats || status=1; cat build/offset-300.stats; exit $$status
 
 clean:
 	rm -rf build

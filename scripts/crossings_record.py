@@ -172,13 +172,19 @@ def main(argv):
 
     records = {}
     failed = []
+    misses = []
     try:
         for crossing in crossings:
             records[crossing] = {}
             for bench in benches:
                 records[crossing][bench] = read_crossing(args.root, crossing, bench)
                 rows, status, _ = records[crossing][bench]
-                if status != 0 or any(row["value"] is None for row in rows):
+                missed = [row for row in rows
+                          if row["value"] is not None and not row["verdict"].startswith("met")]
+                misses += [(crossing, row) for row in missed]
+                # signoff sim exits 1 on a missed row; any other failure, or
+                # a row left unjudged, means that the run did not finish
+                if any(row["value"] is None for row in rows) or (status != 0 and not missed):
                     failed.append(f"{crossing}/{bench}")
     except RecordError as error:
         print(f"crossings_record: {error}", file=sys.stderr)
@@ -208,6 +214,9 @@ def main(argv):
             print(f"crossings_record: {error}", file=sys.stderr)
             return 1
 
+    for crossing, row in misses:
+        print(f"crossings_record: {row['row']} {row['verdict'].split()[0]} at {crossing}: "
+              f"{number(row['value'])} {row['unit']} ({row['limit']})")
     if failed:
         print(f"crossings_record: a run failed or left a row unjudged at {', '.join(failed)}",
               file=sys.stderr)

@@ -115,6 +115,12 @@ def test_failed_sim_fails_after_recording(tmp_path):
     assert (tmp_path / "figures.csv").is_file()
 
 
+def test_missed_row_records_and_passes(tmp_path, capsys):
+    make_run(tmp_path / "runs", "fast_cold_high", summary=SUMMARY_MISSED.replace("exit = 0", "exit = 1"))
+    assert record(tmp_path / "runs", tmp_path, ["fast_cold_high"]) == 0
+    assert "clockgen_gap_min_target missed at fast_cold_high: 0.8 ns (at least 1)" in capsys.readouterr().out
+
+
 def test_log_without_exit_status_fails(tmp_path):
     make_run(tmp_path / "runs", "slow_hot_low", summary="row clockgen_gap_min_target, met\n")
     assert record(tmp_path / "runs", tmp_path, ["slow_hot_low"]) == 1
