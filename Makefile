@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := rtl/kunar_digital.sv
 COSIM    := build/rtl/kunar_digital_cosim.vvp
 
-.PHONY: all rtl inputs layout plot tables comparator-offset-table redundancy-record test test-python test-logic check signoff crossings offset-300 clean
+.PHONY: all rtl inputs layout plot tables comparator-offset-table redundancy-record test test-python test-logic check signoff $(SIGNOFF_RUNS) crossings offset-300 clean
 
 # ----------------------------------------------------------------------------
 # Whole converter at typical
@@ -87,10 +87,19 @@ test-logic: rtl
 # Sign-off
 # ----------------------------------------------------------------------------
 
-check: rtl inputs layout tables test signoff
+# The tables, the tests and each configuration's sign-off run beside one
+# another, each configuration in its own build/signoff folder; -k lets every
+# one finish and report before make fails on any of them.
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+
+check: rtl inputs layout
+	$(MAKE) -k -j4 tables test signoff
 
 signoff: rtl inputs layout
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	$(MAKE) -k -j$(words $(CONFIGS)) $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	$(SIGNOFF) run signoff/$*.toml
 
 # ----------------------------------------------------------------------------
 # Records outside CI

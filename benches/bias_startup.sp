@@ -106,10 +106,10 @@ IREFB  rgb   0     8u
 
 .control
 set num_threads=1
-save v(xloade.pre) v(vdde) i(vdde) i(vae1) i(vae2) i(vae3) i(vae4) i(vae5) i(vae6)
+save v(xloade.pre) v(clke) v(vdde) i(vdde) i(vae1) i(vae2) i(vae3) i(vae4) i(vae5) i(vae6)
 + i(erep1) i(erep2) i(erep3) i(erep4) i(erep5) i(erep6)
 + i(vap1) i(vap2) i(vap3) i(vap4) i(vap5) i(vap6) v(vcmie) v(vcmip) v(rg) v(rgb)
-tran 1n 40u 0 20n
+tran 1n 20u 0 20n
 
 * The ammeters read what the bias block delivers. The diode copies carry the
 * current that each OTA mirrors, less the charge into the IB node and its
@@ -134,7 +134,7 @@ end
 let powerdown_current_ua = (pd_out - pd_pin) * 1e6
 
 *---------------------------------------------------------------------
-* Enable, 500 ns after EN against the mean of 30 to 40 us, at the
+* Enable, 500 ns after EN against the mean of 16 to 20 us, at the
 * outputs and in the OTAs
 *---------------------------------------------------------------------
 let enable_error_pct = 0
@@ -142,9 +142,9 @@ let enable_ota_error_pct = 0
 let outputs = 0
 foreach k 1 2 3 4 5 6
   meas tran ie_at$k find i(vae$k) at=1.5u
-  meas tran ie_fin$k avg i(vae$k) from=30u to=40u
+  meas tran ie_fin$k avg i(vae$k) from=16u to=20u
   meas tran id_at$k find id$k at=1.5u
-  meas tran id_fin$k avg id$k from=30u to=40u
+  meas tran id_fin$k avg id$k from=16u to=20u
   let err = abs(ie_at$k - ie_fin$k) / abs(ie_fin$k) * 100
   if err > enable_error_pct
     let enable_error_pct = err
@@ -155,7 +155,7 @@ foreach k 1 2 3 4 5 6
   end
   let outputs = outputs + ie_fin$k
 end
-meas tran pin_fin avg i(vdde) from=30u to=40u
+meas tran pin_fin avg i(vdde) from=16u to=20u
 
 *---------------------------------------------------------------------
 * Preset, each OTA's current at the end of PRE against the same mean
@@ -163,7 +163,13 @@ meas tran pin_fin avg i(vdde) from=30u to=40u
 meas tran vdd_e find v(vdde) at=1n
 let half_e = vdd_e / 2
 meas tran tpre when v(xloade.pre)=half_e fall=1
-let tpreset = tpre - 1e-9
+* PRE falls a few ns after the CLK rise that ends it, when the counter's
+* slave takes the early phase 1, so the currents are read 1 ns ahead of that
+* rise, before the phases switch. The search starts 100 ns (half a period at
+* 5 MS/s, a whole one at 10 MS/s) ahead of the fall.
+let tsearch = tpre - 100e-9
+meas tran tedge when v(clke)=half_e rise=1 td=$&tsearch
+let tpreset = tedge - 1e-9
 let preset_error_pct = 0
 let preset_sink_error_pct = 0
 foreach k 1 2 3 4 5 6
@@ -183,8 +189,8 @@ let supply_current_ua = (outputs - pin_fin) * 1e6
 let ib_ua = ie_fin1 * 1e6
 
 meas tran ve_at find v(vcmie) at=1.5u
-meas tran ve_fin avg v(vcmie) from=30u to=40u
-meas tran ve_max max v(vcmie) from=1u to=40u
+meas tran ve_fin avg v(vcmie) from=16u to=20u
+meas tran ve_max max v(vcmie) from=1u to=20u
 let vcmi_error_mv = abs(ve_at - ve_fin) * 1000
 let vcmi_overshoot_mv = (ve_max - ve_fin) * 1000
 let vcmi_v = ve_fin
@@ -195,21 +201,21 @@ let vcmi_v = ve_fin
 let power_on_error_pct = 0
 foreach k 1 2 3 4 5 6
   meas tran ip_at$k find i(vap$k) at=12u
-  meas tran ip_fin$k avg i(vap$k) from=30u to=40u
+  meas tran ip_fin$k avg i(vap$k) from=16u to=20u
   let err = abs(ip_at$k - ip_fin$k) / abs(ip_fin$k) * 100
   if err > power_on_error_pct
     let power_on_error_pct = err
   end
 end
 meas tran vp_at find v(vcmip) at=12u
-meas tran vp_fin avg v(vcmip) from=30u to=40u
+meas tran vp_fin avg v(vcmip) from=16u to=20u
 let vcmi_power_on_error_mv = abs(vp_at - vp_fin) * 1000
 
 *---------------------------------------------------------------------
 * VCMI against its references
 *---------------------------------------------------------------------
-meas tran vref_fin avg v(rg) from=30u to=40u
-meas tran vrefb_fin avg v(rgb) from=30u to=40u
+meas tran vref_fin avg v(rg) from=16u to=20u
+meas tran vrefb_fin avg v(rgb) from=16u to=20u
 let vcmi_target_error_mv = (ve_fin - vref_fin) * 1000
 let vcmi_bulk_vdd_error_mv = (ve_fin - vrefb_fin) * 1000
 

@@ -37,30 +37,30 @@ Ecm6 cm6 0 vol='(v(xadc.r6p) + v(xadc.r6n))/2'
 .control
 set num_threads=1
 save v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6) v(xadc.p1) v(xadc.p2)
-tran 0.5n 2.0u
+tran 0.5n 2.0u 0 5n
 wrdata cm_waves.dat v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6) v(xadc.p1) v(xadc.p2)
 
 * Odd stages end an amplify phase at 1094 ns plus a whole number of periods,
 * even stages at 1194 ns. "before" is the last end ahead of the force,
 * "after" the first behind it and "settled" the last of the run.
-meas tran cm1_before  avg v(cm1) from=1094n to=1095n
-meas tran cm1_after   avg v(cm1) from=1294n to=1295n
-meas tran cm1_settled avg v(cm1) from=1894n to=1895n
-meas tran cm2_before  avg v(cm2) from=1194n to=1195n
-meas tran cm2_after   avg v(cm2) from=1394n to=1395n
-meas tran cm2_settled avg v(cm2) from=1994n to=1995n
-meas tran cm3_before  avg v(cm3) from=1094n to=1095n
-meas tran cm3_after   avg v(cm3) from=1294n to=1295n
-meas tran cm3_settled avg v(cm3) from=1894n to=1895n
-meas tran cm4_before  avg v(cm4) from=1194n to=1195n
-meas tran cm4_after   avg v(cm4) from=1394n to=1395n
-meas tran cm4_settled avg v(cm4) from=1994n to=1995n
-meas tran cm5_before  avg v(cm5) from=1094n to=1095n
-meas tran cm5_after   avg v(cm5) from=1294n to=1295n
-meas tran cm5_settled avg v(cm5) from=1894n to=1895n
-meas tran cm6_before  avg v(cm6) from=1194n to=1195n
-meas tran cm6_after   avg v(cm6) from=1394n to=1395n
-meas tran cm6_settled avg v(cm6) from=1994n to=1995n
+meas tran cm1_before find v(cm1) at=1094.5n
+meas tran cm1_after find v(cm1) at=1294.5n
+meas tran cm1_settled find v(cm1) at=1894.5n
+meas tran cm2_before find v(cm2) at=1194.5n
+meas tran cm2_after find v(cm2) at=1394.5n
+meas tran cm2_settled find v(cm2) at=1994.5n
+meas tran cm3_before find v(cm3) at=1094.5n
+meas tran cm3_after find v(cm3) at=1294.5n
+meas tran cm3_settled find v(cm3) at=1894.5n
+meas tran cm4_before find v(cm4) at=1194.5n
+meas tran cm4_after find v(cm4) at=1394.5n
+meas tran cm4_settled find v(cm4) at=1994.5n
+meas tran cm5_before find v(cm5) at=1094.5n
+meas tran cm5_after find v(cm5) at=1294.5n
+meas tran cm5_settled find v(cm5) at=1894.5n
+meas tran cm6_before find v(cm6) at=1194.5n
+meas tran cm6_after find v(cm6) at=1394.5n
+meas tran cm6_settled find v(cm6) at=1994.5n
 echo "cm1_before = $&cm1_before" > common_modes.txt
 echo "cm1_after = $&cm1_after" >> common_modes.txt
 echo "cm1_settled = $&cm1_settled" >> common_modes.txt

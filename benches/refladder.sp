@@ -122,7 +122,7 @@ c_f3      f3    0  5f
 
 .control
 set num_threads=1
-save v(vdd) v(x_ladder.top) v(vrefn) v(cko) v(cke) v(xload.pre) v(t07) v(t08) v(t09) v(t10) v(t11) v(period) i(vrefp)
+save v(vdd) v(clk) v(x_ladder.top) v(vrefn) v(cko) v(cke) v(xload.pre) v(t07) v(t08) v(t09) v(t10) v(t11) v(period) i(vrefp)
 tran 0.5n 950n 0 1n
 wrdata refladder_waves.dat v(t07) v(t08) v(t09) v(t10) v(t11) v(xload.pre) v(cko) v(cke)
 
@@ -132,8 +132,12 @@ let half = supply / 2
 
 * end of the preset, and the same clock phase two periods later
 meas tran tpre when v(xload.pre)=half fall=1
-let tpreset = tpre - 1e-9
-let tfinal = tpre + 2 * tper - 1e-9
+* PRE falls a few ns after the CLK rise that ends it, when the counter's
+* slave takes the early phase 1; the taps are read 1 ns ahead of that rise
+let tsearch = tpre - tper / 2
+meas tran tedge when v(clk)=half rise=1 td=$&tsearch
+let tpreset = tedge - 1e-9
+let tfinal = tedge + 2 * tper - 1e-9
 meas tran f07 find v(t07) at=$&tfinal
 meas tran f08 find v(t08) at=$&tfinal
 meas tran f09 find v(t09) at=$&tfinal

@@ -76,15 +76,16 @@ The following table holds the ten findings of the first review.
        during the preset (see ``failures/mdac-preset-drives-ladder.rst``), and
        Cr is twice Cc so that the error left when the outputs return falls to a
        third each period (``failures/mdac-cmfb-wake-drift.rst``).
-     - wake_cmfb_code and wake_cmfb_common_mode, each with every CMFB node
-       forced to 0 V and to VDD by .ic, at every corner.
+     - wakeup_negative_full_scale and wake_cmfb_common_mode, each with every
+       CMFB node forced to 0 V and to VDD by .ic, at every corner.
    * - 6
      - With the true referral factor 1/(2 beta) a 3 mV OTA1 sigma fails the
        +/-12 mV row about half the time on 30 samples.
      - medium
      - OTA1 input pair of pfet_01v8, 24/1 um a side, for a sigma near 1.6 mV.
-     - input_offset (30 samples). The 300-sample run outside CI has not been
-       run yet.
+     - input_offset (30 samples, extracted stage 1). ``make offset-300``
+       gave a sigma of 2.82 mV and 3 sigma about the mean from -8.03 mV to
+       +8.89 mV over 300 samples (``records.rst``).
    * - 7
      - A single-pole settling budget leaves 0.42 % to 0.55 % error at
        ss, 1.7 V, 85 C with 60 deg of margin.
@@ -99,12 +100,19 @@ The following table holds the ten findings of the first review.
      - VCMI comes from an open-loop replica of the input pair in kunar_bias
        and falls to 0.205 V at ss_cold, where the tail keeps 0.18 V above
        Vdsat (ota1_op).
-     - ota1_tail_headroom, with the real bias block.
+     - ota1_tail_headroom, with the real bias block, and
+       ota1_tail_headroom_mismatch (30 mismatch samples of ota1_op with
+       kunar_bias at ss_cold and ff_hot, 3 sigma below the mean at least
+       0.1 V). The CI run of commit 212e832 read 0.221 V at nominal (worst
+       corner) and 0.133 V for 3 sigma below the mean.
    * - 9
      - A layout fault cannot be judged in a configuration of kind models.
      - medium
      - The stage-1 layout gets ``signoff/kunar_mdac1.toml`` of kind analog.
-     - Not built yet; listed in ``signoff/pending``.
+     - The planted fault mdac1_open_unit (one Cf unit of one side left
+       unconnected in the layout script) is caught by lvs in
+       ``signoff/kunar_mdac1.toml``; ota1_miller_cap patches the schematic and
+       the drawing alike.
    * - 10
      - d_cosim draws no current, so the logic's leakage is missing from the
        power-down figure.
@@ -293,3 +301,33 @@ not be made otherwise.
   and includes the other blocks as schematics, as they stand in the
   converter, so the row is judged on the extracted stage 1 with its real
   neighbours.
+- The preset counter of kunar_clockgen is clocked by the early phases, the
+  masters on phase 2 and the slaves on phase 1, because clocked from the two
+  inverters of the CLK buffer it could shift two places on one edge and end
+  PRE a period early (``failures/clockgen-counter-race.rst``). The preset
+  rows now read 1 ns ahead of the CLK rise that ends PRE.
+- cm_recovery bounds its step at 5 ns as the other converter decks do and
+  reads each level at a point, not as a 1 ns average, which needs no point
+  inside the window; its ff_hot run took 265 CPU-seconds on a fully loaded
+  machine, where the CI run of commit 212e832 had taken 456 s.
+- sampling_hd3 is judged at ss_cold alone, with its reason in the row: the
+  figure is set by the input gates' on-resistance, and the other corners
+  read more than 20 dB below the limit.
+
+5. Open findings of this build
+==============================
+
+The following are measured in this build and not yet mended. Each is listed
+in ``signoff/pending`` with its figure where a row misses.
+
+- The drawn stage 1 holds its output common mode about 37 mV higher than its
+  schematic at ff_hot: 34.2 mV from 0.9 V in the CI run of commit 212e832,
+  against at most 30 mV (output_common_mode). At the same corner the
+  staircase input 72 reads 73, so dc_linearity is met with no margin there.
+  Leakage is ruled out; the cause in the drawing is not yet found
+  (``failures/mdac1-layout-common-mode.rst``).
+- OTA1's bias current and tap T09 are still slewing at the end of PRE
+  (bias_preset_error, ladder_preset_error), worst at ss_cold and at the
+  crossings with high resistors (``crossings.rst``). The wake-up rows, which
+  read the converter's first sample 1 us after EN, hold at every corner and
+  crossing.

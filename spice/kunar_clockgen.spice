@@ -140,67 +140,72 @@ XIK2N     CKE    K2B    VSS    VSS  sky130_fd_pr__nfet_01v8  w=3     l=0.15  ad=
 *---------------------------------------------------------------------
 * Preset counter
 *---------------------------------------------------------------------
-* Three flip-flops shift in a one on each CLK rise, cleared while EN is low.
-XTM1N     A1     CKB0   VDD    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTM1P     A1     CK0    VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* Three flip-flops shift in a one on each phase-1 rise, cleared while EN is
+* low. The masters take their input during the early phase 2 and the slaves
+* during the early phase 1, which never overlap, so a one cannot run through
+* a master and a slave on one edge; clocked from CK0 and CKB0, the inverter
+* skew between the two let a slow edge shift two places at once and end PRE
+* a period early (failures/clockgen-counter-race.rst).
+XTM1N     A1     E2     VDD    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XTM1P     A1     E2B    VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNM1PA    B1     A1     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNM1PB    B1     ENI    VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNM1NA    B1     A1     NM1M   VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNM1NB    NM1M   ENI    VSS    VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XIM1P     C1     B1     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XIM1N     C1     B1     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTMF1N    A1     CK0    C1     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTMF1P    A1     CKB0   C1     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XTS1N     S1     CK0    B1     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTS1P     S1     CKB0   B1     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTMF1N    A1     E2B    C1     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XTMF1P    A1     E2     C1     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTS1N     S1     E1     B1     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XTS1P     S1     E1B    B1     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNS1PA    NS1M   S1     VDD    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.18  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XNS1PB    Q1     ENB    NS1M   VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.18  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XNS1NA    Q1     S1     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XNS1NB    Q1     ENB    VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XIS1P     T1     Q1     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XIS1N     T1     Q1     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTSF1N    S1     CKB0   T1     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTSF1P    S1     CK0    T1     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XTM2N     A2     CKB0   Q1     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTM2P     A2     CK0    Q1     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTSF1N    S1     E1B    T1     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XTSF1P    S1     E1     T1     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTM2N     A2     E2     Q1     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XTM2P     A2     E2B    Q1     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNM2PA    B2     A2     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNM2PB    B2     ENI    VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNM2NA    B2     A2     NM2M   VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNM2NB    NM2M   ENI    VSS    VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XIM2P     C2     B2     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XIM2N     C2     B2     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTMF2N    A2     CK0    C2     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTMF2P    A2     CKB0   C2     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XTS2N     S2     CK0    B2     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTS2P     S2     CKB0   B2     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTMF2N    A2     E2B    C2     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XTMF2P    A2     E2     C2     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTS2N     S2     E1     B2     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XTS2P     S2     E1B    B2     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNS2PA    NS2M   S2     VDD    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.18  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XNS2PB    Q2     ENB    NS2M   VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.18  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XNS2NA    Q2     S2     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XNS2NB    Q2     ENB    VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XIS2P     T2     Q2     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XIS2N     T2     Q2     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTSF2N    S2     CKB0   T2     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTSF2P    S2     CK0    T2     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XTM3N     A3     CKB0   Q2     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTM3P     A3     CK0    Q2     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTSF2N    S2     E1B    T2     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XTSF2P    S2     E1     T2     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTM3N     A3     E2     Q2     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XTM3P     A3     E2B    Q2     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNM3PA    B3     A3     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNM3PB    B3     ENI    VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNM3NA    B3     A3     NM3M   VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNM3NB    NM3M   ENI    VSS    VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XIM3P     C3     B3     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XIM3N     C3     B3     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTMF3N    A3     CK0    C3     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTMF3P    A3     CKB0   C3     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XTS3N     S3     CK0    B3     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTS3P     S3     CKB0   B3     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTMF3N    A3     E2B    C3     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XTMF3P    A3     E2     C3     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTS3N     S3     E1     B3     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XTS3P     S3     E1B    B3     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNS3PA    NS3M   S3     VDD    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.18  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XNS3PB    Q3     ENB    NS3M   VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.18  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XNS3NA    Q3     S3     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XNS3NB    Q3     ENB    VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XIS3P     T3     Q3     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XIS3N     T3     Q3     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTSF3N    S3     CKB0   T3     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XTSF3P    S3     CK0    T3     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTSF3N    S3     E1B    T3     VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XTSF3P    S3     E1     T3     VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 *---------------------------------------------------------------------
 * Preset outputs

@@ -1,0 +1,79 @@
+=====================
+KUNAR recorded runs
+=====================
+
+Some runs are too long for CI and are make targets instead. This document
+records what each gave on the tree of commit 617ba0c, with the command, what
+was simulated, and the run time. The corner crossings have their own record in
+``crossings.rst``.
+
+1. Input offset over 300 mismatch samples
+=========================================
+
+``make offset-300`` runs the bench of the input_offset row, ``mdac1_offset``,
+at tt over 300 mismatch samples (``signoff sim signoff/kunar.toml mdac1_offset
+--corner tt --samples 300``) and then ``scripts/sample_stats.py`` over the 300
+sample logs. Stage 1 (kunar_mdac1 with kunar_ota1) is the layout extracted by
+Magic with its capacitances; the bias block, clock generator, ladder, stage 2
+and comparators are schematics. The draw is signoff's fixed seed, so the
+first 30 samples are those of the input_offset row in CI.
+
+The following table gives the result. The standard deviation is the sample
+one (n - 1), and the 3-sigma bounds are about the mean, as the row takes them.
+
+======================================  ==============
+Figure                                  Value
+======================================  ==============
+samples                                 300
+mean                                    +0.43 mV
+standard deviation                      2.82 mV
+mean - 3 sigma                          -8.03 mV
+mean + 3 sigma                          +8.89 mV
+lowest sample                           -7.95 mV
+highest sample (worst, sample 139)      +8.83 mV
+limit (input_offset, 3 sigma)           within +/-12 mV
+======================================  ==============
+
+The row is met over 300 samples with 3.1 mV of margin, and every one of the
+300 samples is inside +/-12 mV as well. The input_offset row in the CI run
+of commit 212e832 read 10.60 mV over its 30 samples (a sample sigma of
+3.52 mV); the first 30 samples of this run are the same values, sample for
+sample, so the 30-sample figure sits at the high end of what 300 samples
+give. The design review's first estimate
+(finding 6) was a sigma near 1.6 mV from the input pair alone; the measured
+2.82 mV also holds the mismatch of the switches, the capacitor array and
+OTA1's second stage referred to the input. No sample failed to simulate.
+
+The run took 33 minutes with five jobs at lower priority, while the crossing
+runs used three more cores.
+
+2. Redundancy at ss_cold
+========================
+
+``make redundancy-record`` runs the redundancy bench over the 16 staircase
+inputs and both extremes (codes 3 and 252) at ss_cold, with the sub-ADC
+thresholds moved in a bench-only copy of the top level
+(``benches/kunar_analog_shifted.inc``, written by ``scripts/shifted_analog.py``)
+by series sources on the comparator references: both thresholds of stage 1
+moved by +150 mV, both of stage 2 by -150 mV, stage 3's spread and stage 4's
+squeezed by 100 mV each, and all of it again with every sign reversed
+(``signoff sim signoff/kunar.toml redundancy_full --corner ss_cold --at
+shift_sign=-1,1``). Stage 1 is the extracted layout; the other blocks are
+schematics.
+
+The following table gives the codes of both runs, read by
+``scripts/redundancy.py full``.
+
+==========  ================================================================================  ==================  ===============
+Shift sign  Codes                                                                             Ideal-code error    End-point error
+==========  ================================================================================  ==================  ===============
+-1          3 8 24 40 56 72 88 104 120 136 152 168 184 200 216 232 248 252                  0 LSB               0.003 LSB
++1          3 8 24 40 56 72 88 104 120 136 152 168 184 200 216 232 248 252                  0 LSB               0.001 LSB
+==========  ================================================================================  ==================  ===============
+
+Every one of the 18 codes is the ideal code of its input at both signs, the
+same codes as with the thresholds in place: moving the thresholds of four
+stages by up to 150 mV costs nothing at ss_cold on transistors. The
+end-point error is the staircase's deviation from its end-point line, under
+the 1 LSB limit of dc_linearity. The two runs took 1447 CPU-seconds together
+(12.1 minutes on two cores, with the machine otherwise nearly idle).
