@@ -14,7 +14,7 @@ Eheld held 0 vol='(4*(v(xmdac1.fp) - v(xmdac1.fn)) + 2*(v(xmdac1.ap) - v(xmdac1.
 .control
 set num_threads=1
 save v(held) v(p1e)
-tran 0.5n 14.1u
+tran 0.5n 14.1u 0 5n
 linearize v(held) v(p1e)
 set wr_singlescale
 set wr_vecnames

@@ -6,8 +6,10 @@ The converter is signed off at three locked corners: tt, ss_cold (ss, 1.7 V,
 -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors
 and capacitors low). The ranges of the specification also allow the crossings
 below, where one condition sits at the opposite extreme. Each block's shortest
-bench was run once at each of them by ``make -j3 crossings``, outside CI, on
-the tree of commit 617ba0c. Stage 1 (kunar_mdac1 with its kunar_ota1) is the
+bench was run once at each of them by ``make -j5 crossings``, outside CI, on
+the tree of commit 0a5e8b5 (some bias_startup runs still simulated 40 us
+where that commit simulates 20 us; the settled means of the two windows
+agree to 0.0001 % at every locked corner). Stage 1 (kunar_mdac1 with its kunar_ota1) is the
 layout extracted by Magic with its capacitances wherever a bench holds it
 (mdac1_gain, wake_cmfb); every other block is its schematic.
 
@@ -72,43 +74,43 @@ Every row that these benches judge is met at all seven crossings except the
 two preset rows, bias_preset_error and ladder_preset_error, which already miss
 at the locked corners and are listed in ``signoff/pending``. At the crossings
 they miss at five and three points, worst at slow_hot_low: OTA1's bias current
-is 23.2 % below its final value at the end of PRE and tap T09 is 78.5 mV low.
-Only IB1, the node that feeds stage 1 with the largest preset load, is slow:
-the five other bias currents are within 2.5 % of final there
-(``id_pre2`` to ``id_pre6`` below). The crossings with high resistors are the
+is 23.7 % below its final value at the CLK rise that ends PRE and tap T09 is
+79.1 mV low. IB1, the node that feeds stage 1 with the largest preset load,
+is the slowest by far: the five other bias currents are 2.7 % to 4.7 % below
+final there (``id_pre2`` to ``id_pre6`` against ``ib_ua`` below). The crossings with high resistors are the
 worst, because the bias current, and with it the slew of the IB nodes from
 VDD, is least there (4.3 uA at tt_passives_high against 6.0 uA at
 tt_passives_low). The converter's own wake-up rows hold at every crossing: the
 first sample at code 3, 1 us after EN, equals its settled code and its output
-common mode is within 3.8 mV. These misses are listed in ``signoff/pending``
-under ``crossing_slow_hot_low``, ``crossing_fast_cold_high``,
+common mode is within 2.9 mV of its settled value. These misses are listed
+in ``signoff/pending`` under ``crossing_slow_hot_low``, ``crossing_fast_cold_high``,
 ``crossing_tt_passives_high``, ``crossing_ss_passives_low`` and
 ``crossing_ff_passives_high``. No cell was changed for the crossings.
 
 The smallest margins among the rows met are OTA1's first-stage common-mode
 loop, 47.4 deg at fast_cold_high and fast_hot_low against at least 45 deg, and
 OTA3's differential margin, 63.5 deg at ss_passives_low
-against at least 60 deg. The stage-1 gain error is at most 0.111 % (against
+against at least 60 deg. The stage-1 gain error is at most 0.086 % (against
 0.4 %), and the shorter non-overlap gap of the clock is 1.69 ns at
 fast_cold_high against at least 1 ns.
 
-The table below gives the CPU time of ``make -j3 crossings``, from
-``/usr/bin/time`` around each run, while the 300-sample offset run shared the
-machine (eight runs at once).
+The table below gives the CPU time of ``make -j5 crossings``, from
+``/usr/bin/time`` around each run, while three other runs shared the
+machine (eight at once).
 
 ================  =============  ===========
 Bench             Longest run    Seven runs
 ================  =============  ===========
-bias_startup      144 s          902 s
-clockgen          69 s           430 s
-refladder         91 s           594 s
-comparator        13 s           77 s
-ota1_loop         10 s           62 s
-ota2_loop         6 s            35 s
-ota3_loop         8 s            40 s
-mdac1_gain        188 s          981 s
-wake_cmfb         351 s          2218 s
-total                            89.0 min
+bias_startup      139 s          903 s
+clockgen          68 s           424 s
+refladder         126 s          635 s
+comparator        13 s           82 s
+ota1_loop         12 s           64 s
+ota2_loop         6 s            36 s
+ota3_loop         7 s            39 s
+mdac1_gain        204 s          1012 s
+wake_cmfb         344 s          2237 s
+total                            90.5 min
 ================  =============  ===========
 
 4. Figures
@@ -131,17 +133,17 @@ The table gives the figure of every row at each crossing. A miss is in bold.
 ==============================  ===============  ==================  ==================  ============  ==================  ===============  ==================  ==================
 Row                             Limit            slow_hot_low        fast_cold_high      fast_hot_low  tt_passives_high    tt_passives_low  ss_passives_low     ff_passives_high
 ==============================  ===============  ==================  ==================  ============  ==================  ===============  ==================  ==================
-bias_enable                     at most 1 %      0.3821              0.01988             0.1421        0.07599             0.07255          0.3679              0.2723
+bias_enable                     at most 1 %      0.3825              0.0216              0.1423        0.07364             0.0726           0.3541              0.2715
 bias_power_on                   at most 1 %      0                   0                   0             0                   0                0                   0
-bias_preset_error               at most 1 %      **23.24** (missed)  **2.139** (missed)  0.4265        **7.946** (missed)  0.5607           **1.209** (missed)  **15.04** (missed)
-clock_gap_min                   at least 1 ns    3.01                1.69                2.233         2.284               2.284            2.976               1.853
-clock_gap_max                   at most 4 ns     3.01                1.691               2.234         2.284               2.284            2.976               1.853
-clock_early_lead                at least 0.3 ns  1.181               0.6319              0.8769        0.8851              0.8851           1.154               0.7271
-clockgen_amplify_window_target  at least 92 ns   96.95               98.29               97.74         97.71               97.71            97.02               98.13
-clockgen_current_target         at most 100 uA   54.07               60.2                54.18         57.16               57.16            53.67               60.76
-ladder_preset_error             at most 10 mV    **78.47** (missed)  4.557               2.362         **38.97** (missed)  3.915            7.934               **41.62** (missed)
-refladder_settle_target         at most 10 mV    4.272               1.217               1.463         3.409               1.771            1.882               3.778
-refladder_kickback_target       at most 10 mV    7.497               8.859               8.778         7.762               8.617            8.892               7.816
+bias_preset_error               at most 1 %      **23.71** (missed)  **2.163** (missed)  0.4264        **7.961** (missed)  0.5642           **1.231** (missed)  **15.15** (missed)
+clock_gap_min                   at least 1 ns    3.01                1.687               2.234         2.284               2.284            2.975               1.851
+clock_gap_max                   at most 4 ns     3.01                1.691               2.236         2.284               2.284            2.976               1.853
+clock_early_lead                at least 0.3 ns  1.143               0.6129              0.8485        0.8541              0.8541           1.117               0.7043
+clockgen_amplify_window_target  at least 92 ns   96.98               98.26               97.75         97.68               97.68            96.99               98.13
+clockgen_current_target         at most 100 uA   54.07               60.19               54.18         57.15               57.15            53.67               60.77
+ladder_preset_error             at most 10 mV    **79.05** (missed)  4.773               2.51          **39.61** (missed)  4.018            8.154               **42.86** (missed)
+refladder_settle_target         at most 10 mV    4.043               1.184               1.411         3.084               1.735            1.841               3.103
+refladder_kickback_target       at most 10 mV    7.55                8.867               8.703         7.784               8.634            8.798               7.849
 comparator_delay                at most 3 ns     0.7595              0.4446              0.5358        0.5928              0.5928           0.8584              0.4459
 comparator_decision_target      at most 0        0                   0                   0             0                   0                0                   0
 ota1_phase_margin               at least 60 deg  73.78               67.74               69.1          72.75               70               69.9                71.62
@@ -153,9 +155,9 @@ ota2_vg_phase_margin            at least 45 deg  61.35               54.46      
 ota3_phase_margin               at least 60 deg  68.12               65.03               66.07         68.22               66.16            63.49               68.01
 ota3_cm_phase_margin            at least 45 deg  91.78               87.35               87.38         92.05               86.45            85.9                92.62
 ota3_vg_phase_margin            at least 45 deg  72.35               66.68               66.95         73.33               65.33            63.61               75.21
-stage1_gain_error               at most 0.4 %    0.0061              0.0128              0.1108        0.0754              0.0783           0.048               0.0677
+stage1_gain_error               at most 0.4 %    0.0113              0.0094              0.0662        0.054               0.0859           0.0041              0.0665
 wakeup_negative_full_scale      at most 1 LSB    0                   0                   0             0                   0                0                   0
-wake_cmfb_common_mode           at most 10 mV    2.09                3.81                1.13          1.66                1.52             3.1                 1.51
+wake_cmfb_common_mode           at most 10 mV    2.05                0.89                1.26          0.87                0.75             2.91                2.55
 ==============================  ===============  ==================  ==================  ============  ==================  ===============  ==================  ==================
 
 bias_startup
@@ -166,33 +168,34 @@ The table gives every figure that bias_startup printed as a bare name and value 
 ======================  ============  ==============  ============  ================  ===============  ===============  ================
 Figure                  slow_hot_low  fast_cold_high  fast_hot_low  tt_passives_high  tt_passives_low  ss_passives_low  ff_passives_high
 ======================  ============  ==============  ============  ================  ===============  ===============  ================
-ie_at1                  4.859e-06     5.066e-06       6.637e-06     4.294e-06         6.018e-06        4.95e-06         4.93e-06
-id_at1                  3.736e-06     4.958e-06       6.618e-06     3.955e-06         5.989e-06        4.873e-06        4.198e-06
-ie_at2                  4.855e-06     5.065e-06       6.637e-06     4.293e-06         6.018e-06        4.95e-06         4.927e-06
-id_at2                  4.642e-06     5.046e-06       6.646e-06     4.166e-06         6.013e-06        4.923e-06        4.736e-06
-ie_at3                  4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.95e-06         4.927e-06
-id_at3                  4.735e-06     5.058e-06       6.641e-06     4.239e-06         6.016e-06        4.94e-06         4.829e-06
-ie_at4                  4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.95e-06         4.927e-06
-id_at4                  4.738e-06     5.054e-06       6.642e-06     4.231e-06         6.01e-06         4.938e-06        4.824e-06
-ie_at5                  4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.95e-06         4.927e-06
-id_at5                  4.738e-06     5.057e-06       6.638e-06     4.232e-06         6.012e-06        4.938e-06        4.828e-06
-ie_at6                  4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.95e-06         4.927e-06
-id_at6                  4.739e-06     5.056e-06       6.641e-06     4.231e-06         6.012e-06        4.937e-06        4.83e-06
+ie_at1                  4.86e-06      5.066e-06       6.637e-06     4.294e-06         6.018e-06        4.95e-06         4.931e-06
+id_at1                  3.731e-06     4.957e-06       6.618e-06     3.956e-06         5.989e-06        4.873e-06        4.198e-06
+ie_at2                  4.855e-06     5.065e-06       6.637e-06     4.293e-06         6.018e-06        4.949e-06        4.927e-06
+id_at2                  4.643e-06     5.046e-06       6.646e-06     4.167e-06         6.013e-06        4.922e-06        4.736e-06
+ie_at3                  4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.949e-06        4.927e-06
+id_at3                  4.734e-06     5.058e-06       6.641e-06     4.238e-06         6.016e-06        4.939e-06        4.829e-06
+ie_at4                  4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.949e-06        4.927e-06
+id_at4                  4.738e-06     5.054e-06       6.642e-06     4.231e-06         6.01e-06         4.937e-06        4.825e-06
+ie_at5                  4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.949e-06        4.927e-06
+id_at5                  4.738e-06     5.056e-06       6.638e-06     4.232e-06         6.012e-06        4.937e-06        4.828e-06
+ie_at6                  4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.949e-06        4.927e-06
+id_at6                  4.739e-06     5.056e-06       6.642e-06     4.231e-06         6.012e-06        4.937e-06        4.83e-06
 vdd_e                   1.7           1.9             1.7           1.8               1.8              1.7              1.9
-tpre                    1.501e-06     1.501e-06       1.501e-06     1.501e-06         1.501e-06        1.501e-06        1.501e-06
-id_pre1                 3.74e-06      4.958e-06       6.618e-06     3.954e-06         5.989e-06        4.873e-06        4.197e-06
-ie_pre1                 4.859e-06     5.066e-06       6.637e-06     4.294e-06         6.018e-06        4.951e-06        4.93e-06
-id_pre2                 4.642e-06     5.046e-06       6.646e-06     4.166e-06         6.013e-06        4.923e-06        4.735e-06
-ie_pre2                 4.855e-06     5.065e-06       6.637e-06     4.293e-06         6.018e-06        4.95e-06         4.927e-06
-id_pre3                 4.735e-06     5.058e-06       6.641e-06     4.239e-06         6.016e-06        4.94e-06         4.829e-06
-ie_pre3                 4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.95e-06         4.927e-06
-id_pre4                 4.738e-06     5.054e-06       6.642e-06     4.231e-06         6.01e-06         4.938e-06        4.824e-06
-ie_pre4                 4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.95e-06         4.927e-06
-id_pre5                 4.738e-06     5.056e-06       6.638e-06     4.232e-06         6.012e-06        4.938e-06        4.828e-06
-ie_pre5                 4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.95e-06         4.927e-06
-id_pre6                 4.739e-06     5.056e-06       6.642e-06     4.231e-06         6.012e-06        4.937e-06        4.83e-06
-ie_pre6                 4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.95e-06         4.927e-06
-ve_at                   0.269         0.3313          0.3206        0.3055            0.2916           0.1168           0.5324
+tpre                    1.505e-06     1.503e-06       1.5e-06       1.504e-06         1.504e-06        1.505e-06        1.503e-06
+tedge                   1.5e-06       1.5e-06         1.5e-06       1.5e-06           1.5e-06          1.5e-06          1.5e-06
+id_pre1                 3.717e-06     4.956e-06       6.618e-06     3.953e-06         5.988e-06        4.872e-06        4.191e-06
+ie_pre1                 4.86e-06      5.065e-06       6.637e-06     4.294e-06         6.018e-06        4.95e-06         4.93e-06
+id_pre2                 4.644e-06     5.046e-06       6.646e-06     4.166e-06         6.012e-06        4.921e-06        4.735e-06
+ie_pre2                 4.855e-06     5.065e-06       6.637e-06     4.293e-06         6.018e-06        4.949e-06        4.927e-06
+id_pre3                 4.735e-06     5.058e-06       6.641e-06     4.237e-06         6.015e-06        4.939e-06        4.828e-06
+ie_pre3                 4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.949e-06        4.927e-06
+id_pre4                 4.739e-06     5.054e-06       6.642e-06     4.231e-06         6.01e-06         4.937e-06        4.824e-06
+ie_pre4                 4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.949e-06        4.927e-06
+id_pre5                 4.738e-06     5.056e-06       6.638e-06     4.232e-06         6.012e-06        4.937e-06        4.827e-06
+ie_pre5                 4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.949e-06        4.927e-06
+id_pre6                 4.739e-06     5.055e-06       6.642e-06     4.231e-06         6.011e-06        4.936e-06        4.829e-06
+ie_pre6                 4.854e-06     5.065e-06       6.637e-06     4.292e-06         6.018e-06        4.949e-06        4.927e-06
+ve_at                   0.2688        0.3314          0.3206        0.3055            0.2915           0.1164           0.5323
 ip_at1                  4.873e-06     5.066e-06       6.647e-06     4.295e-06         6.022e-06        4.932e-06        4.94e-06
 ip_at2                  4.873e-06     5.066e-06       6.647e-06     4.295e-06         6.022e-06        4.932e-06        4.94e-06
 ip_at3                  4.873e-06     5.066e-06       6.647e-06     4.295e-06         6.022e-06        4.932e-06        4.94e-06
@@ -200,16 +203,16 @@ ip_at4                  4.873e-06     5.066e-06       6.647e-06     4.295e-06   
 ip_at5                  4.873e-06     5.066e-06       6.647e-06     4.295e-06         6.022e-06        4.932e-06        4.94e-06
 ip_at6                  4.873e-06     5.066e-06       6.647e-06     4.295e-06         6.022e-06        4.932e-06        4.94e-06
 vp_at                   0.2883        0.3211          0.2788        0.3248            0.2871           0.1297           0.4987
-enable_error_pct        0.3821        0.01988         0.1421        0.07599           0.07255          0.3679           0.2723
-enable_ota_error_pct    23.33         2.135           0.4263        7.931             0.5578           1.211            15.01
-preset_error_pct        23.24         2.139           0.4265        7.946             0.5607           1.209            15.04
-preset_sink_error_pct   0.3832        0.02067         0.1424        0.07673           0.07258          0.3682           0.2729
-preset_ns               501.2         500.8           500.8         500.8             500.7            501.1            500.9
+enable_error_pct        0.3825        0.0216          0.1423        0.07364           0.0726           0.3541           0.2715
+enable_ota_error_pct    23.43         2.148           0.4257        7.906             0.5565           1.207            15.01
+preset_error_pct        23.71         2.163           0.4264        7.961             0.5642           1.231            15.15
+preset_sink_error_pct   0.3792        0.02481         0.1434        0.07636           0.07268          0.3497           0.2753
+preset_ns               505.2         502.9           500.2         503.8             503.9            505              503.3
 power_on_error_pct      0             0               0             0                 0                0                0
 ib_ua                   4.873         5.066           6.647         4.295             6.022            4.932            4.94
 vcmi_v                  0.2883        0.3211          0.2788        0.3248            0.2871           0.1297           0.4986
-vcmi_error_mv           19.36         10.22           41.84         19.37             4.486            12.9             33.74
-vcmi_overshoot_mv       105.5         186.3           175.1         39.55             97.36            70.47            119.1
+vcmi_error_mv           19.52         10.31           41.85         19.29             4.391            13.27            33.62
+vcmi_overshoot_mv       105.7         187.8           174.3         37.92             98.45            79.32            117.5
 vcmi_power_on_error_mv  0             0               0             0                 0                0                0
 vcmi_target_error_mv    -66.03        -76.85          -114.9        -57.77            -95.51           -32.59           -95.02
 vcmi_bulk_vdd_error_mv  5.938         -10.29          -41.54        11.71             -26.03           32.33            -21.66
@@ -225,36 +228,36 @@ The table gives every figure that clockgen printed as a bare name and value at e
 =========================  ============  ==============  ============  ================  ===============  ===============  ================
 Figure                     slow_hot_low  fast_cold_high  fast_hot_low  tt_passives_high  tt_passives_low  ss_passives_low  ff_passives_high
 =========================  ============  ==============  ============  ================  ===============  ===============  ================
-p2f                        8.524e-07     8.515e-07       8.519e-07     8.519e-07         8.519e-07        8.523e-07        8.516e-07
-p2ef                       8.513e-07     8.508e-07       8.51e-07      8.51e-07          8.51e-07         8.512e-07        8.509e-07
-p1r                        8.555e-07     8.532e-07       8.541e-07     8.542e-07         8.542e-07        8.553e-07        8.535e-07
-p1er                       8.552e-07     8.53e-07        8.539e-07     8.54e-07          8.54e-07         8.551e-07        8.533e-07
-p1ef                       9.512e-07     9.509e-07       9.51e-07      9.51e-07          9.51e-07         9.512e-07        9.509e-07
-p1f                        9.524e-07     9.515e-07       9.519e-07     9.519e-07         9.519e-07        9.523e-07        9.516e-07
-p2r                        9.554e-07     9.532e-07       9.541e-07     9.542e-07         9.542e-07        9.553e-07        9.535e-07
-p2er                       9.552e-07     9.53e-07        9.539e-07     9.54e-07          9.54e-07         9.551e-07        9.533e-07
+p2f                        8.523e-07     8.514e-07       8.518e-07     8.518e-07         8.518e-07        8.522e-07        8.516e-07
+p2ef                       8.512e-07     8.508e-07       8.509e-07     8.51e-07          8.51e-07         8.511e-07        8.508e-07
+p1r                        8.553e-07     8.531e-07       8.54e-07      8.541e-07         8.541e-07        8.552e-07        8.534e-07
+p1er                       8.551e-07     8.529e-07       8.539e-07     8.539e-07         8.539e-07        8.55e-07         8.533e-07
+p1ef                       9.512e-07     9.508e-07       9.509e-07     9.51e-07          9.51e-07         9.511e-07        9.509e-07
+p1f                        9.523e-07     9.514e-07       9.518e-07     9.518e-07         9.518e-07        9.523e-07        9.516e-07
+p2r                        9.553e-07     9.531e-07       9.54e-07      9.541e-07         9.541e-07        9.552e-07        9.534e-07
+p2er                       9.551e-07     9.53e-07        9.539e-07     9.54e-07          9.54e-07         9.55e-07         9.533e-07
 p2f2                       1.052e-06     1.051e-06       1.052e-06     1.052e-06         1.052e-06        1.052e-06        1.052e-06
-ckor                       9.513e-07     9.509e-07       9.511e-07     9.511e-07         9.511e-07        9.514e-07        9.51e-07
-ckof                       8.554e-07     8.531e-07       8.54e-07      8.541e-07         8.541e-07        8.551e-07        8.534e-07
-cker                       8.514e-07     8.509e-07       8.511e-07     8.511e-07         8.511e-07        8.514e-07        8.51e-07
+ckor                       9.513e-07     9.509e-07       9.51e-07      9.511e-07         9.511e-07        9.513e-07        9.509e-07
+ckof                       8.553e-07     8.53e-07        8.54e-07      8.54e-07          8.54e-07         8.55e-07         8.534e-07
+cker                       8.513e-07     8.508e-07       8.51e-07      8.511e-07         8.511e-07        8.513e-07        8.509e-07
 ckef                       9.553e-07     9.531e-07       9.54e-07      9.541e-07         9.541e-07        9.551e-07        9.534e-07
 vdd_v                      0.85          0.95            0.85          0.9               0.9              0.85             0.95
 enr                        1.303e-07     1.303e-07       1.303e-07     1.303e-07         1.303e-07        1.303e-07        1.303e-07
-pref                       6.513e-07     6.509e-07       6.51e-07      6.511e-07         6.511e-07        6.513e-07        6.509e-07
-gap_min_ns                 3.01          1.69            2.233         2.284             2.284            2.976            1.853
-gap_max_ns                 3.01          1.691           2.234         2.284             2.284            2.976            1.853
-lead_min_ns                1.181         0.6319          0.8769        0.8851            0.8851           1.154            0.7271
-lead_max_ns                1.182         0.6327          0.8777        0.8852            0.8852           1.156            0.7294
-early_rise_skew_ns         0.2443        0.144           0.1822        0.1907            0.1907           0.237            0.1583
-high_min_ns                96.95         98.29           97.74         97.71             97.71            97.02            98.13
-cko_skew_ns                0.1264        0.0748          0.0751        0.1021            0.1021           0.1948           0.0523
-cko_fall_skew_ns           0.1029        0.0751          0.0732        0.0948            0.0948           0.1686           0.0558
-edge_max_ns                0.8606        0.5833          0.6816        0.7189            0.7189           0.9558           0.5887
-pre_width_ns               521.1         520.6           520.8         520.8             520.8            521              520.7
-current_ua                 54.07         60.2            54.18         57.16             57.16            53.67            60.76
-disabled_high_max_v        2.795e-06     3.037e-06       3.445e-06     3.084e-06         3.084e-06        3.161e-06        3.487e-06
+pref                       6.557e-07     6.532e-07       6.543e-07     6.543e-07         6.543e-07        6.554e-07        6.536e-07
+gap_min_ns                 3.01          1.687           2.234         2.284             2.284            2.975            1.851
+gap_max_ns                 3.01          1.691           2.236         2.284             2.284            2.976            1.853
+lead_min_ns                1.143         0.6129          0.8485        0.8541            0.8541           1.117            0.7043
+lead_max_ns                1.155         0.6133          0.8577        0.8629            0.8629           1.122            0.7106
+early_rise_skew_ns         0.2218        0.1328          0.1661        0.1731            0.1731           0.2163           0.1441
+high_min_ns                96.98         98.26           97.75         97.68             97.68            96.99            98.13
+cko_skew_ns                0.1241        0.0717          0.0736        0.1               0.1              0.1924           0.0506
+cko_fall_skew_ns           0.081         0.0654          0.0575        0.0774            0.0774           0.149            0.042
+edge_max_ns                0.8614        0.5834          0.6813        0.7189            0.7189           0.9564           0.5892
+pre_width_ns               525.4         523             524           524.1             524.1            525.2            523.4
+current_ua                 54.07         60.19           54.18         57.15             57.15            53.67            60.77
+disabled_high_max_v        3.37e-06      5.715e-06       4.112e-06     3.198e-06         3.198e-06        3.433e-06        4.464e-06
 disabled_complement_min_v  1.7           1.9             1.7           1.8               1.8              1.7              1.9
-disabled_current_ua        0.3578        0.3991          0.4082        0.378             0.378            0.3332           0.4816
+disabled_current_ua        0.1526        0.1627          0.1903        0.1555            0.1555           0.1377           0.24
 =========================  ============  ==============  ============  ================  ===============  ===============  ================
 
 refladder
@@ -267,36 +270,37 @@ Figure               slow_hot_low  fast_cold_high  fast_hot_low  tt_passives_hig
 ===================  ============  ==============  ============  ================  ===============  ===============  ================
 supply               1.7           1.9             1.7           1.8               1.8              1.7              1.9
 tper                 2e-07         2e-07           2e-07         2e-07             2e-07            2e-07            2e-07
-tpre                 5.013e-07     5.008e-07       5.01e-07      5.01e-07          5.01e-07         5.012e-07        5.009e-07
-f07                  0.6975        0.6996          0.6995        0.698             0.6992           0.6992           0.6978
-f08                  0.7964        0.7994          0.7992        0.7972            0.7988           0.7988           0.7969
-f09                  0.8957        0.8991          0.8989        0.8966            0.8985           0.8984           0.8962
-f10                  0.996         0.999           0.9987        0.9968            0.9984           0.9983           0.9965
+tpre                 5.053e-07     5.03e-07        5.039e-07     5.04e-07          5.04e-07         5.051e-07        5.034e-07
+tedge                5.003e-07     5.003e-07       5.003e-07     5.003e-07         5.003e-07        5.003e-07        5.003e-07
+f07                  0.6976        0.6996          0.6995        0.6982            0.6993           0.6993           0.6982
+f08                  0.7966        0.7994          0.7993        0.7975            0.7989           0.7989           0.7974
+f09                  0.896         0.8992          0.899         0.8969            0.8986           0.8985           0.8969
+f10                  0.9962        0.999           0.9988        0.9971            0.9984           0.9983           0.9971
 f11                  1.097         1.099           1.099         1.097             1.098            1.098            1.097
-e07                  0.6566        0.697           0.698         0.6762            0.6971           0.6948           0.6725
-e08                  0.736         0.7956          0.7972        0.7658            0.7957           0.7925           0.7613
-e09                  0.8173        0.8945          0.8965        0.8576            0.8946           0.8905           0.8546
-e10                  0.9355        0.9952          0.9967        0.9653            0.9952           0.9919           0.9609
-e11                  1.056         1.096           1.097         1.075             1.096            1.094            1.072
-tkick                8.012e-07     8.008e-07       8.01e-07      8.01e-07          8.01e-07         8.012e-07        8.009e-07
-tcke                 9.012e-07     9.008e-07       9.01e-07      9.01e-07          9.01e-07         9.012e-07        9.009e-07
-p07                  0.6938        0.6993          0.6996        0.6972            0.6991           0.6988           0.6967
-p08                  0.7911        0.7989          0.7993        0.796             0.7987           0.7982           0.7953
-p09                  0.8893        0.8985          0.899         0.8951            0.8983           0.8977           0.8943
-p10                  0.9907        0.9985          0.9988        0.9956            0.9982           0.9976           0.995
-p11                  1.093         1.098           1.099         1.096             1.098            1.098            1.096
-kafter               0.01355       0.006456        0.009006      0.01134           0.01014          0.01003          0.01462
-knext                0.006413      0.0005441       0.0001096     0.001469          0.000253         0.0007728        0.001882
-kpair                0.007497      0.008859        0.008778      0.007762          0.008617         0.008892         0.007816
-preset_tap_error_mv  78.47         4.557           2.362         38.97             3.915            7.934            41.62
-preset_ns            451.3         450.8           451           451               451              451.2            450.9
-tap_error_mv         4.272         1.217           1.463         3.409             1.771            1.882            3.778
-kick_mv              38.78         46.4            50.83         39.05             47.16            41.22            43.58
-kick_5ns_mv          13.55         6.456           9.006         11.34             10.14            10.03            14.62
-kick_next_edge_mv    6.413         0.5441          0.1096        1.469             0.253            0.7728           1.882
-threshold_kick_mv    7.497         8.859           8.778         7.762             8.617            8.892            7.816
-ladder_ua            11.32         13.39           12.62         10.95             13.23            13.98            10.55
-ladder_kohm          70.5          59.6            63.23         72.9              60.31            57.05            75.69
+e07                  0.6565        0.697           0.698         0.676             0.697            0.6948           0.6722
+e08                  0.7358        0.7956          0.7971        0.7655            0.7957           0.7923           0.7609
+e09                  0.8169        0.8945          0.8965        0.8573            0.8945           0.8904           0.854
+e10                  0.9352        0.9952          0.9966        0.9651            0.9952           0.9918           0.9605
+e11                  1.055         1.096           1.097         1.075             1.096            1.094            1.071
+tkick                8.012e-07     8.008e-07       8.009e-07     8.01e-07          8.01e-07         8.011e-07        8.008e-07
+tcke                 9.012e-07     9.008e-07       9.009e-07     9.009e-07         9.009e-07        9.011e-07        9.008e-07
+p07                  0.695         0.7001          0.7003        0.6987            0.6999           0.6994           0.699
+p08                  0.7929        0.8             0.8003        0.798             0.7997           0.7991           0.7985
+p09                  0.8914        0.8999          0.9002        0.8976            0.8996           0.8988           0.898
+p10                  0.9924        0.9996          0.9998        0.9977            0.9993           0.9986           0.9981
+p11                  1.094         1.099           1.099         1.098             1.099            1.098            1.098
+kafter               0.01368       0.006711        0.008775      0.0114            0.01018          0.01027          0.01505
+knext                0.004635      0.0007238       0.001219      0.0005872         0.0009845        0.0002567        0.00118
+kpair                0.00755       0.008867        0.008703      0.007784          0.008634         0.008798         0.007849
+preset_tap_error_mv  79.05         4.773           2.51          39.61             4.018            8.154            42.86
+preset_ns            455.3         453             453.9         454               454              455.1            453.4
+tap_error_mv         4.043         1.184           1.411         3.084             1.735            1.841            3.103
+kick_mv              38.56         46.97           51.15         39.11             47.28            41.1             43.54
+kick_5ns_mv          13.68         6.711           8.775         11.4              10.18            10.27            15.05
+kick_next_edge_mv    4.635         0.7238          1.219         0.5872            0.9845           0.2567           1.18
+threshold_kick_mv    7.55          8.867           8.703         7.784             8.634            8.798            7.849
+ladder_ua            11.34         13.38           12.63         10.98             13.26            14.01            10.48
+ladder_kohm          70.4          59.64           63.21         72.69             60.19            56.95            76.22
 ===================  ============  ==============  ============  ================  ===============  ===============  ================
 
 comparator
@@ -387,34 +391,34 @@ The table gives every figure that mdac1_gain printed as a bare name and value at
 ================  ============  ==============  ============  ================  ===============  ===============  ================
 Figure            slow_hot_low  fast_cold_high  fast_hot_low  tt_passives_high  tt_passives_low  ss_passives_low  ff_passives_high
 ================  ============  ==============  ============  ================  ===============  ===============  ================
-vin9              0.78          0.7801          0.7802        0.7798            0.7797           0.7802           0.7801
-vin10             -0.78         -0.7801         -0.7803       -0.7799           -0.7797          -0.7802          -0.7803
-vin11             0.78          0.78            0.7799        0.7798            0.7797           0.7802           0.7801
-vin12             -0.78         -0.78           -0.7802       -0.7796           -0.78            -0.7802          -0.7803
+vin9              0.7799        0.78            0.78          0.7803            0.7804           0.78             0.7799
+vin10             -0.7799       -0.78           -0.7799       -0.7803           -0.7803          -0.78            -0.7797
+vin11             0.7799        0.7799          0.7801        0.7803            0.7803           0.78             0.7797
+vin12             -0.7799       -0.78           -0.7802       -0.7803           -0.7803          -0.78            -0.7798
 t9                1.901e-06     1.901e-06       1.901e-06     1.901e-06         1.901e-06        1.901e-06        1.901e-06
 t10               2.101e-06     2.101e-06       2.101e-06     2.101e-06         2.101e-06        2.101e-06        2.101e-06
 t11               2.301e-06     2.301e-06       2.301e-06     2.301e-06         2.301e-06        2.301e-06        2.301e-06
 t12               2.501e-06     2.501e-06       2.501e-06     2.501e-06         2.501e-06        2.501e-06        2.501e-06
-r9                0.7615        0.7621          0.7617        0.7616            0.762            0.762            0.7616
-r10               -0.7585       -0.758          -0.7577       -0.7584           -0.7579          -0.7582          -0.7582
-r11               0.7615        0.7621          0.7617        0.7616            0.762            0.7621           0.7616
-r12               -0.7585       -0.7578         -0.7577       -0.7584           -0.7579          -0.7581          -0.7582
+r9                0.7615        0.7621          0.7618        0.7618            0.7623           0.7619           0.7615
+r10               -0.7585       -0.7577         -0.7578       -0.7586           -0.758           -0.758           -0.7583
+r11               0.7614        0.7621          0.7618        0.7618            0.7621           0.7619           0.7618
+r12               -0.7585       -0.7577         -0.7578       -0.7586           -0.7579          -0.758           -0.7583
 d9h               1.7           1.9             1.7           1.8               1.8              1.7              1.9
 d9l               1.7           1.9             1.7           1.8               1.8              1.7              1.9
-d10h              -1.532e-06    2.31e-06        3.291e-06     -1.209e-06        2.84e-06         2.665e-06        6.355e-07
-d10l              -1.122e-06    1.919e-06       2.801e-06     -9.318e-07        2.382e-06        2.17e-06         6.264e-07
+d10h              -1.46e-06     2.146e-06       3.297e-06     -1.166e-06        2.977e-06        2.665e-06        7.375e-07
+d10l              -1.061e-06    1.788e-06       2.878e-06     -8.922e-07        2.499e-06        2.183e-06        6.801e-07
 r9_60             0.7609        0.762           0.7617        0.761             0.7618           0.7618           0.7611
-r10_60            -0.7578       -0.7576         -0.7577       -0.7576           -0.7577          -0.7579          -0.7574
-r9_70             0.7612        0.7618          0.7616        0.7614            0.7617           0.7617           0.7615
-r10_70            -0.7582       -0.7574         -0.7575       -0.7582           -0.7576          -0.7578          -0.7581
-r9_80             0.7613        0.7619          0.7616        0.7614            0.7617           0.7617           0.7614
-r10_80            -0.7583       -0.7574         -0.7576       -0.7583           -0.7576          -0.7578          -0.758
-gain_error_a_pct  0.0004        0.0128          0.1108        -0.0376           -0.0783          0.0418           0.0677
-gain_error_b_pct  0.0061        0.0101          0.0578        -0.0754           -0.0261          0.048            0.0669
-gain_error_pct    0.0061        0.0128          0.1108        0.0754            0.0783           0.048            0.0677
-error_60ns_pct    0.0835        0.0449          0.1147        0.0592            -0.0582          0.0763           0.1486
-error_70ns_pct    0.029         0.0698          0.1306        -0.0115           -0.0398          0.0846           0.076
-error_80ns_pct    0.0238        0.0645          0.1248        -0.0136           -0.0441          0.0878           0.0857
+r10_60            -0.7578       -0.7576         -0.7577       -0.7576           -0.7577          -0.7579          -0.7575
+r9_70             0.7612        0.7619          0.7616        0.7614            0.7617           0.7617           0.7615
+r10_70            -0.7583       -0.7574         -0.7575       -0.7582           -0.7575          -0.7578          -0.7581
+r9_80             0.7613        0.7619          0.7616        0.7614            0.7618           0.7617           0.7614
+r10_80            -0.7583       -0.7575         -0.7576       -0.7582           -0.7576          -0.7578          -0.758
+gain_error_a_pct  -0.0113       0.0094          0.0238        0.054             0.0825           0.004            -0.0442
+gain_error_b_pct  -0.0094       0.0048          0.0662        0.054             0.0859           0.0041           -0.0665
+gain_error_pct    0.0113        0.0094          0.0662        0.054             0.0859           0.0041           0.0665
+error_60ns_pct    0.0682        0.0214          0.0378        0.1749            0.1259           0.0232           0.0407
+error_70ns_pct    0.0153        0.0453          0.0537        0.1045            0.1445           0.0314           -0.0296
+error_80ns_pct    0.0107        0.0397          0.048         0.1025            0.1402           0.0343           -0.0197
 ================  ============  ==============  ============  ================  ===============  ===============  ================
 
 wake_cmfb
@@ -428,8 +432,8 @@ Figure            slow_hot_low  fast_cold_high  fast_hot_low  tt_passives_high  
 wake_code         3             3               3             3                 3                3                3
 settled_code      3             3               3             3                 3                3                3
 wakeup_error_lsb  0             0               0             0                 0                0                0
-cm_error_mv       2.09          3.81            1.13          1.66              1.52             3.1              1.51
-cm_worst_stage    1             3               3             1                 1                1                1
+cm_error_mv       2.05          0.89            1.26          0.87              0.75             2.91             2.55
+cm_worst_stage    6             1               1             1                 1                2                1
 ================  ============  ==============  ============  ================  ===============  ===============  ================
 
 .. crossings_record.py end
