@@ -313,8 +313,9 @@ not be made otherwise.
 - sampling_hd3 is judged at ss_cold alone, with its reason in the row: the
   figure is set by the input gates' on-resistance, and the other corners
   read more than 20 dB below the limit. Its step is bounded at 5 ns, which
-  halves its run (13 CPU-minutes with the drawn stage 1) and moved the figure
-  from -65.13 dBc to -65.37 dBc at ss_cold.
+  halves its run (13 minutes, nearly alone, in the CI run of commit 0a5e8b5;
+  6.0 minutes under full load in that of 9d589e5) and moved the figure from
+  -65.13 dBc to -65.70 dBc at ss_cold.
 
 5. Open findings of this build
 ==============================
