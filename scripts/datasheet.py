@@ -1,0 +1,202 @@
+# ============================================================================
+# datasheet.py   datasheet table and curves from a sign-off run
+# ============================================================================
+"""Writes doc/datasheet_figures.rst and the datasheet's curves from the spec
+folder of one `signoff run signoff/kunar.toml` (values.csv and run logs)."""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import staircase  # noqa: E402
+from measurement import MeasureError  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# ----------------------------------------------------------------------------
+# Rows of the electrical characteristics, in datasheet order
+# ----------------------------------------------------------------------------
+
+ROWS = [
+    ("sndr",                 "SNDR, 2.4 MHz input, 5 MS/s"),
+    ("sndr_10msps",          "SNDR, 2.4 MHz input, 10 MS/s"),
+    ("dc_linearity",         "Code error from the end-point line, 16 inputs"),
+    ("model_agreement",      "Model against transistor codes, 16 inputs"),
+    ("input_offset",         "Input-referred offset, 3 sigma of 30 samples"),
+    ("stage1_gain_error",    "Stage-1 residue gain error, full-scale residue"),
+    ("wakeup",               "First sample 1 us after EN, from its settled code"),
+    ("power",                "Power at 5 MS/s, supply and references"),
+    ("powerdown_current",    "Power-down current, clock stopped"),
+    ("ota1_phase_margin",    "OTA1 differential phase margin"),
+    ("ota2_phase_margin",    "OTA2 differential phase margin"),
+    ("ota3_phase_margin",    "OTA3 differential phase margin"),
+    ("ota1_cm_phase_margin", "OTA1 common-mode phase margin"),
+    ("bias_enable",          "Bias current error 500 ns after EN"),
+    ("bias_power_on",        "Bias current error 2 us after a supply ramp"),
+    ("sampling_hd3",         "Third harmonic held by the stage-1 array"),
+    ("output_common_mode",   "Output common mode of every stage from 0.9 V"),
+    ("flow_setup_slack",     "Logic setup slack, slow and fast, 5 % derate"),
+    ("flow_hold_slack",      "Logic hold slack, slow and fast, 5 % derate"),
+    ("logic_power",          "Logic power at 5 MHz, routed"),
+]
+
+SOURCES = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted",
+           "c": "extracted", "model": "model"}
+
+
+# ----------------------------------------------------------------------------
+# Reading the run
+# ----------------------------------------------------------------------------
+
+def read_values(path):
+    """Row name to a list of (corner, condition, value, unit, netlist)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no values.csv")
+    rows = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit",
+                                             "netlist"} <= set(reader.fieldnames):
+            raise MeasureError(f"{path}: not a signoff values.csv")
+        for line in reader:
+            where = line["where"].split()
+            if not where:
+                raise MeasureError(f"{path}: row {line['row']} has no corner")
+            try:
+                value = float(line["value"])
+            except ValueError as error:
+                raise MeasureError(f"{path}: row {line['row']}: {line['value']!r}") from error
+            rows.setdefault(line["row"], []).append(
+                (where[0], " ".join(where[1:]), value, line["unit"], line["netlist"]))
+    if not rows:
+        raise MeasureError(f"{path}: holds no rows")
+    return rows
+
+
+def read_limits(*paths):
+    limits = {}
+    for path in paths:
+        data = tomllib.loads(Path(path).read_text())
+        for row in data.get("spec", []):
+            limits[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""))
+    return limits
+
+
+def limit_text(limit):
+    low, high, unit = limit
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    return f"at least {low:g}"
+
+
+def typical(entries):
+    """The tt value at 27 C where a row sweeps temperature, else the first tt one."""
+    at_tt = [entry for entry in entries if entry[0] == "tt"]
+    nominal = [entry for entry in at_tt if "temp=27" in entry[1] or not entry[1]]
+    chosen = nominal or at_tt
+    return chosen[0][2] if chosen else None
+
+
+def source_of(entries):
+    kinds = sorted({SOURCES.get(entry[4], entry[4]) for entry in entries})
+    return ", ".join(kinds)
+
+
+def number(value):
+    if value is None:
+        return "--"
+    return f"{value:.4g}"
+
+
+def table_lines(values, limits, run_name):
+    lines = [f".. Generated by scripts/datasheet.py from {run_name}; do not edit.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Parameter", "     - Min", "     - Typ", "     - Max",
+             "     - Unit", "     - Limit", "     - Source"]
+    for name, label in ROWS:
+        entries = values.get(name)
+        if not entries or name not in limits:
+            continue
+        figures = [entry[2] for entry in entries]
+        lines += [f"   * - {label}",
+                  f"     - {number(min(figures))}",
+                  f"     - {number(typical(entries))}",
+                  f"     - {number(max(figures))}",
+                  f"     - {entries[0][3]}",
+                  f"     - {limit_text(limits[name])}",
+                  f"     - {source_of(entries)}"]
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Curves
+# ----------------------------------------------------------------------------
+
+CODES = re.compile(r"^codes:((?:\s+\d+)+)\s*$", re.MULTILINE)
+
+
+def staircase_codes(spec, corner):
+    log = Path(spec) / "adc_dc" / corner / "post.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: missing")
+    found = CODES.findall(log.read_text())
+    if len(found) != 1:
+        raise MeasureError(f"{log}: expected one line of codes, found {len(found)}")
+    codes = [int(code) for code in found[0].split()]
+    if len(codes) != len(staircase.STAIRCASE.level_codes):
+        raise MeasureError(f"{log}: {len(codes)} codes")
+    return codes
+
+
+def plot_staircase(spec, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    volts = np.array(staircase.STAIRCASE.levels)
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)
+    for corner, marker in zip(CORNERS, ("o", "v", "^")):
+        axes.plot(volts, staircase_codes(spec, corner), marker, fillstyle="none",
+                  label=corner)
+    line = (np.linspace(-0.8, 0.8, 2) + 0.8) / staircase.LSB - 0.5
+    axes.plot(np.linspace(-0.8, 0.8, 2), line, "k-", linewidth=0.6, label="ideal")
+    axes.set_xlabel("differential input (V)")
+    axes.set_ylabel("output code")
+    axes.set_title("Staircase transfer, transistors", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("spec", help="spec folder of a signoff run of kunar.toml")
+    parser.add_argument("--run", required=True, help="name of the run, for the table's note")
+    parser.add_argument("--table", default="doc/datasheet_figures.rst")
+    parser.add_argument("--plots", default="doc")
+    args = parser.parse_args(argv)
+
+    try:
+        values = read_values(Path(args.spec) / "values.csv")
+        limits = read_limits("signoff/kunar.limits.toml", "signoff/kunar.toml")
+        Path(args.table).write_text("\n".join(table_lines(values, limits, args.run)) + "\n")
+        plot_staircase(args.spec, Path(args.plots) / "datasheet_staircase.png")
+    except MeasureError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

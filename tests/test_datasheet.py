@@ -1,0 +1,49 @@
+# ============================================================================
+# test_datasheet.py   datasheet table from a values.csv
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import datasheet  # noqa: E402
+from measurement import MeasureError  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_min_typ_max_in_both_orders(tmp_path):
+    for order in ([("ss_cold temp=-40", "3.5"), ("tt temp=27", "1.25"), ("ff_hot temp=85", "-2")],
+                  [("ff_hot temp=85", "-2"), ("tt temp=27", "1.25"), ("ss_cold temp=-40", "3.5")]):
+        text = HEADER + "".join(f"power,{where},{value},mW,schematic\n" for where, value in order)
+        values = datasheet.read_values(write(tmp_path, text))
+        lines = datasheet.table_lines(values, {"power": (None, 2.5, "mW")}, "run")
+        row = lines[lines.index("   * - Power at 5 MS/s, supply and references"):][:8]
+        assert row[1:4] == ["     - -2", "     - 1.25", "     - 3.5"]
+        assert row[5] == "     - at most 2.5"
+
+
+def test_typical_is_tt_at_27_c(tmp_path):
+    text = HEADER + ("x,tt temp=-40,1,deg,schematic\nx,tt temp=27,2,deg,schematic\n"
+                     "x,tt temp=85,3,deg,schematic\n")
+    assert datasheet.typical(datasheet.read_values(write(tmp_path, text))["x"]) == 2
+
+
+@pytest.mark.parametrize("text", ["", "row,where\nx,tt\n", HEADER + "x,tt,abc,mV,schematic\n",
+                                  HEADER + "x,,1,mV,schematic\n", HEADER])
+def test_garbled_values_fail(tmp_path, text):
+    with pytest.raises(MeasureError):
+        datasheet.read_values(write(tmp_path, text))
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet.read_values(tmp_path / "values.csv")
