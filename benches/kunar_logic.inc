@@ -1,12 +1,13 @@
 * kunar_logic.inc   kunar_digital in Icarus through d_cosim, with its bridges
 
 Vrst   rst_n   0  pwl(0 0 5n 0 5.5n {vdd})
+Vrate  rate    0  0
 
-Alogic_in [clk en rst_n D1H D1L D2H D2L D3H D3L D4H D4L D5H D5L D6H D6L F3 F2 F1]
-+ [lclk len lrst l1h l1l l2h l2l l3h l3l l4h l4l l5h l5l l6h l6l lf3 lf2 lf1] logic_in
+Alogic_in [clk en rate rst_n D1H D1L D2H D2L D3H D3L D4H D4L D5H D5L D6H D6L F3 F2 F1]
++ [lclk len lrate lrst l1h l1l l2h l2l l3h l3l l4h l4l l5h l5l l6h l6l lf3 lf2 lf1] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
-Alogic [lclk len lrst l1h l1l l2h l2l l3h l3l l4h l4l l5h l5l l6h l6l lf3 lf2 lf1]
+Alogic [lclk len lrate lrst l1h l1l l2h l2l l3h l3l l4h l4l l5h l5l l6h l6l lf3 lf2 lf1]
 + [lvalid ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0] logic_model
 .model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kunar_digital_cosim.vvp"]
 

@@ -4,11 +4,10 @@
 
 `timescale 1ns / 1ps
 
-module kunar_digital #(
-    parameter int FCLK_KHZ = 5000
-) (
+module kunar_digital (
     input  logic       CLK,
     input  logic       EN,
+    input  logic       RATE,
     input  logic       RST_N,
     input  logic [1:0] S1,
     input  logic [1:0] S2,
@@ -22,8 +21,9 @@ module kunar_digital #(
 );
 
     // Samples closer than 1 us to the EN rise are never marked valid
-    localparam int WAKE_CYCLES = (FCLK_KHZ + 999) / 1000;
-    localparam int COUNT_BITS  = $clog2(WAKE_CYCLES + 1);
+    localparam int WAKE_CYCLES_5MSPS  = 5;
+    localparam int WAKE_CYCLES_10MSPS = 10;
+    localparam int COUNT_BITS         = $clog2(WAKE_CYCLES_10MSPS + 1);
 
     logic clear_n;
     assign clear_n = RST_N & EN;
@@ -103,14 +103,18 @@ module kunar_digital #(
     // Wake-up count and valid pipeline
     // ------------------------------------------------------------------------
 
-    // A sample is marked valid once WAKE_CYCLES + 1 sampling edges have
+    // A sample is marked valid once the wake count + 1 sampling edges have
     // passed since EN rose; the two synchroniser edges are part of that count.
+    // RATE is a static strap, so it is read without a synchroniser.
     logic [1:0]            en_sync;
     logic [COUNT_BITS-1:0] count;
+    logic [COUNT_BITS-1:0] wake_count;
     logic                  awake;
     logic [3:0]            tag;
 
-    assign awake = en_sync[1] && (count >= COUNT_BITS'(WAKE_CYCLES - 2));
+    assign wake_count = RATE ? COUNT_BITS'(WAKE_CYCLES_10MSPS - 2)
+                             : COUNT_BITS'(WAKE_CYCLES_5MSPS - 2);
+    assign awake      = en_sync[1] && (count >= wake_count);
 
     always_ff @(negedge CLK or negedge clear_n) begin
         if (!clear_n) begin
@@ -120,7 +124,7 @@ module kunar_digital #(
             VALID   <= 1'b0;
         end else begin
             en_sync <= {en_sync[0], 1'b1};
-            if (en_sync[1] && count != COUNT_BITS'(WAKE_CYCLES))
+            if (en_sync[1] && count != COUNT_BITS'(WAKE_CYCLES_10MSPS))
                 count <= count + 1'b1;
             tag   <= {tag[2:0], awake};
             VALID <= tag[3];

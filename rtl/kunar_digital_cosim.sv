@@ -4,18 +4,17 @@
 
 `timescale 1ns / 1ps
 
-module kunar_digital_cosim #(
-    parameter int FCLK_KHZ = 5000
-) (
-    input  logic [17:0] in,
+module kunar_digital_cosim (
+    input  logic [18:0] in,
     output logic [8:0]  out
 );
 
-    // in  = CLK EN RST_N S1 S2 S3 S4 S5 S6 F, most significant first
+    // in  = CLK EN RATE RST_N S1 S2 S3 S4 S5 S6 F, most significant first
     // out = VALID D[7:0]
-    kunar_digital #(.FCLK_KHZ(FCLK_KHZ)) digital (
-        .CLK   (in[17]),
-        .EN    (in[16]),
+    kunar_digital digital (
+        .CLK   (in[18]),
+        .EN    (in[17]),
+        .RATE  (in[16]),
         .RST_N (in[15]),
         .S1    (in[14:13]),
         .S2    (in[12:11]),
