@@ -10,6 +10,7 @@ module tb_kunar_digital;
     parameter     VECTORS  = "tests/cases/digital_vectors.txt";
 
     localparam real PERIOD      = 1.0e6 / FCLK_KHZ;
+    localparam logic RATE       = FCLK_KHZ > 5000;
     localparam int  MAX_SAMPLES = 4096;
 
     logic       clk = 1'b0;
@@ -20,8 +21,8 @@ module tb_kunar_digital;
     logic [7:0] d;
     logic       valid;
 
-    kunar_digital #(.FCLK_KHZ(FCLK_KHZ)) dut (
-        .CLK(clk), .EN(en), .RST_N(rst_n),
+    kunar_digital dut (
+        .CLK(clk), .EN(en), .RATE(RATE), .RST_N(rst_n),
         .S1(s[1]), .S2(s[2]), .S3(s[3]), .S4(s[4]), .S5(s[5]), .S6(s[6]),
         .F(f), .D(d), .VALID(valid)
     );
