@@ -1,0 +1,67 @@
+// ============================================================================
+// kunar_model_pkg.sv   figures, seeded noise and saturation of the model
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+package kunar_model_pkg;
+
+    // ------------------------------------------------------------------------
+    // Figures from plusargs
+    // ------------------------------------------------------------------------
+
+    function automatic real figure(input string name);
+        real value;
+        if (!$value$plusargs({name, "=%f"}, value))
+            $fatal(1, "figure %s missing", name);
+        return value;
+    endfunction
+
+    function automatic string stage_name(input int stage, input string quantity);
+        return $sformatf("stage%0d_%s", stage, quantity);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Seeded generator: splitmix64 seeding, xorshift64* stream
+    // ------------------------------------------------------------------------
+
+    function automatic longint unsigned seed_state(input longint unsigned seed,
+                                                   input longint unsigned stream);
+        longint unsigned z;
+        z = seed * 64'd1000003 + stream + 64'h9E3779B97F4A7C15;
+        z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
+        z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
+        z = z ^ (z >> 31);
+        return (z == 0) ? 64'h1 : z;
+    endfunction
+
+    function automatic real uniform(inout longint unsigned state);
+        state = state ^ (state >> 12);
+        state = state ^ (state << 25);
+        state = state ^ (state >> 27);
+        return real'((state * 64'h2545F4914F6CDD1D) >> 11) / 9007199254740992.0;
+    endfunction
+
+    // Box-Muller; 1 - u keeps the logarithm away from zero
+    function automatic real gaussian(inout longint unsigned state);
+        real u1, u2;
+        u1 = 1.0 - uniform(state);
+        u2 = uniform(state);
+        return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.14159265358979323846 * u2);
+    endfunction
+
+    function automatic real offset_within(inout longint unsigned state, input real bound);
+        return bound * (2.0 * uniform(state) - 1.0);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // OTA swing
+    // ------------------------------------------------------------------------
+
+    function automatic real saturate(input real value, input real swing);
+        if (value > swing)  return swing;
+        if (value < -swing) return -swing;
+        return value;
+    endfunction
+
+endpackage
