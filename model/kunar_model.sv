@@ -23,8 +23,9 @@ module kunar_model #(
         .S1(s1), .S2(s2), .S3(s3), .S4(s4), .S5(s5), .S6(s6), .F(f)
     );
 
-    kunar_digital #(.FCLK_KHZ(FCLK_KHZ)) digital (
-        .CLK(CLK), .EN(EN), .RST_N(RST_N),
+    // the wake count follows the clock the model is built for
+    kunar_digital digital (
+        .CLK(CLK), .EN(EN), .RATE(FCLK_KHZ > 5000), .RST_N(RST_N),
         .S1(s1), .S2(s2), .S3(s3), .S4(s4), .S5(s5), .S6(s6), .F(f),
         .D(D), .VALID(VALID)
     );
