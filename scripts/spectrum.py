@@ -58,3 +58,11 @@ def sndr_db(samples, cycles):
     signal = spectrum[fundamental]
     rest = spectrum.sum() - signal
     return 10 * math.log10(signal / max(rest, 1e-30))
+
+
+def sfdr_db(samples, cycles):
+    """Fundamental against the largest other bin, harmonic or not."""
+    fundamental = signal_bin(samples, cycles)
+    spectrum = power_spectrum(samples)
+    spurs = np.delete(spectrum[1:], fundamental - 1)
+    return 10 * math.log10(spectrum[fundamental] / max(spurs.max(), 1e-30))

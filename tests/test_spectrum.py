@@ -50,3 +50,9 @@ def test_garbled_record_fails():
     samples[5] = math.nan
     with pytest.raises(spectrum.SpectrumError):
         spectrum.harmonic_dbc(samples, 31, 3)
+
+
+def test_spurious_free_range_in_both_orders():
+    assert spectrum.sfdr_db(tone(64, 31, third=1e-3, second=1e-2), 31) == pytest.approx(40.0, abs=0.01)
+    assert spectrum.sfdr_db(tone(64, 31, third=1e-2, second=1e-3), 31) == pytest.approx(40.0, abs=0.01)
+    assert spectrum.sfdr_db(tone(64, 31, third=2e-3), 31) == pytest.approx(53.98, abs=0.01)
