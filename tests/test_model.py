@@ -205,3 +205,22 @@ def test_command_fails_on_bad_figures(work, tmp_path):
     path.write_text(IDEAL.read_text() + "seed = 2\n")
     result = command("--figures", path, "--work", work, "sine")
     assert result.returncode != 0 and result.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# Offset sweep summary
+# ----------------------------------------------------------------------------
+
+def test_sweep_summary_takes_the_worst_seed_in_both_orders():
+    import model_offset_sweep
+
+    def rows(first, second):
+        return [{"comparator_offset_mv": offset, "seed": seed, "sndr_db": sndr, "ideal_error_lsb": error,
+                 "dnl_worst_lsb": 0.0, "missing_codes": missing}
+                for offset in model_offset_sweep.OFFSETS_MV
+                for seed, (sndr, error, missing) in zip((1, 2), (first, second))]
+
+    for first, second in [((49.5, 0, 0), (44.0, 3, 2)), ((44.0, 3, 2), (49.5, 0, 0))]:
+        row = model_offset_sweep.summary(rows(first, second))[0]
+        assert row["sndr_min_db"] == 44.0 and row["sndr_mean_db"] == pytest.approx(46.75)
+        assert row["ideal_error_lsb"] == 3 and row["missing_codes"] == 2
