@@ -83,7 +83,7 @@ the 1 LSB limit of dc_linearity. The two runs took 1447 CPU-seconds together
 
 ``make model-linearity`` runs the real-number model (``model/``, built by
 Verilator at 5 MS/s) through ``scripts/model_run.py linearity`` with the
-figures file ``tests/cases/model_ideal.txt``, on the tree of commit 3ac9387.
+figures file ``tests/cases/model_ideal.txt``, on the tree of commit adf5a8c.
 The input is a slow ramp from 2 LSB below to 2 LSB above full scale
 (+/-0.8 V differential) at 64 samples per LSB, and DNL and INL follow from the
 hits of every code, with INL taken from the end-point line. Every code's
@@ -112,7 +112,7 @@ most of it the Verilator build.
 
 ``make model-offset-sweep`` runs ``scripts/model_offset_sweep.py`` on the
 model with the figures file ``tests/cases/model_ideal.txt``, on the tree of
-commit 3ac9387. The bound of the comparator offsets (``comparator_offset_v``)
+commit adf5a8c. The bound of the comparator offsets (``comparator_offset_v``)
 is stepped from 0 to 250 mV in 10 mV steps, and at each bound ten seeds (1 to
 10) draw the two offsets of every stage uniformly within +/-bound. The flash
 offsets stay at 0. Each case runs the slow ramp of section 3, for the worst
