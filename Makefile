@@ -82,6 +82,11 @@ test-logic: rtl
 	  vvp -n build/rtl/tb_$$fclk.vvp | tee build/rtl/tb_$$fclk.log; \
 	  grep -q "^failures = 0$$" build/rtl/tb_$$fclk.log; \
 	done
+	mkdir -p build/logic
+	$(PYTHON) scripts/logic_bench.py --work build/logic > build/logic/summary.log; \
+	  status=$$?; cat build/logic/summary.log; exit $$status
+	grep -q "^failures = 0$$" build/logic/summary.log
+	grep -q "^reset_unknown_outputs = 0$$" build/logic/summary.log
 
 # ----------------------------------------------------------------------------
 # Sign-off
