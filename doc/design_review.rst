@@ -54,10 +54,11 @@ The following table holds the ten findings of the first review.
        pipeline asynchronously. A sample is marked valid once
        ceil(1 us x fclk) + 1 sampling edges have passed since EN rose, the two
        synchroniser edges included.
-     - ``tests/rtl/tb_kunar_digital.sv`` (``make test-logic``) at 5 and 10 MHz:
-       EN falling at four phases of CLK, CLK stopping high and low 0, 1 and 2
-       edges after EN falls, restarts in both orders. The logic_bench row
-       around the model is not built yet.
+     - logic_bench (``tests/rtl/tb_kunar_logic.sv`` around the model, one
+       build at 5 MHz with RATE low and 10 MHz with RATE high): EN falling at
+       four phases of CLK, CLK stopping high and low 0, 1 and 2 edges after EN
+       falls, restarts in both orders. ``tests/rtl/tb_kunar_digital.sv``
+       (``make test-logic``) repeats the cases on fixed decisions.
    * - 4
      - fin = 2.401 MHz with 4096 points is not coherent, so an ideal quantizer
        reads 14.7 dB.
@@ -217,8 +218,10 @@ and what answers each in this build. Figures name the run that made them.
    * - 18
      - The VALID wake count is fixed when the logic is built.
      - medium
-     - A RATE input is part of the logic work that follows.
-     - Not built yet; listed in ``signoff/pending``.
+     - A RATE input selects a wake count of 5 sampling edges for 5 MS/s or
+       10 for 10 MS/s.
+     - logic_bench runs one build of the logic at both clocks, RATE driven
+       by the bench.
    * - 19
      - The staircase outran its time-out under a full CI load.
      - high

@@ -67,7 +67,12 @@ measured misses listed in `signoff/pending`.
 | Early phase ahead of its late phase | at least 0.3 ns | 0.70 ns | ff_hot | none |
 | Comparator decision at 1 mV overdrive | at most 3 ns | 0.86 ns | ss_cold | none |
 | Stage-1 gain error in `signoff/kunar_mdac1.toml` | at most 0.4 % | 0.091 % | worst of three corners | extracted |
-| SNDR, model agreement, logic bench, flow | see the specification | not built | | model |
+| Logic around the model, failed checks / outputs unknown after reset | 0 / 0 | 0 of 4,379 / 0 of 504 | 5 and 10 MHz, no corner | model |
+| SNDR, model agreement, flow | see the specification | not built | | model |
+
+The logic row comes from `signoff sim signoff/kunar.toml logic --corner tt`,
+run apart from that CI run, with the model's comparator offsets drawn within
+0.1 V (37 stage-1 decisions differ from the ideal ones and are corrected).
 
 The drawn stage 1 covers 37,092 um2, of which OTA1 4,778 um2
 (`doc/kunar_mdac1_layout.png`, made by `make plot`). At typical the staircase
@@ -106,10 +111,14 @@ bench's `minutes`, which is at least twice its longest run there.
 | kunar | ota1_op | 63 | 2.8 | 0.1 | 1 | 25.5 | 26.6 |
 | kunar | switch_ron1, switch_ron2, switch_ron3 | 9 | under 0.1 | under 0.1 | 2 | 26.6 | 26.6 |
 | kunar_mdac1 | mdac1_gain | 3 | 13.0 | 4.5 | 12 | 0.4 | 4.9 |
+| kunar | logic | 1 | 0.2 | 0.2 | 2 | | |
 | | total | 188 | 223 | | | | |
 
-Started and ended are minutes after `.ci/run` began. The tables (gm/ID and
-comparator delay, about 9 CPU-minutes) and the tests run beside the two
+The logic bench was added after that CI run and is left out of the total.
+Its row is the wall time of `signoff sim signoff/kunar.toml logic` with the
+machine at a load average of 3 (10.7 to 14.1 s, most of it the Verilator
+build). Started and ended are minutes after `.ci/run` began. The tables
+(gm/ID and comparator delay, about 9 CPU-minutes) and the tests run beside the two
 sign-off runs, and so do the DRC, LVS and extraction of the drawn stage 1.
 The staircase (adc_dc) is the longest run: 14.9 minutes under load. One
 earlier tt run with the drawn stage 1 had the machine three-quarters loaded
@@ -133,8 +142,8 @@ SystemVerilog, and a short gdstk script for the drawn stage 1.
 | `rtl/` | `kunar_digital` (capture, alignment, correction, VALID) and its d_cosim wrapper |
 | `layout/` | the drawing of `kunar_ota1` and `kunar_mdac1` (`kunar_mdac1.py`, with `kunar_ota1.py` and the device primitives in `devices.py`) and its plot script |
 | `benches/` | ngspice decks, one for each bench of `signoff/kunar.toml` and `signoff/kunar_mdac1.toml`, their shared fixtures, and the generated input schedules and shifted-threshold top level (each says so and names its generator) |
-| `scripts/` | gm/ID and comparator tables, the input schedules, and the measurements that the benches' post scripts print |
-| `tests/` | pytest tests of the measurements and the layout, the Icarus bench of the logic, test cases and planted faults |
+| `scripts/` | gm/ID and comparator tables, the input schedules, the measurements that the benches' post scripts print, and the runner of the logic bench |
+| `tests/` | pytest tests of the measurements and the layout, the benches of the logic (Icarus, the reset test, and Verilator around the model), test cases and planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `records/` | the crossing corners (`crossings.toml`, run by `make crossings`, never by CI) and the figures that those runs wrote |
 | `doc/` | design review findings, records of the runs outside CI, the crossing record, design-failure notes and the layout plot |
@@ -142,8 +151,8 @@ SystemVerilog, and a short gdstk script for the drawn stage 1.
 ## 3. Building and testing
 
 The project needs the machine's EDA tools on the PATH (ngspice 45 with
-d_cosim, Icarus Verilog 13, Yosys, Magic, Netgen, KLayout) and the sky130A kit
-under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command,
+d_cosim, Icarus Verilog 13, Verilator 5, Yosys, Magic, Netgen, KLayout) and
+the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command,
 which judges every row of the specification and the layout's DRC, LVS and
 extraction; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
@@ -151,7 +160,7 @@ OPEN means that everything that failed is on the pending list.
 | Command | Action |
 |---|---|
 | `make` | runs the whole converter at typical and prints its 16 staircase codes |
-| `make test` | runs the pytest tests and the Icarus bench of the logic |
+| `make test` | runs the pytest tests, the Icarus bench of the logic, and the logic bench around the model with the reset test |
 | `make layout` | draws `kunar_ota1` and `kunar_mdac1` into `build/gds/` |
 | `make plot` | redraws `doc/kunar_mdac1_layout.png` from the layout |
 | `make tables` | builds the gm/ID tables and the comparator delay table |
