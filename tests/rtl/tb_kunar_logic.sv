@@ -51,8 +51,9 @@ module tb_kunar_logic;
     real     sample_vin  [MAX_SAMPLES];
     realtime sample_time [MAX_SAMPLES];
 
-    // With unit gains, no offsets and no noise in the residues, the corrected
-    // code is the ideal 8-bit quantisation of the input that stage 1 sampled.
+    // With ideal residues (input gain 2, DAC gain 1, no offset, cubic term or
+    // noise) the corrected code is the ideal 8-bit quantisation of the input
+    // that stage 1 sampled, whatever the comparator offsets within Vref/4.
     function automatic int expected_code(input real value);
         int code;
         code = int'($floor((value + vref) / (2.0 * vref) * 256.0));
