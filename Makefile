@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := rtl/kunar_digital.sv
 COSIM    := build/rtl/kunar_digital_cosim.vvp
 
-.PHONY: all rtl inputs layout plot tables comparator-offset-table redundancy-record model-linearity model-offset-sweep test test-python test-logic check signoff $(SIGNOFF_RUNS) crossings offset-300 clean
+.PHONY: all rtl inputs layout plot tables comparator-offset-table redundancy-record model-figures model-linearity model-offset-sweep test test-python test-logic check signoff $(SIGNOFF_RUNS) crossings offset-300 clean
 
 # ----------------------------------------------------------------------------
 # Whole converter at typical
@@ -55,17 +55,25 @@ redundancy-record: rtl inputs
 	$(SIGNOFF) sim signoff/kunar.toml redundancy_full --corner ss_cold --at shift_sign=-1,1 \
 	  | tee build/records/redundancy_ss_cold.log
 
-# The model runs take figures from a file, by default those of an ideal
-# converter; FIGURES can name one written by the model bench instead.
-FIGURES ?= tests/cases/model_ideal.txt
+# The model records take the block figures that the model bench fits at tt;
+# FIGURES can name another file, such as tests/cases/model_ideal.txt.
+TT_FIGURES := build/records/model_tt_figures.txt
+FIGURES    ?= $(TT_FIGURES)
 
-model-linearity:
+$(TT_FIGURES): | rtl inputs layout
+	mkdir -p build/records
+	$(SIGNOFF) sim signoff/kunar.toml model --corner tt | tee build/records/model_tt.log
+	cp build/signoff/kunar.sim.model/spec/model/tt/figures.txt $@
+
+model-figures: $(TT_FIGURES)
+
+model-linearity: $(FIGURES)
 	mkdir -p build/records
 	$(PYTHON) scripts/model_run.py --figures $(FIGURES) --work build/model linearity \
 	  --csv build/records/model_linearity.csv > build/records/model_linearity.log; \
 	status=$$?; cat build/records/model_linearity.log; exit $$status
 
-model-offset-sweep:
+model-offset-sweep: $(FIGURES)
 	mkdir -p build/records
 	$(PYTHON) scripts/model_offset_sweep.py --figures $(FIGURES) --work build/model \
 	  --csv build/records/model_offset_sweep.csv --plot doc/model_offset_sweep.png \

@@ -67,7 +67,7 @@ The following table holds the ten findings of the first review.
        signal on one bin.
      - ``tests/test_spectrum.py``: an ideal 8-bit quantized sine reads
        49.9 +/- 0.3 dB and non-coherent records are refused. The model bench
-       is not built yet.
+       (sndr, sndr_10msps) uses the same record.
    * - 5
      - Floating CMFB capacitors keep any charge through a long sleep, leaving
        90 mV to 150 mV of common-mode error at the first sample.
@@ -277,8 +277,13 @@ and what answers each in this build. Figures name the run that made them.
    * - 25
      - A model fed one gain would not see distortion.
      - medium
-     - Part of the model work that follows.
-     - Not built yet; listed in ``signoff/pending``.
+     - The model bench fits each stage's input gain, DAC gain, cubic term and
+       offset to residues of a transistor run of stages 1 to 3 on the
+       2.4 MHz sine, takes stage 1's held third harmonic from the same run,
+       and saturates residues at the OTA's swing.
+     - ``tests/test_model.py``: -45 dBc HD3 planted in stage 1 reads below
+       47 dB and a stage-2 gain of 3 reads low without a crash; the planted
+       fault mdac2_feedback_cap is caught by sndr.
 
 4. Changes made in the build
 ============================
@@ -319,6 +324,17 @@ not be made otherwise.
   halves its run (13 minutes, nearly alone, in the CI run of commit 0a5e8b5;
   6.0 minutes under full load in that of 9d589e5) and moved the figure from
   -65.13 dBc to -65.70 dBc at ss_cold.
+- The model's block figures come from one transistor run of stages 1 to 3
+  in a pipeline, not from separate MDAC benches at chosen residues. Stage 1
+  takes the 2.4 MHz sine and each later stage takes the residue of the one
+  before it, so every stage is fitted over residues spread across its range,
+  on the load of its real successor, and read at the edge on which that
+  successor samples. Sixteen held samples after 1.2 us of wake-up fit gain,
+  DAC gain, cubic term and offset by least squares, and a sine fit at the
+  known frequency takes the held third harmonic, where a coherent record of
+  the held charge would need 64 periods. The run takes about 1 minute alone
+  at tt. Stages 4 to 6 take stage 3's figures, because they are the same
+  cell on the same load.
 
 5. Open findings of this build
 ==============================

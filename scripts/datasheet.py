@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_run  # noqa: E402
 import staircase  # noqa: E402
 from measurement import MeasureError  # noqa: E402
 
@@ -27,6 +28,7 @@ ROWS = [
     ("sndr",                 "SNDR, 2.4 MHz input, 5 MS/s"),
     ("sndr_10msps",          "SNDR, 2.4 MHz input, 10 MS/s"),
     ("dc_linearity",         "Code error from the end-point line, 16 inputs"),
+    ("redundancy",           "Code error, four sub-ADC thresholds moved 150 mV"),
     ("model_agreement",      "Model against transistor codes, 16 inputs"),
     ("input_offset",         "Input-referred offset, 3 sigma of 30 samples"),
     ("stage1_gain_error",    "Stage-1 residue gain error, full-scale residue"),
@@ -179,12 +181,45 @@ def plot_staircase(spec, png):
     plt.close(figure)
 
 
+def model_spectrum(figures_path, work, fclk=5e6):
+    """Spectrum of the model's codes on the datasheet sine, in dB of full scale."""
+    figures = model_run.read_figures(figures_path)
+    inputs, cycles = model_run.sine_inputs(figures["vref_v"], fclk)
+    codes = model_run.convert(model_run.build(work, fclk), figures, inputs, work)
+    count = len(codes)
+    magnitude = np.abs(np.fft.rfft(codes - np.mean(codes))) * 2 / count
+    full_scale = model_run.CODES / 2
+    level = 20 * np.log10(np.maximum(magnitude, 1e-9) / full_scale)
+    frequency = np.arange(len(level)) * fclk / count
+    return frequency, level, model_run.spectrum_figures(codes, cycles)
+
+
+def plot_spectrum(spec, png, work):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    frequency, level, result = model_spectrum(Path(spec) / "model" / "tt" / "figures.txt", work)
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)
+    axes.plot(frequency[1:] / 1e6, level[1:], linewidth=0.6)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dBFS")
+    axes.set_ylim(-120, 5)
+    axes.set_title(f"Model at tt, 2.40 MHz, 5 MS/s: SNDR {result['sndr_db']:.1f} dB, "
+                   f"SFDR {result['sfdr_db']:.1f} dB", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("spec", help="spec folder of a signoff run of kunar.toml")
     parser.add_argument("--run", required=True, help="name of the run, for the table's note")
     parser.add_argument("--table", default="doc/datasheet_figures.rst")
     parser.add_argument("--plots", default="doc")
+    parser.add_argument("--work", default="build/datasheet", help="folder for the model's build")
     args = parser.parse_args(argv)
 
     try:
@@ -192,6 +227,7 @@ def main(argv=None):
         limits = read_limits("signoff/kunar.limits.toml", "signoff/kunar.toml")
         Path(args.table).write_text("\n".join(table_lines(values, limits, args.run)) + "\n")
         plot_staircase(args.spec, Path(args.plots) / "datasheet_staircase.png")
+        plot_spectrum(args.spec, Path(args.plots) / "datasheet_spectrum.png", args.work)
     except MeasureError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
@@ -47,3 +48,17 @@ def test_garbled_values_fail(tmp_path, text):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(MeasureError):
         datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_model_spectrum_of_ideal_figures(tmp_path):
+    figures = Path(__file__).resolve().parent / "cases" / "model_ideal.txt"
+    frequency, level, result = datasheet.model_spectrum(figures, tmp_path)
+    peak = int(np.argmax(level[1:])) + 1
+    assert frequency[peak] == pytest.approx(1967 / 4096 * 5e6)
+    assert level[peak] == pytest.approx(-0.5, abs=0.05)
+    assert result["sndr_db"] == pytest.approx(49.5, abs=0.3)
+
+
+def test_model_spectrum_needs_its_figures(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet.model_spectrum(tmp_path / "figures.txt", tmp_path)
