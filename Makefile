@@ -8,6 +8,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := rtl/kunar_digital.sv
 COSIM    := build/rtl/kunar_digital_cosim.vvp
+CELLS    := build/logic/kunar_digital_cells.spice
 
 .PHONY: all rtl inputs layout plot tables comparator-offset-table redundancy-record test test-python test-logic check signoff $(SIGNOFF_RUNS) crossings offset-300 clean
 
@@ -23,11 +24,15 @@ all: rtl inputs
 # Built from source
 # ----------------------------------------------------------------------------
 
-rtl: $(COSIM)
+rtl: $(COSIM) $(CELLS)
 
 $(COSIM): rtl/kunar_digital_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# The power-down bench takes the logic as kit cells, for its leakage
+$(CELLS): scripts/logic_cells.py $(RTL)
+	$(PYTHON) scripts/logic_cells.py $@
 
 SCHEDULES := benches/adc_dc_input.inc benches/redundancy_input.inc benches/redundancy_full_input.inc
 

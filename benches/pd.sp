@@ -1,6 +1,7 @@
 KUNAR power-down current after operation, clock stopped
 
 .include converter.inc
+.include kunar_logic_cells.inc
 
 * Ten periods of conversion, EN falls at 2.05 us, the clock stays low after
 Vclk   clk_s   0  pwl(

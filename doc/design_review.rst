@@ -117,9 +117,14 @@ The following table holds the ten findings of the first review.
      - d_cosim draws no current, so the logic's leakage is missing from the
        power-down figure.
      - medium
-     - The pd bench takes the gate-level logic once the flow exists.
-     - Not built yet; listed in ``signoff/pending``. The pd figure is the
-       analog core alone.
+     - The pd bench takes kunar_digital as sky130_fd_sc_hd cells on the
+       kit's transistor models, synthesised by Yosys from the same RTL
+       (``scripts/logic_cells.py``, run by ``make rtl``). The other benches
+       keep d_cosim.
+     - powerdown_current. A ``signoff sim`` run of pd at ff_hot on the
+       schematic netlists read 0.0986 µA with the logic and 0.0829 µA
+       without it. The transistor models give the logic about 16 nA, far
+       below the 1.1 µA that the ff_100C_1v95 Liberty sums to.
 
 2. Findings of the second review
 ================================
