@@ -10,7 +10,7 @@ RTL      := rtl/kunar_digital.sv
 COSIM    := build/rtl/kunar_digital_cosim.vvp
 CELLS    := build/logic/kunar_digital_cells.spice
 
-.PHONY: all rtl inputs layout plot tables comparator-offset-table redundancy-record model-figures model-linearity model-offset-sweep test test-python test-logic check signoff $(SIGNOFF_RUNS) crossings offset-300 clean
+.PHONY: all rtl inputs layout plot datasheet tables comparator-offset-table redundancy-record model-figures model-linearity model-offset-sweep test test-python test-logic check signoff $(SIGNOFF_RUNS) crossings offset-300 clean
 
 # ----------------------------------------------------------------------------
 # Whole converter at typical
@@ -84,6 +84,13 @@ model-offset-sweep: $(FIGURES)
 	  --csv build/records/model_offset_sweep.csv --plot doc/model_offset_sweep.png \
 	  > build/records/model_offset_sweep.log; \
 	status=$$?; cat build/records/model_offset_sweep.log; exit $$status
+
+# The datasheet's table and curves come from the spec folder of a whole
+# sign-off run of kunar.toml; RUN names that run in the table.
+RUN ?= the last signoff run of kunar.toml
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/kunar/spec --run "$(RUN)"
 
 # ----------------------------------------------------------------------------
 # Layout
