@@ -334,11 +334,13 @@ not be made otherwise.
   takes the 2.4 MHz sine and each later stage takes the residue of the one
   before it, so every stage is fitted over residues spread across its range,
   on the load of its real successor, and read at the edge on which that
-  successor samples. Sixteen held samples after 1.2 us of wake-up fit gain,
+  successor samples. Twenty-five held samples after 1.2 us of wake-up fit gain,
   DAC gain, cubic term and offset by least squares, and a sine fit at the
   known frequency takes the held third harmonic, where a coherent record of
-  the held charge would need 64 periods. The run takes about 1 minute alone
-  at tt. Stages 4 to 6 take stage 3's figures, because they are the same
+  the held charge would need 64 periods. At 5 MS/s the samples alternate in
+  sign under an envelope that beats at fclk/50, so 25 of them take stage 1
+  through every level from 0 to full scale; 16 had left out the middle
+  decision. The run takes about 1.5 minutes alone at tt. Stages 4 to 6 take stage 3's figures, because they are the same
   cell on the same load.
 
 5. Open findings of this build

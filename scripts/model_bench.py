@@ -18,12 +18,13 @@ from measurement import MeasureError  # noqa: E402
 BOLTZMANN = 1.380649e-23
 VREF = 0.8
 
-# Sine of the pipeline run: the model's frequency and level, twelve samples
-# after 1.2 us of wake-up. Sixteen held samples fit a fundamental and its
-# second and third harmonics exactly, where a coherent record would need 25
-# periods or more.
+# Sine of the pipeline run: the model's frequency and level, 25 samples after
+# 1.2 us of wake-up. At 5 MS/s the samples alternate in sign under an
+# envelope that beats at fclk/50, so 25 of them take stage 1 through every
+# level from 0 to full scale, and they fit a fundamental with its second and
+# third harmonics where a coherent record would need 64 periods.
 SINE_AMPLITUDE_V = 0.755
-SINE_SAMPLES = 16
+SINE_SAMPLES = 25
 WAKE_S = 1.2e-6
 
 # Sampling capacitance of one side, Cs plus Cf, stages 1, 2 and 3 to 6
