@@ -93,31 +93,31 @@ with INL taken from the end-point line. Every code's figures are written to
 ``build/records/model_linearity.csv``. Another figures file is given with
 ``make model-linearity FIGURES=file``.
 
-The following table gives the result on the tree of commit 6b3cf5f, where the
-model bench read 48.71 dB SNDR at tt, and the same ramp with the ideal
+The following table gives the result on the tree of commit 56beea2, where the
+model bench read 49.18 dB SNDR at tt, and the same ramp with the ideal
 figures of ``tests/cases/model_ideal.txt`` beside it.
 
 ======================================  ===============  ===============
 Figure                                  tt block figures Ideal figures
 ======================================  ===============  ===============
-worst DNL (codes 1 to 254)              0.516 LSB        0.000 LSB
-worst INL (codes 1 to 254)              0.406 LSB        0.000 LSB
+worst DNL (codes 1 to 254)              0.220 LSB        0.000 LSB
+worst INL (codes 1 to 254)              0.242 LSB        0.000 LSB
 missing codes                           0                0
 worst error against the ideal code      1 LSB            0 LSB
 ======================================  ===============  ===============
 
 With ideal figures the model is an ideal 8-bit quantiser to within the
 ramp's resolution of 1/64 LSB, which confirms the code mapping of the model
-and the correction logic. The tt figures (stage-1 input gain 2.011 and DAC
-gain 1.008, offsets, cubic terms and noise) widen some codes by half an LSB,
-and no code is missing. Each run took about 10 seconds, most of it the
+and the correction logic. The tt figures (stage-1 input gain 2.002 and DAC
+gain 1.002, stage-2 input gain 1.981, offsets, cubic terms and noise) move
+some code edges by a quarter of an LSB, and no code is missing. Each run took about 10 seconds, most of it the
 Verilator build.
 
 4. Model comparator offset sweep
 ================================
 
 ``make model-offset-sweep`` runs ``scripts/model_offset_sweep.py`` on the
-model with the tt block figures of section 3, on the tree of commit 6b3cf5f.
+model with the tt block figures of section 3, on the tree of commit 56beea2.
 The bound of the comparator offsets (``comparator_offset_v``) is stepped from
 0 to 250 mV in 10 mV steps, and at each bound ten seeds (1 to 10) draw the
 two offsets of every stage uniformly within +/-bound. The flash offsets stay
@@ -133,24 +133,24 @@ the most missing codes over the ten seeds.
 ==============  ================  ================  ==================  =============
 Offset bound    Lowest SNDR       Mean SNDR         Worst code error    Most missing
 ==============  ================  ================  ==================  =============
-0 mV            48.56 dB          48.72 dB          1 LSB               0
-100 mV          48.51 dB          48.66 dB          1 LSB               0
-150 mV          48.38 dB          48.61 dB          1 LSB               0
-200 mV          48.21 dB          48.54 dB          1 LSB               0
-210 mV          48.14 dB          48.52 dB          1 LSB               0
-220 mV          48.10 dB          48.48 dB          1 LSB               0
-230 mV          47.65 dB          48.27 dB          2 LSB               1
-240 mV          46.25 dB          47.78 dB          4 LSB               3
-250 mV          44.32 dB          47.02 dB          5 LSB               7
+0 mV            49.03 dB          49.18 dB          1 LSB               0
+100 mV          49.05 dB          49.16 dB          1 LSB               0
+150 mV          49.03 dB          49.14 dB          1 LSB               0
+200 mV          48.99 dB          49.10 dB          1 LSB               0
+210 mV          48.97 dB          49.09 dB          1 LSB               0
+220 mV          48.82 dB          49.05 dB          1 LSB               0
+230 mV          48.24 dB          48.80 dB          2 LSB               1
+240 mV          46.67 dB          48.28 dB          4 LSB               3
+250 mV          44.56 dB          47.43 dB          5 LSB               7
 ==============  ================  ================  ==================  =============
 
 Up to 220 mV the worst code error stays at the 1 LSB that the stage gain
 errors give with no offset at all, and no code goes missing, as the 1.5-bit
 redundancy predicts for offsets within a quarter of the 0.8 V reference.
-SNDR falls by 0.35 dB from 0 to 200 mV, because a moved threshold sends
-more inputs through the parts of a residue where the stage's gain and cubic
-errors are largest. Past 220 mV a residue leaves the next stage's range, and
-the lowest seed loses 4 dB by 250 mV. With the ideal figures of
+The mean SNDR falls by 0.08 dB from 0 to 200 mV, because a moved threshold
+sends more inputs through the parts of a residue where the stage's gain and
+cubic errors are largest. Past 220 mV a residue leaves the next stage's
+range, and the lowest seed loses 4.5 dB by 250 mV. With the ideal figures of
 ``tests/cases/model_ideal.txt`` and flash offsets of 0, on the tree of commit
 adf5a8c, every code was exact up to 200 mV at 49.49 dB, and the lowest seed
 read 49.43, 49.24, 48.58, 46.78 and 44.52 dB at 210 to 250 mV. The 260 cases
