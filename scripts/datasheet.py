@@ -51,6 +51,12 @@ ROWS = [
 SOURCES = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted",
            "c": "extracted", "model": "model"}
 
+# Rows whose figure is not a transistor netlist's alone
+ROW_SOURCES = {"sndr": "model", "sndr_10msps": "model",
+               "model_agreement": "model and transistors",
+               "flow_setup_slack": "routed logic", "flow_hold_slack": "routed logic",
+               "logic_power": "routed logic"}
+
 
 # ----------------------------------------------------------------------------
 # Reading the run
@@ -135,7 +141,7 @@ def table_lines(values, limits, run_name):
                   f"     - {number(max(figures))}",
                   f"     - {entries[0][3]}",
                   f"     - {limit_text(limits[name])}",
-                  f"     - {source_of(entries)}"]
+                  f"     - {ROW_SOURCES.get(name) or source_of(entries)}"]
     return lines
 
 
