@@ -140,19 +140,22 @@ SystemVerilog, and a short gdstk script for the drawn stage 1.
 |---|---|
 | `spice/` | the cells (bias, clock generator, ladder, comparator, three OTAs, three MDACs) and the upper levels `kunar_subadc`, `kunar_flash`, `kunar_analog` |
 | `rtl/` | `kunar_digital` (capture, alignment, correction, VALID) and its d_cosim wrapper |
+| `model/` | the real-number SystemVerilog model (stages, flash, analog part, top with `kunar_digital`, stimulus bench), built by Verilator |
+| `flow/` | the OpenROAD flow of `kunar_digital` on sky130hd (`config.mk`, `constraint.sdc`) and its script `run.py` |
 | `layout/` | the drawing of `kunar_ota1` and `kunar_mdac1` (`kunar_mdac1.py`, with `kunar_ota1.py` and the device primitives in `devices.py`) and its plot script |
 | `benches/` | ngspice decks, one for each bench of `signoff/kunar.toml` and `signoff/kunar_mdac1.toml`, their shared fixtures, and the generated input schedules and shifted-threshold top level (each says so and names its generator) |
-| `scripts/` | gm/ID and comparator tables, the input schedules, the measurements that the benches' post scripts print, and the runner of the logic bench |
+| `scripts/` | gm/ID and comparator tables, the input schedules, the measurements that the benches' post scripts print, the model's runner and its block-figure bench (`model_run.py`, `model_bench.py`, `agreement.py`), the logic bench's runner, the gate-level netlist of the logic for the power-down bench, and the datasheet's generator |
 | `tests/` | pytest tests of the measurements and the layout, the benches of the logic (Icarus, the reset test, and Verilator around the model), test cases and planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `records/` | the crossing corners (`crossings.toml`, run by `make crossings`, never by CI) and the figures that those runs wrote |
-| `doc/` | design review findings, records of the runs outside CI, the crossing record, design-failure notes and the layout plot |
+| `doc/` | the datasheet (`datasheet.rst`) with its curves, design review findings, records of the runs outside CI, the crossing record, design-failure notes and the layout plot |
 
 ## 3. Building and testing
 
 The project needs the machine's EDA tools on the PATH (ngspice 45 with
-d_cosim, Icarus Verilog 13, Verilator 5, Yosys, Magic, Netgen, KLayout) and
-the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command,
+d_cosim, Icarus Verilog 13, Verilator 5, Yosys with read_slang, OpenROAD,
+Magic, Netgen, KLayout), the sky130A kit under `$PDK_ROOT` and
+OpenROAD-flow-scripts under `$FLOW_HOME`. It also needs `signoff`, the project's sign-off command,
 which judges every row of the specification and the layout's DRC, LVS and
 extraction; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
@@ -169,6 +172,10 @@ OPEN means that everything that failed is on the pending list.
 | `make redundancy-record` | the redundancy bench at ss_cold over the 16 staircase inputs and both extremes, both signs (record in `doc/records.rst`) |
 | `make offset-300` | 300 mismatch samples of `mdac1_offset` at tt, with their statistics (record in `doc/records.rst`) |
 | `make -j5 crossings` | each block's shortest bench at the seven crossings of the ranges (record in `doc/crossings.rst`) |
+| `make model-figures` | the model bench at tt, keeping its block figures in `build/records/model_tt_figures.txt` |
+| `make model-linearity` | DNL and INL of every code on the model with those figures (record in `doc/records.rst`) |
+| `make model-offset-sweep` | SNDR and code error of the model against the comparator offsets, 0 to 250 mV, and `doc/model_offset_sweep.png` |
+| `make datasheet RUN=name` | the datasheet's table and curves from `build/signoff/kunar/spec` of a whole sign-off run (needs matplotlib) |
 
 `.ci/run` installs make, Python and the Python packages it needs (numpy,
 pytest, gdstk) into a virtual environment, checks that every tool is on the
