@@ -33,9 +33,9 @@ SAMPLING_FARADS = {1: 0.5e-12, 2: 0.25e-12, 3: 0.125e-12}
 # The OTA's differential output saturates 0.25 V inside each rail
 SWING_HEADROOM_V = 0.25
 
-# Comparator offset bound handed to the model: the sub-ADC's own 3-sigma
-# offset and ladder error are well inside it, and the redundancy tolerates
-# 0.2 V
+# Bound of the comparator offsets drawn in the model. It is not measured
+# here; the redundancy absorbs up to 200 mV, and the model's offset sweep
+# (make model-offset-sweep) moves SNDR by under 0.1 dB up to that bound.
 COMPARATOR_OFFSET_V = 0.03
 FLASH_OFFSET_V = 0.03
 
