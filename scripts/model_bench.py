@@ -30,7 +30,8 @@ WAKE_S = 1.2e-6
 # Sampling capacitance of one side, Cs plus Cf, stages 1, 2 and 3 to 6
 SAMPLING_FARADS = {1: 0.5e-12, 2: 0.25e-12, 3: 0.125e-12}
 
-# The OTA's differential output saturates 0.25 V inside each rail
+# The model clips a residue at the OTA's swing, taken as 0.25 V inside
+# each rail a side (an estimate of its output stage, not a measurement)
 SWING_HEADROOM_V = 0.25
 
 # Bound of the comparator offsets drawn in the model. It is not measured
