@@ -25,9 +25,15 @@ STUB_WIDTH  = 0.3
 TRUNK_PITCH = 0.7
 
 # Trunks from the right: the summing nodes first, then the outputs and
-# plates each between quiet nets, away from the clocks.
+# plates each between quiet nets, away from the clocks. The refresh bottom
+# plates (RBP, RBN) are kept away from the clocks, the DAC plates and the
+# nets that follow the outputs, because the charge that a swing couples
+# onto them is lost at each refresh and moves the output common mode. They
+# flank CMC, which they join in amplify and which sits near their level in
+# sampling, so that CMC sees both sides alike. None leaves a slot empty.
 TRUNK_ORDER = ["SN", "SP", "VCMI", "VSS", "OUTP", "VCM", "OUTN", "VREFP", "FP", "VREFN", "FN",
-               "IB", "INP", "VDD", "INN"]
+               "IB", "INP", "VDD", "INN", "AP", "BP", "AN", "BN", None,
+               "RTP", "CSP", None, "RBP", "CMC", "RBN", None, "CSN", "RTN", None]
 
 
 class Wiring:
@@ -363,12 +369,20 @@ ROWS = [
 DEVICE_GAP = 0.8
 TAP_WIDTH  = 0.6
 
+# Source and drain tracks of the CMFB rows, nearest the devices first. The
+# clocks and their inner nodes stay beside the devices, and the refresh
+# bottom plates lie between quiet nets, for the reason given at
+# TRUNK_ORDER. The N-side tracks run further to the right than the P-side
+# ones, so a plate beside a net of its own side would be coupled unevenly.
+CMFB_TRACKS = ["REF", "REFB", "PAR", "PARB", "R1M", "R3M", "VSS", "VDD",
+               "RBP", "IB", "RBN", "VCM", "CMC", "RTP", "OUTP", "CSP", "CSN", "OUTN", "RTN"]
+
 
 def finger_width(item):
     return item[2] / item[4]
 
 
-def device_row(cell, wiring, kind, items, x0, y_top):
+def device_row(cell, wiring, kind, items, x0, y_top, order=()):
     """Gate channel, devices and source/drain channel from y_top down."""
     height = max(finger_width(item) for item in items if item != "tap")
     gate_nets = {item[6] for item in items if item != "tap"}
@@ -395,7 +409,7 @@ def device_row(cell, wiring, kind, items, x0, y_top):
     if kind == "p":
         devices.well(cell, x0 - 0.3, y - 0.3, x - DEVICE_GAP + 0.3, y + height + 0.3)
     gates.draw()
-    return sources.draw()
+    return sources.draw(order)
 
 
 # ----------------------------------------------------------------------------
@@ -462,7 +476,7 @@ def build(out_dir):
         y = device_row(top, wiring, kind, items, 1.0, y)
     y = place_ota(top, wiring, library, 12.0, y - 1.0)
     for kind, items in ROWS[4:]:
-        y = device_row(top, wiring, kind, items, 1.0, y - 1.0)
+        y = device_row(top, wiring, kind, items, 1.0, y - 1.0, CMFB_TRACKS)
     wiring.finish(PORTS)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)

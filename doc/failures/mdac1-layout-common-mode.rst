@@ -1,5 +1,5 @@
-Drawn stage 1 sits high at ff_hot (open)
-========================================
+Drawn stage 1 sits high at ff_hot
+=================================
 
 The output_common_mode row reads every stage's output common mode at the end
 of each amplify phase of the staircase against 0.9 V. In the CI run of commit
@@ -20,11 +20,104 @@ ff_hot on the tree with the preset counter clocked by the early phases:
   fall by two orders from 85 C to 27 C, are not the cause.
 
 The drawn stage 1 therefore adds about 37 mV to its output common mode at
-ff_hot; tt and ss_cold were not run on the schematic for this comparison.
-The extraction holds capacitances only, so the cause is a charge effect of
-the switching and not a static level. The extracted netlist shows CMC coupled unevenly
-to the CMFB plates of the two sides (22 fF to RBN against 1.2 fF to RBP,
-17.5 fF to RTP against 2.7 fF to RTN, 15.9 fF to CSN against 7.9 fF to CSP),
-which the schematic does not have; whether those couplings, the clock
-wiring or the switch diffusions set the shift is not yet found. The row
-stays in ``signoff/pending`` as a measured miss until it is.
+ff_hot. The extraction holds capacitances only, so the cause is a charge
+effect of the switching and not a static level.
+
+1. Cause
+--------
+
+In amplify the bottom plates of the refresh capacitors (RBP, RBN) join CMC,
+and in sampling they are reset to IB while the top plates (RTP, RTN) go to
+VCM. Whatever charge the bottom plates hold at the end of amplify, beyond
+that of the refresh capacitors, is thrown away at the reset, so in the
+steady state the output common mode moves by that charge over 2 Cr
+(0.5 pF). A coupling C from a bottom plate to a net that swings by dV
+between the phases moves the output common mode by about -C dV / 2 Cr.
+
+The first drawing coupled RBP 4.06 fF to REF and RBN 3.70 fF to PARB. Both
+clocks fall by 1.9 V from sampling to amplify and their complements were
+coupled below 0.7 fF, so together they leave about -16 fC, or about
++32 mV. RBP ran beside REF and RBN two tracks from PARB in the alphabetical
+source channels of the CMFB rows, over the 60 um to 70 um from the switches
+to the trunks. The bottom-plate trunks also ran beside the DAC plate trunks
+(RBP 7.2 fF to AP, RBN 9.1 fF to BN) and CMC ran between the RBN and RTP
+trunks, which gave the uneven CMC couplings seen in the extraction (22.4 fF
+to RBN against 1.24 fF to RBP, 17.5 fF to RTP against 2.68 fF to RTN).
+
+2. Attempts
+-----------
+
+The figures of mdac1_gain come from a scratch copy of the bench that also
+reads the residue common mode at the end of amplify of sample 9 (+0.78 V)
+and sample 10 (-0.78 V), given here as the two deviations from 0.9 V. On the
+schematic stage 1 they read -0.05 mV and +0.05 mV at ff_hot, on the first
+drawing +23.3 mV and +34.5 mV, so this bench shows the shift in under a
+minute. Where a netlist was edited, ngspice ran the deck that signoff had
+assembled, on which the first drawing read +24.9 mV and +35.8 mV.
+
+1. The six CMC couplings of the first drawing were added as capacitors to a
+   scratch copy of the schematic stage 1, to see whether they alone give the
+   shift. mdac1_gain at ff_hot read -4.1 mV and +6.4 mV. adc_dc at ff_hot
+   read stage 1 at 9.7 mV, stage 6 at 27.8 mV and every code exact. They
+   account for the difference between the signs and for a third of the
+   shift. Not kept.
+2. Couplings were taken out of a copy of the extracted netlist, with
+   mdac1_gain at ff_hot. Without every CMC coupling it read 27.1 mV and
+   28.8 mV. Without any wiring capacitance it read 3.1 mV and 2.7 mV, so the
+   devices as drawn are not the cause. Without only the couplings between
+   RBP or RBN and the clocks (REF, REFB, PAR, PARB, PA, PAB, PS, PSB, PRE,
+   PREB, PSE, PSEB) it read -4.2 mV and +6.8 mV, which locates the cause of
+   section 1. Not kept.
+3. The CMFB source channels were given an order (CMFB_TRACKS in
+   layout/kunar_mdac1.py) with the clocks next to the switches, a rail
+   between them and the plates, and the sides mirrored around CMC. The
+   CMFB trunks were given fixed slots as mirrored pairs around CMC, with
+   empty slots beside CMC. The bottom-plate coupling to the clocks fell to
+   -0.5 fC. mdac1_gain at ff_hot read +6.1 mV and -10.2 mV. adc_dc at
+   ff_hot read stage 1 at -7.9 mV, stage 6 at 28.3 mV (the row's worst)
+   and every code within 0.003 LSB. Not kept, because the refresh plates
+   were now coupled unevenly to their own sides (RTP to RBP 35.3 fF, RTN to
+   RBN 46.0 fF), since the N-side tracks run further to the right along the
+   rows.
+4. Each bottom plate was placed between quiet nets in the channels (RBP
+   between the rail and IB, RBN between IB and VCM), and the RBP and RBN
+   trunks were placed beside each other, as both hold the same level in
+   every phase. The couplings of both plates together to RTP and RTN, and
+   to CSP and CSN, agreed within 2 fF. mdac1_gain at ff_hot read +2.3 mV
+   and -9.5 mV, with CMC coupled 12.1 fF to RTN against 5.7 fF to RTP. Not
+   kept; adc_dc was not run.
+5. As 4, with the CMC trunk between the RBP and RBN trunks, so that the two
+   bottom plates, which hold CMC's level in amplify and IB's in sampling,
+   keep the other nets away from it. mdac1_gain at ff_hot read -1.7 mV and
+   +5.2 mV. Kept; the figures are in section 3.
+
+3. Result
+---------
+
+The layout of attempt 5 passes DRC and LVS in
+``signoff run signoff/kunar_mdac1.toml``, and its stage-1 gain error is
+0.026 % at tt, 0.016 % at ss_cold and 0.027 % at ff_hot. Its width grows by
+2.8 um to 115.4 um for the empty trunk slots (38,014 um2). The table gives
+the couplings of the extracted kunar_mdac1 before and after.
+
+=============================================  ==============  ==============
+Coupling                                        First drawing   Attempt 5
+=============================================  ==============  ==============
+RBP to REF, RBN to PARB                         4.06, 3.70 fF   0.47, 0.29 fF
+Bottom plates to the clocks, charge per cycle   -15.8 fC        -1.8 fC
+RBP to AP, RBN to BN                            7.22, 9.12 fF   0.25, 0.00 fF
+CMC to RBP, RBN                                 1.24, 22.4 fF   19.1, 25.5 fF
+CMC to RTP, RTN                                 17.5, 2.68 fF   5.68, 1.54 fF
+CMC to CSP, CSN                                 7.90, 15.9 fF   9.41, 8.44 fF
+=============================================  ==============  ==============
+
+The next table gives single runs of ``signoff sim signoff/kunar.toml adc_dc``
+with the extracted stage 1 of attempt 5. Stage 6 sets the row's figure at
+every corner run. ss_cold has not been run on this layout yet.
+
+========  ==============  ====================  ================  ==========
+Corner    Stage 1         Stages 2 to 6         Worst, stage      Codes
+========  ==============  ====================  ================  ==========
+ff_hot    7.4 mV          -2.8 to 28.2 mV       28.2 mV, 6        0.002 LSB
+tt        -12.3 mV        -8.9 to 18.3 mV       18.3 mV, 6        0.003 LSB
+========  ==============  ====================  ================  ==========
