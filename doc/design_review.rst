@@ -309,6 +309,12 @@ not be made otherwise.
   inverters of the CLK buffer it could shift two places on one edge and end
   PRE a period early (``failures/clockgen-counter-race.rst``). The preset
   rows now read 1 ns ahead of the CLK rise that ends PRE.
+- In the drawn stage 1 the bottom plates of the CMFB refresh capacitors no
+  longer run beside REF and PARB, and IB no longer runs beside PSB above
+  OTA1. Both couplings left charge that the refresh turned into a common-mode
+  shift, so stage 1 read 34.7 mV at ff_hot on the extracted layout and now
+  reads 14.7 mV, with -25.0 mV at ss_cold
+  (``failures/mdac1-layout-common-mode.rst``).
 - cm_recovery bounds its step at 5 ns as the other converter decks do and
   reads each level at a point, not as a 1 ns average, which needs no point
   inside the window; its ff_hot run took 265 CPU-seconds on a fully loaded
@@ -326,12 +332,6 @@ not be made otherwise.
 The following are measured in this build and not yet mended. Each is listed
 in ``signoff/pending`` with its figure where a row misses.
 
-- The drawn stage 1 holds its output common mode about 37 mV higher than its
-  schematic at ff_hot: 34.2 mV from 0.9 V in the CI run of commit 212e832,
-  against at most 30 mV (output_common_mode). At the same corner the
-  staircase input 72 reads 73, so dc_linearity is met with no margin there.
-  Leakage is ruled out; the cause in the drawing is not yet found
-  (``failures/mdac1-layout-common-mode.rst``).
 - OTA1's bias current and tap T09 are still slewing at the end of PRE
   (bias_preset_error, ladder_preset_error), worst at ss_cold and at the
   crossings with high resistors (``crossings.rst``). The wake-up rows, which

@@ -423,8 +423,10 @@ OTA_NETS = {"INP": "SN", "INN": "SP", "VGD": "VG", "VGL": "VG"}
 
 # Tracks from the top. The summing nodes are nearest the OTA, so that their
 # drops stay short. PS enters from below and PSB well clear of the input
-# ports, so that no clock drop runs beside a summing-node drop.
-OTA_TRACKS = ["CMC", "EN", "IB", "PS", "PSB", "OUTP", "OUTN", "VDD", "VSS", "SP", "SN"]
+# ports, so that no clock drop runs beside a summing-node drop. IB lies
+# between CMC and EN, away from PSB, because the refresh plates sample IB
+# as PSB rises and a kick there moves the output common mode.
+OTA_TRACKS = ["CMC", "IB", "EN", "PS", "PSB", "OUTP", "OUTN", "VDD", "VSS", "SP", "SN"]
 
 
 def check_clock_ports(ports):

@@ -89,35 +89,61 @@ assembled, on which the first drawing read +24.9 mV and +35.8 mV.
 5. As 4, with the CMC trunk between the RBP and RBN trunks, so that the two
    bottom plates, which hold CMC's level in amplify and IB's in sampling,
    keep the other nets away from it. mdac1_gain at ff_hot read -1.7 mV and
-   +5.2 mV. Kept; the figures are in section 3.
+   +5.2 mV. adc_dc read stage 1 at 7.4 mV at ff_hot (stage 6 at 28.2 mV the
+   row's worst), -12.3 mV at tt (stage 6 at 18.3 mV) and -29.5 mV at
+   ss_cold, the row's worst there, with every code within 0.003 LSB. DRC
+   and LVS passed. Kept, and taken further in 7, because ss_cold was left
+   with 0.5 mV of margin.
+6. As 5, with the CSP and RTP trunks exchanged and likewise on the N side,
+   so that the bottom-plate trunks see the refresh top plates through the
+   empty slots instead of the sense plates. mdac1_gain read -0.9 mV and
+   +4.9 mV at ff_hot, and -32.0 mV and -27.0 mV at ss_cold against -32.9 mV
+   and -27.9 mV for 5. Not kept, as it changed nothing.
+7. As 5, with IB moved in the channel above OTA1 from beside PSB to beside
+   CMC, which took IB to PSB from 4.05 fF to 1.20 fF. At ss_cold mdac1_gain
+   reads -19.2 mV and -19.3 mV on the schematic and -32.9 mV and -27.9 mV
+   on layout 5. With the wiring capacitance of layout 5 taken out it read
+   -21.9 mV for both, without the couplings of IB -25.1 mV and -20.2 mV,
+   and without those of the bottom plates or of CMC it moved by less than
+   2 mV. The refresh plates sample IB as PS falls and PSB rises, so a kick
+   from PSB raises the sampled IB and lowers the output common mode by
+   about as much. mdac1_gain read +5.8 mV and +12.3 mV at ff_hot and
+   -28.2 mV and -23.1 mV at ss_cold. Kept; the figures are in section 3.
 
 3. Result
 ---------
 
-The layout of attempt 5 passes DRC and LVS in
+The layout of attempt 7 passes DRC and LVS in
 ``signoff run signoff/kunar_mdac1.toml``, and its stage-1 gain error is
-0.026 % at tt, 0.016 % at ss_cold and 0.027 % at ff_hot. Its width grows by
+0.025 % at tt, 0.015 % at ss_cold and 0.103 % at ff_hot. Its width grows by
 2.8 um to 115.4 um for the empty trunk slots (38,014 um2). The table gives
 the couplings of the extracted kunar_mdac1 before and after.
 
 =============================================  ==============  ==============
-Coupling                                        First drawing   Attempt 5
+Coupling                                        First drawing   Attempt 7
 =============================================  ==============  ==============
 RBP to REF, RBN to PARB                         4.06, 3.70 fF   0.47, 0.29 fF
 Bottom plates to the clocks, charge per cycle   -15.8 fC        -1.8 fC
 RBP to AP, RBN to BN                            7.22, 9.12 fF   0.25, 0.00 fF
 CMC to RBP, RBN                                 1.24, 22.4 fF   19.1, 25.5 fF
-CMC to RTP, RTN                                 17.5, 2.68 fF   5.68, 1.54 fF
-CMC to CSP, CSN                                 7.90, 15.9 fF   9.41, 8.44 fF
+CMC to RTP, RTN                                 17.5, 2.68 fF   5.69, 1.54 fF
+CMC to CSP, CSN                                 7.90, 15.9 fF   9.42, 8.44 fF
+IB to PSB                                       4.05 fF         1.20 fF
 =============================================  ==============  ==============
 
 The next table gives single runs of ``signoff sim signoff/kunar.toml adc_dc``
-with the extracted stage 1 of attempt 5. Stage 6 sets the row's figure at
-every corner run. ss_cold has not been run on this layout yet.
+with the extracted stage 1 of attempt 7.
 
-========  ==============  ====================  ================  ==========
-Corner    Stage 1         Stages 2 to 6         Worst, stage      Codes
-========  ==============  ====================  ================  ==========
-ff_hot    7.4 mV          -2.8 to 28.2 mV       28.2 mV, 6        0.002 LSB
-tt        -12.3 mV        -8.9 to 18.3 mV       18.3 mV, 6        0.003 LSB
-========  ==============  ====================  ================  ==========
+========  ========  ==================  ==================  ==========
+Corner    Stage 1   Stages 2 to 6       Row, stage          Code error
+========  ========  ==================  ==================  ==========
+ff_hot    14.7 mV   -3.1 to 28.3 mV     28.3 mV, stage 6    0.002 LSB
+tt        -6.3 mV   -9.1 to 18.3 mV     18.3 mV, stage 6    0.001 LSB
+ss_cold   -25.0 mV  -18.3 to 8.5 mV     25.0 mV, stage 1    0.002 LSB
+========  ========  ==================  ==================  ==========
+
+The same run with ``--schematic`` at ff_hot read stage 1 at -2.9 mV again,
+so the drawn stage 1 still adds 17.6 mV there. What remains of the layout's
+share on mdac1_gain is -4 mV to -9 mV at ss_cold and +6 mV to +12 mV at
+ff_hot, depending on the sign of the residue. Stage 6, which is simulated from its schematic, now sets the row
+at ff_hot with 1.7 mV of margin.

@@ -34,12 +34,12 @@ outside CI. `signoff/pending` lists what is not met or not built.
 Verdicts: `signoff/kunar_mdac1.toml` SIGNOFF PASS (DRC by KLayout and Magic
 with no errors, LVS matched, extraction, the gain row on the extracted
 netlist, and the planted open unit caught by LVS); `signoff/kunar.toml`
-SIGNOFF OPEN, with the model, logic and flow rows not built and three
+SIGNOFF OPEN, with the model, logic and flow rows not built and two
 measured misses listed in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Stage 1 |
 |---|---|---|---|---|
-| DC linearity, 16-level staircase, end-point line | at most 1 LSB | 1 LSB (input 72 reads 73) | ff_hot | extracted |
+| DC linearity, 16-level staircase, end-point line | at most 1 LSB | 0.002 LSB, codes exact | ff_hot, ss_cold | extracted |
 | The same at typical | at most 1 LSB | 0.001 LSB | tt | extracted |
 | First sample 1 us after EN (code 252) against its settled code | at most 1 LSB | 0 LSB | every corner | extracted |
 | First sample at code 3, every CMFB node forced to 0 V or VDD | at most 1 LSB | 0 LSB | every corner | extracted |
@@ -54,7 +54,7 @@ measured misses listed in `signoff/pending`.
 | Bias current error 2 us after a 10 us supply ramp | at most 1 % | 0 % | every point | schematic |
 | OTA1 bias current at the end of PRE | at most 1 % | **31.4 %** (miss) | ss_cold, -40 C | extracted load |
 | Ladder tap T09 at the end of PRE | at most 10 mV | **52.5 mV** (miss) | ss_cold | extracted load |
-| Output common mode of every stage, end of amplify, staircase | at most 30 mV | **34.7 mV** (miss, stage 1) | ff_hot | extracted |
+| Output common mode of every stage, end of amplify, staircase | at most 30 mV | 28.3 mV (stage 6) | ff_hot | extracted |
 | Output common mode one phase after a forced 0.3 V error | at most 10 mV | 4.9 mV | tt | extracted |
 | Output common mode long after the force, against 0.9 V | at most 30 mV | 28.3 mV | ff_hot | extracted |
 | Output common mode at the wake-up sample | at most 10 mV | 2.9 mV | ss_cold | extracted |
@@ -66,15 +66,23 @@ measured misses listed in `signoff/pending`.
 | Clock non-overlap gap, shorter / longer | 1 to 4 ns | 1.85 / 2.98 ns | ff_hot / ss_cold | none |
 | Early phase ahead of its late phase | at least 0.3 ns | 0.70 ns | ff_hot | none |
 | Comparator decision at 1 mV overdrive | at most 3 ns | 0.86 ns | ss_cold | none |
-| Stage-1 gain error in `signoff/kunar_mdac1.toml` | at most 0.4 % | 0.091 % | worst of three corners | extracted |
+| Stage-1 gain error in `signoff/kunar_mdac1.toml` | at most 0.4 % | 0.103 % | worst of three corners | extracted |
 | Logic around the model, failed checks / outputs unknown after reset | 0 / 0 | 0 of 4,379 / 0 of 504 | 5 and 10 MHz, no corner | model |
 | SNDR, model agreement, flow | see the specification | not built | | model |
+
+The CMFB wiring of the drawn stage 1 was changed after that CI run
+(`doc/failures/mdac1-layout-common-mode.rst`). The two DC linearity rows,
+the output common-mode row of the staircase and the gain row of
+`signoff/kunar_mdac1.toml` come from single runs of this layout
+(`signoff sim signoff/kunar.toml adc_dc` at ff_hot, tt and ss_cold, and
+`signoff run signoff/kunar_mdac1.toml`). The other rows that hold stage 1
+were not rerun.
 
 The logic row comes from `signoff sim signoff/kunar.toml logic --corner tt`,
 run apart from that CI run, with the model's comparator offsets drawn within
 0.1 V (37 stage-1 decisions differ from the ideal ones and are corrected).
 
-The drawn stage 1 covers 37,092 um2, of which OTA1 4,778 um2
+The drawn stage 1 covers 38,014 um2, of which OTA1 4,778 um2
 (`doc/kunar_mdac1_layout.png`, made by `make plot`). At typical the staircase
 codes are 8, 24, 40, ... 248, exactly the code of each input, and the
 converter draws 0.98 mW in ngspice plus 0.03 mW budgeted for the logic, which
