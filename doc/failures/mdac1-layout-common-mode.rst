@@ -21,7 +21,10 @@ ff_hot on the tree with the preset counter clocked by the early phases:
 
 The drawn stage 1 therefore adds about 37 mV to its output common mode at
 ff_hot. The extraction holds capacitances only, so the cause is a charge
-effect of the switching and not a static level.
+effect of the switching and not a static level. An earlier change on the
+schematic, the OTA1 split tail XMST from 0.8 um to 0.9 um, had moved the
+worst stage at ss_cold from 31.8 mV to 17 mV on the schematic
+(``failures/ota-first-stage-level.rst``) and left this miss as it was.
 
 1. Cause
 --------
@@ -101,7 +104,7 @@ assembled, on which the first drawing read +24.9 mV and +35.8 mV.
    and -27.9 mV for 5. Not kept, as it changed nothing.
 7. As 5, with IB moved in the channel above OTA1 from beside PSB to beside
    CMC, which took IB to PSB from 4.05 fF to 1.20 fF. At ss_cold mdac1_gain
-   reads -19.2 mV and -19.3 mV on the schematic and -32.9 mV and -27.9 mV
+   read -19.2 mV and -19.3 mV on the schematic and -32.9 mV and -27.9 mV
    on layout 5. With the wiring capacitance of layout 5 taken out it read
    -21.9 mV for both, without the couplings of IB -25.1 mV and -20.2 mV,
    and without those of the bottom plates or of CMC it moved by less than
@@ -145,5 +148,5 @@ ss_cold   -25.0 mV  -18.3 to 8.5 mV     25.0 mV, stage 1    0.002 LSB
 The same run with ``--schematic`` at ff_hot read stage 1 at -2.9 mV again,
 so the drawn stage 1 still adds 17.6 mV there. What remains of the layout's
 share on mdac1_gain is -4 mV to -9 mV at ss_cold and +6 mV to +12 mV at
-ff_hot, depending on the sign of the residue. Stage 6, which is simulated from its schematic, now sets the row
-at ff_hot with 1.7 mV of margin.
+ff_hot, depending on the sign of the residue. Stage 6, which is simulated
+from its schematic, now sets the row at ff_hot with 1.7 mV of margin.
