@@ -150,3 +150,10 @@ so the drawn stage 1 still adds 17.6 mV there. What remains of the layout's
 share on mdac1_gain is -4 mV to -9 mV at ss_cold and +6 mV to +12 mV at
 ff_hot, depending on the sign of the residue. Stage 6, which is simulated
 from its schematic, now sets the row at ff_hot with 1.7 mV of margin.
+
+The other common-mode rows that hold stage 1 still meet on this layout, each
+from a single run: cm_recovery at ss_cold reads 4.7 mV one phase after the
+force and 23.4 mV long after it, and wake_cmfb at ss_cold and ff_hot reads
+at most 3.3 mV with every wake-up code exact. cm_recovery at ff_hot was run
+on the layout of attempt 5 only (2.7 mV and 24.8 mV). tt was not run for
+these benches.
