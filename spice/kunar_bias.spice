@@ -91,35 +91,6 @@ XO6D   IB6  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2     l=2     ad=0.58  as=
 XO6E   IB6  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2     l=2     ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 *---------------------------------------------------------------------
-* Wake-up boost
-*---------------------------------------------------------------------
-* For about 120 ns after EN rises, extra sinks pull the IB nodes down from
-* VDD, because the 5 uA sinks alone take the whole preset to slew the
-* preset's CMFB load on IB1. Each OTA diode then sits a little below its
-* level and returns within a few of its own time constants. The boost
-* reference is a resistor-fed diode, so it is up before the core.
-XBRD   BD   EN   VSS  sky130_fd_pr__res_high_po     w=0.35  l=500
-XBCD   BD   VSS  sky130_fd_pr__cap_mim_m3_1         w=13    l=13
-XBNP1  BM   ENB  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XBNP2  BST  BD   BM   VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XBNN1  BST  ENB  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
-XBNN2  BST  BD   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
-XBIP   BSTB BST  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XBIN   BSTB BST  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
-* reference, about 8 uA at ss and -40 C
-XBSW   BT   BSTB VDD  VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.18  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XBR    BT   VB   VSS  sky130_fd_pr__res_high_po     w=0.35  l=100
-XBDI   VB   VB   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
-XBOF   VB   BSTB VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
-* IB1 carries stage 1's preset load, about twice that of the others
-XBO1   IB1  VB   VSS  VSS  sky130_fd_pr__nfet_01v8  w=8     l=0.5   ad=2.32  as=2.32  pd=16.58 ps=16.58
-XBO2   IB2  VB   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
-XBO3   IB3  VB   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
-XBO4   IB4  VB   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
-XBO5   IB5  VB   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
-XBO6   IB6  VB   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
-
-*---------------------------------------------------------------------
 * Input common mode
 *---------------------------------------------------------------------
 * VCMI = S - VSG of the replica. The drop VDD - S is R1 times the replica

@@ -137,19 +137,16 @@ XCCN  CSN   CMC   sky130_fd_pr__cap_mim_m3_1 w=3.80   l=3.80
 * by the preset falls to a third each period
 XCRP  RTP   RBP   sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
 XCRN  RTN   RBN   sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
-* standard threshold on the output side of the refresh and sense gates,
-* because an output at a rail during the preset leaked through
-* low-threshold gates into the ladder tap
-XK1N  RTP   PAR   OUTP  VSS   sky130_fd_pr__nfet_01v8     w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XK1P  RTP   PARB  OUTP  VDD   sky130_fd_pr__pfet_01v8     w=3      l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58
+XK1N  RTP   PAR   OUTP  VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XK1P  RTP   PARB  OUTP  VDD   sky130_fd_pr__pfet_01v8_lvt w=3      l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58
 XK2N  RBP   PAR   CMC   VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 XK2P  RBP   PARB  CMC   VDD   sky130_fd_pr__pfet_01v8_lvt w=3      l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58
 XK3N  RTP   REF   VCM   VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 XK3P  RTP   REFB  VCM   VDD   sky130_fd_pr__pfet_01v8_lvt w=3      l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58
 XK4N  RBP   REF   IB    VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 XK4P  RBP   REFB  IB    VDD   sky130_fd_pr__pfet_01v8_lvt w=3      l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58
-XK5N  RTN   PAR   OUTN  VSS   sky130_fd_pr__nfet_01v8     w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XK5P  RTN   PARB  OUTN  VDD   sky130_fd_pr__pfet_01v8     w=3      l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58
+XK5N  RTN   PAR   OUTN  VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XK5P  RTN   PARB  OUTN  VDD   sky130_fd_pr__pfet_01v8_lvt w=3      l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58
 XK6N  RBN   PAR   CMC   VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 XK6P  RBN   PARB  CMC   VDD   sky130_fd_pr__pfet_01v8_lvt w=3      l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58
 XK7N  RTN   REF   VCM   VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
@@ -158,10 +155,10 @@ XK8N  RBN   REF   IB    VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5    l=0.15 ad=0.4
 XK8P  RBN   REFB  IB    VDD   sky130_fd_pr__pfet_01v8_lvt w=3      l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58
 * sense plates leave the outputs while PRE is high, so that the preset
 * never ties an OTA output to the ladder tap
-XQ4N  CSP   PREB  OUTP  VSS   sky130_fd_pr__nfet_01v8     w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XQ4P  CSP   PRE   OUTP  VDD   sky130_fd_pr__pfet_01v8     w=4      l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XQ5N  CSN   PREB  OUTN  VSS   sky130_fd_pr__nfet_01v8     w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XQ5P  CSN   PRE   OUTN  VDD   sky130_fd_pr__pfet_01v8     w=4      l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XQ4N  CSP   PREB  OUTP  VSS   sky130_fd_pr__nfet_01v8_lvt w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XQ4P  CSP   PRE   OUTP  VDD   sky130_fd_pr__pfet_01v8_lvt w=4      l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XQ5N  CSN   PREB  OUTN  VSS   sky130_fd_pr__nfet_01v8_lvt w=2      l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XQ5P  CSN   PRE   OUTN  VDD   sky130_fd_pr__pfet_01v8_lvt w=4      l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
 * preset: Cc across VCM and IB while PRE is high
 XQ1N  CSP   PRE   VCM   VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 XQ1P  CSP   PREB  VCM   VDD   sky130_fd_pr__pfet_01v8_lvt w=3      l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58
