@@ -32,37 +32,37 @@ attempts were the following, and none of them is kept.
    about 100 ns. It took bias_startup at ss_cold from 31.4 % to 0.30 % to
    0.63 % (tt 0.08 % to 0.57 %) and refladder at ss_cold from 52.5 mV to
    5.0 mV (tt 2.7 mV). The wake_cmfb rows at tt and ss_cold and adc_dc at
-   tt held (exact codes, 1.007 mW). At ff_hot, however, refladder went from
-   1.6 mV to 30.0 mV and bias_startup from 0.37 % to 2.16 % to 0.96 % to
-   6.49 %. In a rerun of the deck with ngspice's default settings that
-   saved the stage outputs, the OTAs were biased early in the preset with
-   their common-mode loops open, the stage-3 and stage-5 outputs sat at
-   VDD, and most of the charge into T09 came through their off
-   low-threshold sense and refresh gates.
+   tt held (exact codes, 1.007 mW). At ff_hot, however, refladder went
+   from 1.6 mV to 30.0 mV and bias_startup from the range 0.37 % to 2.16 %
+   to the range 0.96 % to 6.49 %. In a rerun of the deck with ngspice's
+   default settings that saved the stage outputs, the OTAs were biased
+   early in the preset with their common-mode loops open, the stage-3 and
+   stage-5 outputs sat at VDD, and most of the charge into T09 came
+   through their off low-threshold sense and refresh gates.
 3. The boost of attempt 2 with standard-threshold devices on the output
-   side of the sense and refresh gates of kunar_mdac2 and kunar_mdac3 (XQ4,
-   XQ5, XK1 and XK5, commit 9e4346c) read refladder 4.9 mV at ss_cold,
-   2.4 mV at tt and 5.5 mV at ff_hot, and bias_startup 0.30 % to 0.84 % at
-   ss_cold, 0.08 % to 0.24 % at tt and 0.97 % to 5.00 % at ff_hot. The
-   wake_cmfb rows held at tt (0.9 mV, 0 LSB) and ss_cold (3.8 mV, 0 LSB),
-   and adc_dc at tt printed the exact codes at 1.007 mW with the output
-   common mode 21.9 mV from 0.9 V. The cm_recovery bench at ss_cold,
-   however, went from 4.7 mV to 46.0 mV (cm_settled from 16.7 mV to
-   43.4 mV), which points to standard-threshold gates conducting poorly
-   near 0.9 V at ss and -40 C. With only the PMOS at standard threshold it read
-   13.3 mV against its 10 mV limit (refladder 5.5 mV at ff_hot,
+   side of the sense and refresh gates of kunar_mdac2 and kunar_mdac3
+   (XQ4, XQ5, XK1 and XK5, commit 9e4346c) read refladder 4.9 mV at
+   ss_cold, 2.4 mV at tt and 5.5 mV at ff_hot, and bias_startup 0.30 % to
+   0.84 % at ss_cold, 0.08 % to 0.24 % at tt and 0.97 % to 5.00 % at
+   ff_hot. The wake_cmfb rows held at tt (0.9 mV, 0 LSB) and ss_cold (3.8
+   mV, 0 LSB), and adc_dc at tt printed the exact codes at 1.007 mW with
+   the output common mode 21.9 mV from 0.9 V. The cm_recovery bench at
+   ss_cold, however, went from 4.7 mV to 46.0 mV (cm_settled from 16.7 mV
+   to 43.4 mV), which points to standard-threshold gates conducting poorly
+   near 0.9 V at ss and -40 C. With only the PMOS at standard threshold it
+   read 13.3 mV against its 10 mV limit (refladder 5.5 mV at ff_hot,
    bias_startup 0.30 % to 0.76 % at ss_cold and 0.96 % to 4.94 % at
    ff_hot). Both the gates and the boost were reverted.
 
 2. Outlook
 ==========
 
-The ff_hot ladder reading depends on the rail that the open-loop stage
-outputs reach during the preset. The deck of the ff_hot refladder run on
-commit 6b3cf5f, rerun with ngspice's default settings in place of those
-that signoff sets (ngbehavior=hsa among them), read 38.2 mV instead of
-1.6 mV. A fix wants the IB nodes at their level early in the preset
-together with output-side gates that neither leak from a railed output at
-ff_hot nor slow the refresh at ss_cold, or stage outputs held off the rails
-while PRE is high. The boost also left OTA1's current 5 % from final at
-ff_hot and 85 C, for a cause not isolated.
+The ff_hot ladder reading is fragile. The deck of the ff_hot refladder run
+on commit 6b3cf5f, rerun with ngspice's default settings in place of those
+that signoff sets (ngbehavior=hsa among them), read 38.2 mV instead of 1.6
+mV, so the figure appears to hinge on where the open-loop stage outputs
+settle during the preset. A fix wants the IB nodes at their level early in
+the preset together with output-side gates that neither leak from a railed
+output at ff_hot nor slow the refresh at ss_cold, or stage outputs held off
+the rails while PRE is high. The boost also left OTA1's current 5 % from
+final at ff_hot and 85 C, for a cause not isolated.
