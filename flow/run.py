@@ -89,7 +89,11 @@ def total_power_mw(report):
 # ----------------------------------------------------------------------------
 
 def make(work, log, *targets, **extra):
-    env = dict(os.environ, WORK_HOME=str(work), TMPDIR="/tmp", NUM_CORES="2", **extra)
+    # The stock flow's targets race under a parallel make, so a caller's
+    # make flags (make check runs sign-off under -j) are not passed on.
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    env.update(WORK_HOME=str(work), TMPDIR="/tmp", NUM_CORES="2", **extra)
     command = ["make", "-f", str(Path(env["FLOW_HOME"]) / "Makefile"),
                f"DESIGN_CONFIG={CONFIG}", *targets]
     with open(log, "w") as out:
