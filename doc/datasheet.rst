@@ -97,10 +97,12 @@ fclk = 5 MHz unless stated, over the three sign-off corners: tt (1.8 V, 27 C),
 ss_cold (ss devices, 1.7 V, -40 C, resistors and capacitors high) and ff_hot
 (ff devices, 1.9 V, 85 C, resistors and capacitors low). Min and max are taken
 over those corners and, where a row sweeps temperature, over its
-temperatures. Typ is tt at 27 C. The source column says whether stage 1 was
-its drawn and extracted layout or its schematic, and "model" marks the
-real-number model fed with block figures from transistor runs of the same
-corner.
+temperatures. Typ is tt at 27 C, and "--" marks a row that is not run at
+tt. In every transistor run, stage 1 (``kunar_mdac1`` with its OTA1) is the
+drawn layout extracted with its capacitances, and every other block is its
+schematic. "Model" marks the real-number model fed with block figures from
+transistor runs of the same corner, and "routed logic" the OpenROAD flow of
+``kunar_digital``.
 
 The following table is generated from one sign-off run, named in its first
 line.
@@ -148,6 +150,6 @@ model-offset-sweep``, ``doc/records.rst``).
 
 .. image:: model_offset_sweep.png
 
-The drawn stage-1 MDAC (37,092 um2, OTA1 4,778 um2) is shown below.
+The drawn stage-1 MDAC (38,014 um2, OTA1 4,778 um2) is shown below.
 
 .. image:: kunar_mdac1_layout.png

@@ -48,8 +48,10 @@ ROWS = [
     ("logic_power",          "Logic power at 5 MHz, routed"),
 ]
 
-SOURCES = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted",
-           "c": "extracted", "model": "model"}
+# signoff marks a run "schematic" when any block in it is one, so a
+# transistor row is named as such and the text says which blocks are drawn
+SOURCES = {"schematic": "transistors", "extracted": "transistors", "layout": "transistors",
+           "c": "transistors", "model": "model"}
 
 # Rows whose figure is not a transistor netlist's alone
 ROW_SOURCES = {"sndr": "model", "sndr_10msps": "model",

@@ -22,122 +22,118 @@ clock stopped and delivers valid codes 1 us after EN rises.
 
 ## 1. Results
 
-The table gives the figures of the converter as built so far, from one
-`.ci/run` in a fresh clone of commit 9d589e5 with the stock ngspice 45 build
-(`signoff run` on both configurations). Stage 1 (`kunar_mdac1` with its
-`kunar_ota1`) is the drawn layout, extracted by Magic with its capacitances,
-in every bench that holds it; the other blocks are schematics. The figures
-marked "model" are not built yet. `doc/design_review.rst` holds the review
-findings and their status, `doc/records.rst` and `doc/crossings.rst` the runs
-outside CI. `signoff/pending` lists what is not met or not built.
+The datasheet is `doc/datasheet.rst`. Its table of electrical
+characteristics (min, typ and max over the three corners, each row with its
+source) and its curves (the staircase transfer, the model's spectrum at
+2.4 MHz, SNDR against comparator offset and the stage-1 layout) are made by
+`make datasheet` from a whole sign-off run.
+
+The figures below come from one `.ci/run` in a fresh clone of commit dbd57a2,
+with an empty HOME and the stock ngspice 45 build (`signoff run` on both
+configurations). Stage 1 (`kunar_mdac1` with its `kunar_ota1`) is the drawn
+layout, extracted by Magic with its capacitances, in every transistor bench
+that holds it; the other blocks are schematics. The SNDR rows come from the
+real-number model with block figures fitted to a transistor run of stages 1
+to 3 at the same corner. `doc/design_review.rst` holds the review findings,
+`doc/records.rst` and `doc/crossings.rst` the runs outside CI, and
+`signoff/pending` what is not met.
 
 Verdicts: `signoff/kunar_mdac1.toml` SIGNOFF PASS (DRC by KLayout and Magic
 with no errors, LVS matched, extraction, the gain row on the extracted
 netlist, and the planted open unit caught by LVS); `signoff/kunar.toml`
-SIGNOFF OPEN, with the model, logic and flow rows not built and two
-measured misses listed in `signoff/pending`.
+SIGNOFF OPEN, with two measured misses (the preset rows below), each with
+three recorded attempts, and the planted faults ota1_miller_cap,
+mdac2_feedback_cap and correction_carry each caught.
 
-| Row | Limit | Worst figure | Where | Stage 1 |
+| Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| DC linearity, 16-level staircase, end-point line | at most 1 LSB | 0.002 LSB, codes exact | ff_hot, ss_cold | extracted |
-| The same at typical | at most 1 LSB | 0.001 LSB | tt | extracted |
-| First sample 1 us after EN (code 252) against its settled code | at most 1 LSB | 0 LSB | every corner | extracted |
-| First sample at code 3, every CMFB node forced to 0 V or VDD | at most 1 LSB | 0 LSB | every corner | extracted |
-| Power at 5 MS/s, supply and references | at most 2.5 mW | 1.007 mW | tt | extracted |
-| Power-down current, clock stopped, after operation | at most 5 uA | 0.083 uA | ff_hot | extracted |
-| Stage-1 residue gain error (static and settling), 9 points | at most 0.4 % | 0.091 % | ff_hot, 85 C | extracted |
-| Input-referred offset, 3 sigma of 30 mismatch samples | within +/-12 mV | 10.60 mV | tt | extracted |
-| OTA1 / OTA2 / OTA3 differential phase margin | at least 60 deg | 67.7 / 68.5 / 65.0 deg | ff_hot, -40 C | OTA1 extracted |
-| OTA1 / OTA2 / OTA3 common-mode phase margin | at least 45 deg | 73.6 / 78.2 / 87.1 deg | ff_hot | OTA1 extracted |
-| OTA1 / OTA2 / OTA3 first-stage common-mode loop | at least 45 deg | 46.7 / 54.1 / 66.6 deg | ff_hot, 85 C | OTA1 extracted |
-| Bias current error 500 ns after EN | at most 1 % | 0.85 % | ss_cold, -40 C | extracted load |
-| Bias current error 2 us after a 10 us supply ramp | at most 1 % | 0 % | every point | schematic |
-| OTA1 bias current at the end of PRE | at most 1 % | **31.4 %** (miss) | ss_cold, -40 C | extracted load |
-| Ladder tap T09 at the end of PRE | at most 10 mV | **52.5 mV** (miss) | ss_cold | extracted load |
-| Output common mode of every stage, end of amplify, staircase | at most 30 mV | 28.3 mV (stage 6) | ff_hot | extracted |
-| Output common mode one phase after a forced 0.3 V error | at most 10 mV | 4.9 mV | tt | extracted |
-| Output common mode long after the force, against 0.9 V | at most 30 mV | 28.3 mV | ff_hot | extracted |
-| Output common mode at the wake-up sample | at most 10 mV | 2.9 mV | ss_cold | extracted |
-| Sub-ADC thresholds of four stages moved by up to 150 mV, both signs | at most 1 LSB | 0.002 LSB, codes exact | tt | extracted |
-| Third harmonic held by the stage-1 array, 2.42 MHz | at most -60 dBc | -65.7 dBc | ss_cold | extracted |
-| OTA1 tail Vsd - Vdsat, nominal / 3 sigma of 30 samples | at least 0.1 V | 0.221 / 0.133 V | ff_hot / ss_cold | OTA1 extracted |
-| Peak on-resistance of every mid-rail transmission gate | at most 10 kohm | 6.96 kohm | ss_cold | extracted |
-| Stage-1 input gates of one side, peak / peak less lowest | 300 / 200 ohm | 197.5 / 176.8 ohm | ss_cold | extracted |
-| Clock non-overlap gap, shorter / longer | 1 to 4 ns | 1.85 / 2.98 ns | ff_hot / ss_cold | none |
-| Early phase ahead of its late phase | at least 0.3 ns | 0.70 ns | ff_hot | none |
-| Comparator decision at 1 mV overdrive | at most 3 ns | 0.86 ns | ss_cold | none |
-| Stage-1 gain error in `signoff/kunar_mdac1.toml` | at most 0.4 % | 0.103 % | worst of three corners | extracted |
-| Logic around the model, failed checks / outputs unknown after reset | 0 / 0 | 0 of 4,379 / 0 of 504 | 5 and 10 MHz, no corner | model |
-| SNDR, model agreement, flow | see the specification | not built | | model |
-
-The CMFB wiring of the drawn stage 1 was changed after that CI run
-(`doc/failures/mdac1-layout-common-mode.rst`). The two DC linearity rows,
-the output common-mode row of the staircase and the gain row of
-`signoff/kunar_mdac1.toml` come from single runs of this layout
-(`signoff sim signoff/kunar.toml adc_dc` at ff_hot, tt and ss_cold, and
-`signoff run signoff/kunar_mdac1.toml`). The other rows that hold stage 1
-were not rerun.
-
-The logic row comes from `signoff sim signoff/kunar.toml logic --corner tt`,
-run apart from that CI run, with the model's comparator offsets drawn within
-0.1 V (37 stage-1 decisions differ from the ideal ones and are corrected).
+| SNDR, 2.4 MHz, 5 MS/s | at least 47 dB | 48.67 dB (49.12 dB at tt) | ff_hot | model |
+| SNDR, 2.4 MHz, 10 MS/s (stretch) | at least 47 dB | 49.11 dB | tt | model |
+| Model codes against transistor codes, 16 inputs | at most 1 LSB | 0 LSB | tt | model and transistors |
+| DC linearity, 16-level staircase, end-point line | at most 1 LSB | 0.002 LSB, codes exact | ss_cold | transistors |
+| First sample 1 us after EN against its settled code | at most 1 LSB | 0 LSB | every corner | transistors |
+| First sample at code 3, every CMFB node forced to 0 V or VDD | at most 1 LSB | 0 LSB | every corner | transistors |
+| Power at 5 MS/s, supply and references | at most 2.5 mW | 1.007 mW (0.03 mW of it the logic's allowance) | tt | transistors |
+| Power-down current, clock stopped, logic as kit cells | at most 5 uA | 0.097 uA | ff_hot | transistors |
+| Stage-1 residue gain error (static and settling), 9 points | at most 0.4 % | 0.106 % | ff_hot, 27 C | transistors |
+| Input-referred offset, 3 sigma of 30 mismatch samples | within +/-12 mV | 10.59 mV | tt | transistors |
+| OTA1 / OTA2 / OTA3 differential phase margin | at least 60 deg | 67.7 / 68.5 / 65.0 deg | ff_hot, -40 C | transistors |
+| OTA1 / OTA2 / OTA3 common-mode phase margin | at least 45 deg | 73.6 / 78.2 / 87.1 deg | ff_hot | transistors |
+| OTA1 / OTA2 / OTA3 first-stage common-mode loop | at least 45 deg | 46.7 / 54.1 / 66.6 deg | ff_hot, 85 C | transistors |
+| Bias current error 500 ns after EN | at most 1 % | 0.67 % | ss_cold, -40 C | transistors |
+| Bias current error 2 us after a 10 us supply ramp | at most 1 % | 0 % | every point | transistors |
+| OTA1 bias current at the end of PRE | at most 1 % | **20.1 %** (miss) | ss_cold, 85 C | transistors |
+| Ladder tap T09 at the end of PRE | at most 10 mV | **48.0 mV** (miss) | ss_cold | transistors |
+| Output common mode of every stage, end of amplify, staircase | at most 30 mV | 28.3 mV (stage 6) | ff_hot | transistors |
+| Output common mode one phase after a forced 0.3 V error | at most 10 mV | 4.8 mV | tt | transistors |
+| Output common mode long after the force, against 0.9 V | at most 30 mV | 24.3 mV | ff_hot | transistors |
+| Output common mode at the wake-up sample | at most 10 mV | 3.3 mV | ff_hot | transistors |
+| Sub-ADC thresholds of four stages moved by up to 150 mV, both signs | at most 1 LSB | 0.002 LSB, codes exact | tt | transistors |
+| Third harmonic held by the stage-1 array, 2.42 MHz | at most -60 dBc | -65.4 dBc | ss_cold | transistors |
+| OTA1 tail Vsd - Vdsat, nominal / 3 sigma of 30 samples | at least 0.1 V | 0.221 / 0.133 V | ff_hot / ss_cold | transistors |
+| Peak on-resistance of every mid-rail transmission gate | at most 10 kohm | 6.96 kohm | ss_cold | transistors |
+| Stage-1 input gates of one side, peak / peak less lowest | 300 / 200 ohm | 197.5 / 176.8 ohm | ss_cold | transistors |
+| Clock non-overlap gap, shorter / longer | 1 to 4 ns | 1.85 / 2.98 ns | ff_hot / ss_cold | transistors |
+| Early phase ahead of its late phase | at least 0.3 ns | 0.70 ns | ff_hot | transistors |
+| Comparator decision at 1 mV overdrive | at most 3 ns | 0.86 ns | ss_cold | transistors |
+| Logic around the model, failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | 5 and 10 MHz | RTL |
+| Routed logic: violations, setup / hold slack, 5 % derate | 0, at least 0 ns | 0, 27.56 / 0.117 ns | slow / fast Liberty | routed logic |
+| Routed logic power at 5 MHz | at most 0.03 mW | 0.027 mW | typical Liberty | routed logic |
+| Stage-1 gain error in `signoff/kunar_mdac1.toml` | at most 0.4 % | 0.103 % | ff_hot | transistors |
 
 The drawn stage 1 covers 38,014 um2, of which OTA1 4,778 um2
 (`doc/kunar_mdac1_layout.png`, made by `make plot`). At typical the staircase
-codes are 8, 24, 40, ... 248, exactly the code of each input, and the
-converter draws 0.98 mW in ngspice plus 0.03 mW budgeted for the logic, which
-d_cosim does not simulate. The redundancy record at ss_cold (every staircase
-input and both extremes, thresholds moved in both signs) read every code
-exact, and the 300-sample offset run a 3-sigma range of -8.03 mV to +8.89 mV
-(`doc/records.rst`).
+codes are 8, 24, 40, ... 248, exactly the code of each input, and the model
+at the same 16 inputs gives the same codes. The model with the tt block
+figures reads no missing code, a worst DNL of 0.22 LSB and a worst INL of
+0.24 LSB, and holds its SNDR within 0.1 dB for comparator offsets up to
+200 mV (`doc/records.rst`). The power-down figure holds the synthesised
+logic as 112 kit cells, which leak about 16 nA at ff_hot.
 
 ### Run time
 
-The whole `.ci/run` of commit 9d589e5 took 27.0 minutes on this machine's
-eight cores, with an empty HOME and the stock ngspice 45, and 211 CPU-minutes
-(`/usr/bin/time` around it). This is above the plan's 180 CPU-minutes. The
-table gives each bench's runs in that CI run. The time of a run is the wall
-time of its ngspice process, on one core while the machine is fully loaded;
-loaded, a run takes about 1.7 to 2 times its time alone. The time-out is the
-bench's `minutes`, which is at least twice its longest run there.
+The whole `.ci/run` of commit dbd57a2 took 22.5 minutes on this machine's
+eight cores and 149.6 CPU-minutes (`/usr/bin/time` around it). The table
+gives each bench's runs in that CI run. The time of a run is the wall time
+from its command line to its log's last write, on one core (the flow on two)
+while the machine is loaded; loaded, a run takes about 1.7 to 2 times its
+time alone. The time-out is the bench's `minutes`, which is at least twice
+its longest run there. The model bench's time-out is 10 minutes because its
+run under the planted stage-2 fault took 4.6 minutes.
 
 | Configuration | Bench | Runs | Minutes, all runs | Longest run | Time-out | Started | Ended |
 |---|---|---|---|---|---|---|---|
-| kunar | adc_dc | 3 | 42.1 | 14.9 | 30 | 0.4 | 15.3 |
-| kunar | mdac1_gain | 9 | 33.7 | 4.8 | 12 | 0.4 | 8.9 |
-| kunar | pd | 1 | 5.7 | 5.7 | 12 | 0.4 | 6.1 |
-| kunar | mdac1_offset | 30 | 17.0 | 0.7 | 3 | 7.6 | 11.8 |
-| kunar | ota1_loop, ota2_loop, ota3_loop | 27 | 2.1 | 0.1 | 1 | 11.6 | 12.1 |
-| kunar | bias_startup | 9 | 16.5 | 2.0 | 5 | 12.1 | 15.8 |
-| kunar | sampling_hd3 | 1 | 6.0 | 6.0 | 25 | 13.9 | 20.0 |
-| kunar | redundancy | 2 | 17.7 | 9.1 | 20 | 14.1 | 23.1 |
-| kunar | wake_cmfb | 6 | 36.3 | 6.5 | 15 | 15.3 | 25.5 |
-| kunar | cm_recovery | 6 | 22.3 | 3.8 | 12 | 21.4 | 26.5 |
-| kunar | clockgen | 3 | 3.2 | 1.1 | 3 | 23.1 | 26.3 |
-| kunar | comparator | 3 | 0.5 | 0.2 | 1 | 25.2 | 25.5 |
-| kunar | refladder | 3 | 4.1 | 1.4 | 4 | 25.4 | 26.9 |
-| kunar | ota1_op | 63 | 2.8 | 0.1 | 1 | 25.5 | 26.6 |
-| kunar | switch_ron1, switch_ron2, switch_ron3 | 9 | under 0.1 | under 0.1 | 2 | 26.6 | 26.6 |
-| kunar_mdac1 | mdac1_gain | 3 | 13.0 | 4.5 | 12 | 0.4 | 4.9 |
-| kunar | logic | 1 | 0.2 | 0.2 | 2 | | |
-| | total | 188 | 223 | | | | |
+| kunar | adc_dc | 3 | 25.8 | 8.8 | 30 | 0.2 | 9.0 |
+| kunar | mdac1_gain | 9 | 19.1 | 2.7 | 12 | 0.2 | 5.7 |
+| kunar | pd | 1 | 6.4 | 6.4 | 30 | 0.2 | 6.6 |
+| kunar | mdac1_offset | 30 | 9.4 | 0.6 | 3 | 4.6 | 7.4 |
+| kunar | ota1_loop, ota2_loop, ota3_loop | 27 | 1.2 | 0.1 | 1 | 7.1 | 7.5 |
+| kunar | bias_startup | 9 | 9.7 | 1.2 | 5 | 7.4 | 9.7 |
+| kunar | model | 4 | 10.3 | 2.7 | 10 | 8.6 | 11.5 |
+| kunar | agreement | 1 | 7.0 | 7.0 | 35 | 9.4 | 16.4 |
+| kunar | logic | 1 | 0.2 | 0.2 | 2 | 9.5 | 9.7 |
+| kunar | flow | 1 | 2.1 | 2.1 | 10 | 9.7 | 11.7 |
+| kunar | sampling_hd3 | 1 | 3.2 | 3.2 | 25 | 9.7 | 12.9 |
+| kunar | redundancy | 2 | 10.0 | 5.2 | 20 | 9.7 | 16.0 |
+| kunar | wake_cmfb | 6 | 19.6 | 3.7 | 15 | 11.3 | 17.4 |
+| kunar | cm_recovery | 6 | 10.4 | 1.8 | 12 | 14.8 | 17.8 |
+| kunar | clockgen | 3 | 1.6 | 0.6 | 3 | 16.3 | 17.3 |
+| kunar | comparator | 3 | 0.3 | 0.1 | 1 | 16.8 | 17.0 |
+| kunar | refladder | 3 | 2.4 | 0.8 | 4 | 16.9 | 17.8 |
+| kunar | ota1_op | 63 | 1.8 | under 0.1 | 1 | 17.2 | 17.8 |
+| kunar | switch_ron1, switch_ron2, switch_ron3 | 9 | under 0.1 | under 0.1 | 2 | 17.8 | 17.8 |
+| kunar | faults (mdac2_feedback_cap, ota1_miller_cap, correction_carry) | 16 | 13.2 | 4.6 | | 17.9 | 22.5 |
+| kunar_mdac1 | mdac1_gain | 3 | 7.4 | 2.6 | 12 | 0.2 | 2.8 |
+| | total | 201 | 161 | | | | |
 
-The logic bench was added after that CI run and is left out of the total.
-Its row is the wall time of `signoff sim signoff/kunar.toml logic` with the
-machine at a load average of 3 (10.7 to 14.1 s, most of it the Verilator
-build). Started and ended are minutes after `.ci/run` began. The tables
-(gm/ID and comparator delay, about 9 CPU-minutes) and the tests run beside the two
-sign-off runs, and so do the DRC, LVS and extraction of the drawn stage 1.
-The staircase (adc_dc) is the longest run: 14.9 minutes under load. One
-earlier tt run with the drawn stage 1 had the machine three-quarters loaded
-and no counter change yet. It took 465 CPU-seconds, with 10,725 points
-accepted, 3,879 rejected and 56,033 iterations. The step is bounded at 5 ns
-between the clock edges, and the edges set the rest: design review finding
-19 found 83 % of the accepted points within 5 ns of an edge, where the
-clock generator, switches and comparators move. The wake-up, redundancy
-and recovery decks are whole-converter runs as well, and carry most of the
-rest. Longer sweeps are make targets outside CI: `make crossings` took 90.5
-CPU-minutes and `make offset-300` 33 minutes on five cores.
+Started and ended are minutes after `.ci/run` began. The run times add to
+more than the CPU time, because a run's wall time under load includes the
+time it waits for a core. The tables (gm/ID and comparator
+delay) and the tests run beside the two sign-off runs, and so do the DRC,
+LVS and extraction of the drawn stage 1. The planted faults run after the
+rows, and the stage-2 fault's three model runs end the CI run. Longer sweeps
+are make targets outside CI: `make crossings` took 90.5 CPU-minutes and
+`make offset-300` 33 minutes on five cores.
 
 ## 2. Files
 
