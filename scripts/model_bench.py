@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import adc_dc  # noqa: E402
 import model_run  # noqa: E402
 from measurement import MeasureError  # noqa: E402
 
@@ -23,7 +24,7 @@ VREF = 0.8
 # envelope that beats at fclk/50, so 25 of them take stage 1 through every
 # level from 0 to full scale, and they fit a fundamental with its second and
 # third harmonics where a coherent record would need 64 periods.
-SINE_AMPLITUDE_V = 0.755
+SINE_AMPLITUDE_V = VREF * 10 ** (model_run.AMPLITUDE_DBFS / 20)
 SINE_SAMPLES = 25
 WAKE_S = 1.2e-6
 
@@ -90,10 +91,10 @@ Xsub2  r1p r1n t08 t10 cke d2h d2hb d2l d2lb vdd 0  kunar_subadc
 Xmdac2 r1p r1n r2p r2n d2h d2hb d2l d2lb p2 p2b p2e p2eb p1 p1b pre preb
 +      en ib2 vcmi t09 vrefp vrefn vdd 0  kunar_mdac2
 
-* stage 4 estimated as its sampling array and two comparator inputs
 Xsub3  r2p r2n t08 t10 cko d3h d3hb d3l d3lb vdd 0  kunar_subadc
 Xmdac3 r2p r2n r3p r3n d3h d3hb d3l d3lb p1 p1b p1e p1eb p2 p2b pre preb
 +      en ib3 vcmi t09 vrefp vrefn vdd 0  kunar_mdac3
+* stage 4 estimated as its sampling array and two comparator inputs
 Cl3p   r3p 0  0.15p
 Cl3n   r3n 0  0.15p
 
@@ -111,6 +112,7 @@ save v(held) v(p1e) v(p2e) v(r1) v(r2) v(r3) v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) 
 tran 0.25n {stop} 0 2n
 linearize v(held) v(p1e) v(p2e) v(r1) v(r2) v(r3) v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l)
 set wr_singlescale
+set wr_vecnames
 wrdata pipeline.txt v(held) v(p1e) v(p2e) v(r1) v(r2) v(r3) v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l)
 .endc
 .end
@@ -157,23 +159,10 @@ def noise_deck(header, netlist, loop_deck):
 # ----------------------------------------------------------------------------
 
 
-def read_columns(path, names):
-    """wrdata with one time column: time and each named vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path}")
-    rows = []
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(value) for value in line.split()])
-        except ValueError:
-            raise MeasureError(f"garbled line in {path}: {line[:60]!r}") from None
-    data = np.array(rows)
-    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(names) + 1:
-        raise MeasureError(f"expected {len(names) + 1} columns of data in {path}")
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+def read_pipeline(path):
+    """Time and each vector of the pipeline run, by its short name."""
+    waves = adc_dc.read_waveforms(path, ["time"] + [f"v({name})" for name in PIPELINE_COLUMNS])
+    return waves["time"], {name: waves[f"v({name})"] for name in PIPELINE_COLUMNS}
 
 
 def falling_edges(time, phase, threshold):
@@ -319,7 +308,7 @@ def block_decks(work, root, header, netlist, vdd, fclk):
 def block_figures(work, vdd, temp, fclk):
     """The model's figures from the block runs in work, and the figures to print."""
     work = Path(work)
-    time, waves = read_columns(work / "pipeline" / "pipeline.txt", PIPELINE_COLUMNS)
+    time, waves = read_pipeline(work / "pipeline" / "pipeline.txt")
     samples = stage_samples(time, waves, vdd, fclk)
     amplitude, hd3 = sine_fit(samples["times"], samples[1][0], sine_frequency(fclk))
 

@@ -93,19 +93,23 @@ def test_digit_from_two_comparators():
     assert list(model_bench.digit(np.array([1.8, 0.0, 0.0]), np.array([1.8, 1.8, 0.0]), 0.9)) == [1, 0, -1]
 
 
-def test_read_columns_rejects_garbled_and_short(tmp_path):
-    good = tmp_path / "good.txt"
-    good.write_text("".join(f"{index} {index * 2} {index * 3}\n" for index in range(12)))
-    time, waves = model_bench.read_columns(good, ["a", "b"])
-    assert waves["b"][4] == 12
+def test_read_pipeline_by_name_and_rejects_bad_files(tmp_path):
+    header = "time " + " ".join(f"v({name})" for name in model_bench.PIPELINE_COLUMNS)
+    rows = [" ".join(str(index * (column + 1)) for column in range(13)) for index in range(12)]
+    good = tmp_path / "pipeline.txt"
+    good.write_text(header + "\n" + "\n".join(rows) + "\n")
+    time, waves = model_bench.read_pipeline(good)
+    assert time[4] == 4 and waves["held"][4] == 8 and waves["d3l"][4] == 52
     bad = tmp_path / "bad.txt"
     bad.write_text(good.read_text() + "1 x 2\n")
     with pytest.raises(MeasureError):
-        model_bench.read_columns(bad, ["a", "b"])
+        model_bench.read_pipeline(bad)
+    swapped = tmp_path / "swapped.txt"
+    swapped.write_text(header.replace("v(r1) v(r2)", "v(r2) v(r1)") + "\n" + "\n".join(rows) + "\n")
     with pytest.raises(MeasureError):
-        model_bench.read_columns(good, ["a", "b", "c"])
+        model_bench.read_pipeline(swapped)
     with pytest.raises(MeasureError):
-        model_bench.read_columns(tmp_path / "none.txt", ["a", "b"])
+        model_bench.read_pipeline(tmp_path / "none.txt")
 
 
 def test_read_noise(tmp_path):
