@@ -9,14 +9,17 @@ XOTA  SN    SP    OUTP  OUTN  CMC   VG    VG    IB    PS    PSB   EN    VDD   VS
 **************************************************************************
 * Capacitor array
 **************************************************************************
-* unit 62.5 fF: W = L = 5.44 um, half unit 31.25 fF: W = L = 3.80 um,
-* both from 2 fF/um2 over (W + 0.15 um)^2
+* half unit 31.25 fF: W = L = 3.80 um, 2 fF/um2 over (W + 0.15 um)^2
+* Cf is two half units, like Cs, because a 5.44 um unit differs from two
+* half units by the MIM edge capacitance, which moves with the corner.
 * P side: Cf on FP, Cs halves on AP (DL) and BP (DH)
-XCFP  SP    FP    sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
+XCFP1 SP    FP    sky130_fd_pr__cap_mim_m3_1 w=3.80   l=3.80
+XCFP2 SP    FP    sky130_fd_pr__cap_mim_m3_1 w=3.80   l=3.80
 XCAP  SP    AP    sky130_fd_pr__cap_mim_m3_1 w=3.80   l=3.80
 XCBP  SP    BP    sky130_fd_pr__cap_mim_m3_1 w=3.80   l=3.80
 * N side
-XCFN  SN    FN    sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
+XCFN1 SN    FN    sky130_fd_pr__cap_mim_m3_1 w=3.80   l=3.80
+XCFN2 SN    FN    sky130_fd_pr__cap_mim_m3_1 w=3.80   l=3.80
 XCAN  SN    AN    sky130_fd_pr__cap_mim_m3_1 w=3.80   l=3.80
 XCBN  SN    BN    sky130_fd_pr__cap_mim_m3_1 w=3.80   l=3.80
 * estimated wire loads
