@@ -46,10 +46,12 @@ IZG   0     GL    DC 0 AC 0
 * Cs halves through the DAC switches, Cf through its transmission gate
 XCSPA SP    DPA   sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
 XCSPB SP    DPB   sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
-XCFP  SP    FP    sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+XCFP1 SP    FP    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
+XCFP2 SP    FP    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
 XCSNA SN    DNA   sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
 XCSNB SN    DNB   sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
-XCFN  SN    FN    sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+XCFN1 SN    FN    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
+XCFN2 SN    FN    sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80
 XDPA  DPA   LO    REFP  VDD   sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDPB  DPB   VDD   REFN  0     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
 XDNA  DNA   LO    REFP  VDD   sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
