@@ -20,8 +20,10 @@ module kunar_model_flash
     initial begin
         vref  = figure("vref_v");
         state = seed_state(longint'(figure("seed")), 64'd7);
-        for (int i = 0; i < 3; i++)
-            threshold_offset[i] = offset_within(state, figure("flash_offset_v"));
+        for (int i = 0; i < 3; i++) begin
+            state               = next_state(state);
+            threshold_offset[i] = offset_within(unit_interval(state), figure("flash_offset_v"));
+        end
     end
 
     always @(posedge LATCH or negedge EN) begin

@@ -35,23 +35,33 @@ package kunar_model_pkg;
         return (z == 0) ? 64'h1 : z;
     endfunction
 
-    function automatic real uniform(inout longint unsigned state);
+    function automatic longint unsigned next_state(input longint unsigned state);
         state = state ^ (state >> 12);
         state = state ^ (state << 25);
-        state = state ^ (state >> 27);
+        return state ^ (state >> 27);
+    endfunction
+
+    function automatic real unit_interval(input longint unsigned state);
         return real'((state * 64'h2545F4914F6CDD1D) >> 11) / 9007199254740992.0;
     endfunction
 
-    // Box-Muller; 1 - u keeps the logarithm away from zero
-    function automatic real gaussian(inout longint unsigned state);
-        real u1, u2;
-        u1 = 1.0 - uniform(state);
-        u2 = uniform(state);
-        return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.14159265358979323846 * u2);
+    // Use uniform only on a state that one process owns. Verilator 5 takes
+    // the inout actual for a write alone and can make a state shared by two
+    // processes a local that restarts from zero at every call, so the model
+    // steps its states with next_state in plain assignments
+    // (doc/failures/model-noise-localized.rst).
+    function automatic real uniform(inout longint unsigned state);
+        state = next_state(state);
+        return unit_interval(state);
     endfunction
 
-    function automatic real offset_within(inout longint unsigned state, input real bound);
-        return bound * (2.0 * uniform(state) - 1.0);
+    // Box-Muller from two uniform draws; 1 - first keeps the logarithm away from zero
+    function automatic real gaussian(input real first, input real second);
+        return $sqrt(-2.0 * $ln(1.0 - first)) * $cos(2.0 * 3.14159265358979323846 * second);
+    endfunction
+
+    function automatic real offset_within(input real draw, input real bound);
+        return bound * (2.0 * draw - 1.0);
     endfunction
 
     // ------------------------------------------------------------------------

@@ -19,6 +19,7 @@ module kunar_model_stage
     real vref, input_gain, dac_gain, cubic, offset, noise, swing;
     real high_offset, low_offset, sampling_cubic;
     longint unsigned state;
+    real first, second;
 
     // ------------------------------------------------------------------------
     // Figures and drawn offsets
@@ -34,8 +35,10 @@ module kunar_model_stage
         swing      = figure(stage_name(STAGE, "swing_v"));
 
         state       = seed_state(longint'(figure("seed")), 64'(STAGE));
-        high_offset = offset_within(state, figure("comparator_offset_v"));
-        low_offset  = offset_within(state, figure("comparator_offset_v"));
+        state       = next_state(state);
+        high_offset = offset_within(unit_interval(state), figure("comparator_offset_v"));
+        state       = next_state(state);
+        low_offset  = offset_within(unit_interval(state), figure("comparator_offset_v"));
 
         // Vs = Vin + a3 Vin^3 puts a third harmonic of hd3 dBc at amplitude A
         sampling_cubic = 0.0;
@@ -57,6 +60,11 @@ module kunar_model_stage
             S    <= 2'b00;
             VOUT <= 0.0;
         end else begin
+            // noise draws
+            state   = next_state(state);
+            first   = unit_interval(state);
+            state   = next_state(state);
+            second  = unit_interval(state);
             sampled = VIN + sampling_cubic * VIN ** 3;
             high    = sampled > vref / 4.0 + high_offset;
             low     = sampled > -vref / 4.0 + low_offset;
@@ -64,7 +72,7 @@ module kunar_model_stage
             residue = 2.0 * sampled - digit * vref;
             S    <= {high, low};
             VOUT <= saturate(input_gain * sampled - dac_gain * digit * vref
-                             + cubic * residue ** 3 + offset + noise * gaussian(state), swing);
+                             + cubic * residue ** 3 + offset + noise * gaussian(first, second), swing);
         end
     end
 
