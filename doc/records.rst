@@ -3,8 +3,8 @@ KUNAR recorded runs
 =====================
 
 Some runs are too long for CI and are make targets instead. This document
-records what each gave on the tree of commit 617ba0c, with the command, what
-was simulated, and the run time. The corner crossings have their own record in
+records what each gave, with the command, the commit of the tree, what was
+simulated, and the run time. The corner crossings have their own record in
 ``crossings.rst``.
 
 1. Input offset over 300 mismatch samples
@@ -18,7 +18,7 @@ Magic with its capacitances; the bias block, clock generator, ladder, stage 2
 and comparators are schematics. The draw is signoff's fixed seed, so the
 first 30 samples are those of the input_offset row in CI.
 
-The following table gives the result. The standard deviation is the sample
+The following table gives the result on the tree of commit 617ba0c. The standard deviation is the sample
 one (n - 1), and the 3-sigma bounds are about the mean, as the row takes them.
 
 ======================================  ==============
@@ -61,8 +61,8 @@ squeezed by 100 mV each, and all of it again with every sign reversed
 shift_sign=-1,1``). Stage 1 is the extracted layout; the other blocks are
 schematics.
 
-The following table gives the codes of both runs, read by
-``scripts/redundancy.py full``.
+The following table gives the codes of both runs on the tree of commit
+617ba0c, read by ``scripts/redundancy.py full``.
 
 ==========  ================================================================================  ==================  ===============
 Shift sign  Codes                                                                             Ideal-code error    End-point error
@@ -93,39 +93,44 @@ with INL taken from the end-point line. Every code's figures are written to
 ``build/records/model_linearity.csv``. Another figures file is given with
 ``make model-linearity FIGURES=file``.
 
-The following table gives the result on the tree of commit 56beea2, where the
-model bench read 49.18 dB SNDR at tt, and the same ramp with the ideal
-figures of ``tests/cases/model_ideal.txt`` beside it.
+The following table gives the result on the tree of commit 3aacffc, where the
+model bench read 48.97 dB SNDR at tt (3.5 CPU-minutes and 1.8 minutes of wall
+time for its two runs at 5 and 10 MS/s), and the same ramp with the ideal figures of
+``tests/cases/model_ideal.txt`` beside it.
 
 ======================================  ===============  ===============
 Figure                                  tt block figures Ideal figures
 ======================================  ===============  ===============
-worst DNL (codes 1 to 254)              0.220 LSB        0.000 LSB
-worst INL (codes 1 to 254)              0.242 LSB        0.000 LSB
+worst DNL (codes 1 to 254)              0.282 LSB        0.000 LSB
+worst INL (codes 1 to 254)              0.279 LSB        0.000 LSB
 missing codes                           0                0
 worst error against the ideal code      1 LSB            0 LSB
 ======================================  ===============  ===============
 
 With ideal figures the model is an ideal 8-bit quantiser to within the
 ramp's resolution of 1/64 LSB, which confirms the code mapping of the model
-and the correction logic. The tt figures (stage-1 input gain 2.002 and DAC
-gain 1.002, stage-2 input gain 1.981, offsets, cubic terms and noise) move
-some code edges by a quarter of an LSB, and no code is missing. Each run took about 10 seconds, most of it the
-Verilator build.
+and the correction logic. The tt figures (stage-1 input gain 2.004 and DAC
+gain 1.003, stage-2 input gain 1.981, offsets, cubic terms and the noise of
+each stage, 0.55 mV to 0.99 mV rms at the stage outputs) move some code edges
+by a quarter of an LSB, and no code is missing. Runs before commit 3aacffc
+held no noise at all (``doc/failures/model-noise-localized.rst``) and read a
+worst DNL of 0.220 LSB and INL of 0.242 LSB; the noise now spreads each code
+edge, which the 64 ramp points of a code resolve. Each run took about 12
+CPU-seconds, most of it the Verilator build.
 
 4. Model comparator offset sweep
 ================================
 
 ``make model-offset-sweep`` runs ``scripts/model_offset_sweep.py`` on the
-model with the tt block figures of section 3, on the tree of commit 56beea2.
+model with the tt block figures of section 3, on the tree of commit 3aacffc.
 The bound of the comparator offsets (``comparator_offset_v``) is stepped from
 0 to 250 mV in 10 mV steps, and at each bound ten seeds (1 to 10) draw the
-two offsets of every stage uniformly within +/-bound. The flash offsets stay
-at the figures file's 30 mV. Each case runs the slow ramp of section 3, for
-the worst error against the ideal code and the missing codes, and a
--0.5 dBFS sine at 1967/4096 of the 5 MHz clock, for the SNDR. The 260 cases
-are written to ``build/records/model_offset_sweep.csv``, and the plot
-``doc/model_offset_sweep.png`` is generated by the same script.
+two offsets of every stage uniformly within +/-bound and the noise of every
+sample. The flash offsets stay at the figures file's 30 mV. Each case runs the
+slow ramp of section 3, for the worst error against the ideal code and the
+missing codes, and a -0.5 dBFS sine at 1967/4096 of the 5 MHz clock, for the
+SNDR. The 260 cases are written to ``build/records/model_offset_sweep.csv``,
+and the plot ``doc/model_offset_sweep.png`` is generated by the same script.
 
 The following table gives the lowest and mean SNDR, the largest code error and
 the most missing codes over the ten seeds.
@@ -133,25 +138,27 @@ the most missing codes over the ten seeds.
 ==============  ================  ================  ==================  =============
 Offset bound    Lowest SNDR       Mean SNDR         Worst code error    Most missing
 ==============  ================  ================  ==================  =============
-0 mV            49.03 dB          49.18 dB          1 LSB               0
-100 mV          49.05 dB          49.16 dB          1 LSB               0
-150 mV          49.03 dB          49.14 dB          1 LSB               0
-200 mV          48.99 dB          49.10 dB          1 LSB               0
-210 mV          48.97 dB          49.09 dB          1 LSB               0
-220 mV          48.82 dB          49.05 dB          1 LSB               0
-230 mV          48.24 dB          48.80 dB          2 LSB               1
-240 mV          46.67 dB          48.28 dB          4 LSB               3
-250 mV          44.56 dB          47.43 dB          5 LSB               7
+0 mV            48.83 dB          48.98 dB          1 LSB               0
+100 mV          48.79 dB          48.96 dB          1 LSB               0
+150 mV          48.81 dB          48.92 dB          1 LSB               0
+200 mV          48.77 dB          48.88 dB          1 LSB               0
+210 mV          48.73 dB          48.87 dB          1 LSB               0
+220 mV          48.63 dB          48.82 dB          1 LSB               0
+230 mV          48.02 dB          48.59 dB          2 LSB               1
+240 mV          46.52 dB          48.08 dB          4 LSB               3
+250 mV          44.48 dB          47.26 dB          5 LSB               7
 ==============  ================  ================  ==================  =============
 
 Up to 220 mV the worst code error stays at the 1 LSB that the stage gain
 errors give with no offset at all, and no code goes missing, as the 1.5-bit
 redundancy predicts for offsets within a quarter of the 0.8 V reference.
-The mean SNDR falls by 0.08 dB from 0 to 200 mV, because a moved threshold
+The mean SNDR falls by 0.10 dB from 0 to 200 mV, because a moved threshold
 sends more inputs through the parts of a residue where the stage's gain and
 cubic errors are largest. Past 220 mV a residue leaves the next stage's
-range, and the lowest seed loses 4.5 dB by 250 mV. With the ideal figures of
-``tests/cases/model_ideal.txt`` and flash offsets of 0, on the tree of commit
-adf5a8c, every code was exact up to 200 mV at 49.49 dB, and the lowest seed
-read 49.43, 49.24, 48.58, 46.78 and 44.52 dB at 210 to 250 mV. The 260 cases
-took about 30 seconds on one core.
+range, and the lowest seed loses 4.4 dB by 250 mV. At 0 mV the seeds differ
+by their flash offsets and their noise; before commit 3aacffc the model added
+no noise and read 49.03 dB (lowest) and 49.18 dB (mean) there. With the ideal figures of ``tests/cases/model_ideal.txt``, which
+hold no noise, and flash offsets of 0, on the tree of commit adf5a8c, every
+code was exact up to 200 mV at 49.49 dB, and the lowest seed read 49.43,
+49.24, 48.58, 46.78 and 44.52 dB at 210 to 250 mV. The 260 cases took 38
+CPU-seconds on one core.
