@@ -10,7 +10,7 @@ RTL      := rtl/kunar_digital.sv
 COSIM    := build/rtl/kunar_digital_cosim.vvp
 CELLS    := build/logic/kunar_digital_cells.spice
 
-.PHONY: all rtl inputs layout plot datasheet tables comparator-offset-table redundancy-record model-figures model-linearity model-offset-sweep test test-python test-logic check signoff $(SIGNOFF_RUNS) crossings offset-300 clean
+.PHONY: all rtl inputs layout plot datasheet tables comparator-offset-table redundancy-record wake-10msps-record model-figures model-linearity model-offset-sweep test test-python test-logic check signoff $(SIGNOFF_RUNS) crossings offset-300 clean
 
 # ----------------------------------------------------------------------------
 # Whole converter at typical
@@ -59,6 +59,19 @@ redundancy-record: rtl inputs
 	mkdir -p build/records
 	$(SIGNOFF) sim signoff/kunar.toml redundancy_full --corner ss_cold --at shift_sign=-1,1 \
 	  | tee build/records/redundancy_ss_cold.log
+
+# The CMFB wake-up case at 10 MS/s, where PRE lasts three 100 ns periods
+WAKE_10MSPS_CORNERS := ss_cold ff_hot
+
+wake-10msps-record: rtl inputs layout
+	mkdir -p build/records
+	status=0; for corner in $(WAKE_10MSPS_CORNERS); do \
+	  /usr/bin/time -f "cpu_seconds = %U %S" -o build/records/wake_cmfb_10msps_$$corner.time \
+	    $(SIGNOFF) sim signoff/kunar.toml wake_cmfb --corner $$corner --at fclk=10e6 --at rate=1 \
+	    --at cmfb_level=0,1 -j 2 --out build/records/wake_cmfb_10msps_$$corner \
+	    > build/records/wake_cmfb_10msps_$$corner.log 2>&1 || status=1; \
+	  cat build/records/wake_cmfb_10msps_$$corner.log build/records/wake_cmfb_10msps_$$corner.time; \
+	done; exit $$status
 
 # The model records take the block figures that the model bench fits at tt;
 # FIGURES can name another file, such as tests/cases/model_ideal.txt.

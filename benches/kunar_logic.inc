@@ -1,7 +1,9 @@
 * kunar_logic.inc   kunar_digital in Icarus through d_cosim, with its bridges
 
 Vrst   rst_n   0  pwl(0 0 5n 0 5.5n {vdd})
-Vrate  rate    0  0
+* RATE is a static strap: 0 for 5 MS/s, 1 for 10 MS/s
+.param rate = 0
+Vrate  rate    0  {rate*vdd}
 
 Alogic_in [clk en rate rst_n D1H D1L D2H D2L D3H D3L D4H D4L D5H D5L D6H D6L F3 F2 F1]
 + [lclk len lrate lrst l1h l1l l2h l2l l3h l3l l4h l4l l5h l5l l6h l6l lf3 lf2 lf1] logic_in

@@ -1,4 +1,4 @@
 * redundancy_full_input.inc   input sources, written by scripts/staircase.py
-Vinp  vinp_src  0  pwl(0.000n 0.901563 1020.000n 0.901563 1020.500n 0.510938 1220.000n 0.510938 1220.500n 0.526563 1420.000n 0.526563 1420.500n 0.576562 1620.000n 0.576562 1620.500n 0.626563 1820.000n 0.626563 1820.500n 0.676562 2020.000n 0.676562 2020.500n 0.726562 2220.000n 0.726562 2220.500n 0.776563 2420.000n 0.776563 2420.500n 0.826563 2620.000n 0.826563 2620.500n 0.876563 2820.000n 0.876563 2820.500n 0.926562 3020.000n 0.926562 3020.500n 0.976562 3220.000n 0.976562 3220.500n 1.026563 3420.000n 1.026563 3420.500n 1.076563 3620.000n 1.076563 3620.500n 1.126562 3820.000n 1.126562 3820.500n 1.176563 4020.000n 1.176563 4020.500n 1.226562 4220.000n 1.226562 4220.500n 1.276563 4420.000n 1.276563 4420.500n 1.289062 4620.000n 1.289062 4620.500n 0.901563)
-Vinn  vinn_src  0  pwl(0.000n 0.898438 1020.000n 0.898438 1020.500n 1.289062 1220.000n 1.289062 1220.500n 1.273438 1420.000n 1.273438 1420.500n 1.223438 1620.000n 1.223438 1620.500n 1.173437 1820.000n 1.173437 1820.500n 1.123438 2020.000n 1.123438 2020.500n 1.073438 2220.000n 1.073438 2220.500n 1.023438 2420.000n 1.023438 2420.500n 0.973437 2620.000n 0.973437 2620.500n 0.923438 2820.000n 0.923438 2820.500n 0.873438 3020.000n 0.873438 3020.500n 0.823438 3220.000n 0.823438 3220.500n 0.773438 3420.000n 0.773438 3420.500n 0.723438 3620.000n 0.723438 3620.500n 0.673438 3820.000n 0.673438 3820.500n 0.623437 4020.000n 0.623437 4020.500n 0.573438 4220.000n 0.573438 4220.500n 0.523438 4420.000n 0.523438 4420.500n 0.510938 4620.000n 0.510938 4620.500n 0.898438)
-.tran 0.5n 5750.0n 0 5.0n
+Vinp  vinp_src  0  pwl(0 0.901563 {1020.000n + 0/fclk} 0.901563 {1020.500n + 0/fclk} 0.510938 {1020.000n + 1/fclk} 0.510938 {1020.500n + 1/fclk} 0.526563 {1020.000n + 2/fclk} 0.526563 {1020.500n + 2/fclk} 0.576562 {1020.000n + 3/fclk} 0.576562 {1020.500n + 3/fclk} 0.626563 {1020.000n + 4/fclk} 0.626563 {1020.500n + 4/fclk} 0.676562 {1020.000n + 5/fclk} 0.676562 {1020.500n + 5/fclk} 0.726562 {1020.000n + 6/fclk} 0.726562 {1020.500n + 6/fclk} 0.776563 {1020.000n + 7/fclk} 0.776563 {1020.500n + 7/fclk} 0.826563 {1020.000n + 8/fclk} 0.826563 {1020.500n + 8/fclk} 0.876563 {1020.000n + 9/fclk} 0.876563 {1020.500n + 9/fclk} 0.926562 {1020.000n + 10/fclk} 0.926562 {1020.500n + 10/fclk} 0.976562 {1020.000n + 11/fclk} 0.976562 {1020.500n + 11/fclk} 1.026563 {1020.000n + 12/fclk} 1.026563 {1020.500n + 12/fclk} 1.076563 {1020.000n + 13/fclk} 1.076563 {1020.500n + 13/fclk} 1.126562 {1020.000n + 14/fclk} 1.126562 {1020.500n + 14/fclk} 1.176563 {1020.000n + 15/fclk} 1.176563 {1020.500n + 15/fclk} 1.226562 {1020.000n + 16/fclk} 1.226562 {1020.500n + 16/fclk} 1.276563 {1020.000n + 17/fclk} 1.276563 {1020.500n + 17/fclk} 1.289062 {1020.000n + 18/fclk} 1.289062 {1020.500n + 18/fclk} 0.901563)
+Vinn  vinn_src  0  pwl(0 0.898438 {1020.000n + 0/fclk} 0.898438 {1020.500n + 0/fclk} 1.289062 {1020.000n + 1/fclk} 1.289062 {1020.500n + 1/fclk} 1.273438 {1020.000n + 2/fclk} 1.273438 {1020.500n + 2/fclk} 1.223438 {1020.000n + 3/fclk} 1.223438 {1020.500n + 3/fclk} 1.173437 {1020.000n + 4/fclk} 1.173437 {1020.500n + 4/fclk} 1.123438 {1020.000n + 5/fclk} 1.123438 {1020.500n + 5/fclk} 1.073438 {1020.000n + 6/fclk} 1.073438 {1020.500n + 6/fclk} 1.023438 {1020.000n + 7/fclk} 1.023438 {1020.500n + 7/fclk} 0.973437 {1020.000n + 8/fclk} 0.973437 {1020.500n + 8/fclk} 0.923438 {1020.000n + 9/fclk} 0.923438 {1020.500n + 9/fclk} 0.873438 {1020.000n + 10/fclk} 0.873438 {1020.500n + 10/fclk} 0.823438 {1020.000n + 11/fclk} 0.823438 {1020.500n + 11/fclk} 0.773438 {1020.000n + 12/fclk} 0.773438 {1020.500n + 12/fclk} 0.723438 {1020.000n + 13/fclk} 0.723438 {1020.500n + 13/fclk} 0.673438 {1020.000n + 14/fclk} 0.673438 {1020.500n + 14/fclk} 0.623437 {1020.000n + 15/fclk} 0.623437 {1020.500n + 15/fclk} 0.573438 {1020.000n + 16/fclk} 0.573438 {1020.500n + 16/fclk} 0.523438 {1020.000n + 17/fclk} 0.523438 {1020.500n + 17/fclk} 0.510938 {1020.000n + 18/fclk} 0.510938 {1020.500n + 18/fclk} 0.898438)
+.tran 0.5n {1000.000n + 23.75/fclk} 0 5.0n

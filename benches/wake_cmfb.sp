@@ -5,6 +5,9 @@ KUNAR wake-up with every CMFB capacitor forced to a rail
 .include kunar_logic.inc
 .option klu
 
+* Wake sample 1 us after EN and three more, then the latency
+.tran 0.5n {1u + 7.75/fclk} 0 5n
+
 * Input held near code 3, the largest negative stage-1 residue
 Vinp vinp_src 0 0.5109375
 Vinn vinn_src 0 1.2890625
@@ -28,7 +31,7 @@ Vinn vinn_src 0 1.2890625
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(xadc.r3n) v(xadc.r4p) v(xadc.r4n) v(xadc.r5p) v(xadc.r5n) v(xadc.r6p) v(xadc.r6n)
-tran 0.5n 2.55u 0 5n
+run
 linearize
 set wr_singlescale
 set wr_vecnames

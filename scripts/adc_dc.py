@@ -2,6 +2,7 @@
 # adc_dc.py   codes, linearity, wake-up and common modes of adc_dc
 # ============================================================================
 
+import os
 import sys
 from pathlib import Path
 
@@ -47,9 +48,20 @@ def value_at(waves, name, time):
     return float(np.interp(time, times, waves[name]))
 
 
-def code_of_sample(waves, sample, vdd):
+def bench_clock():
+    """The run's clock from signoff's corner parameter, 5 MHz when run by hand."""
+    text = os.environ.get("SIGNOFF_FCLK", str(staircase.FCLK))
+    try:
+        fclk = float(text)
+        staircase.wake_sample(fclk)
+    except ValueError as error:
+        raise MeasureError(f"unusable SIGNOFF_FCLK {text!r}: {error}") from None
+    return fclk
+
+
+def code_of_sample(waves, sample, vdd, fclk=staircase.FCLK):
     """Code of the sample taken at edge k, read half a period after D is registered."""
-    time = (sample + staircase.LATENCY + 0.5) * staircase.PERIOD
+    time = (sample + staircase.LATENCY + 0.5) * staircase.period(fclk)
     levels = [value_at(waves, bit, time) for bit in BITS]
     for level in levels:
         if 0.1 * vdd < level < 0.9 * vdd:
@@ -57,14 +69,14 @@ def code_of_sample(waves, sample, vdd):
     return sum((1 << (7 - index)) for index, level in enumerate(levels) if level > vdd / 2)
 
 
-def input_of_sample(waves, sample):
-    time = sample * staircase.PERIOD - 2e-9
+def input_of_sample(waves, sample, fclk=staircase.FCLK):
+    time = sample * staircase.period(fclk) - 2e-9
     return value_at(waves, "v(vinp)", time) - value_at(waves, "v(vinn)", time)
 
 
-def end_of_amplify(sample, stage):
+def end_of_amplify(sample, stage, fclk=staircase.FCLK):
     """Stage k amplifies sample s over the half period that starts (k - 1) halves after it."""
-    return sample * staircase.PERIOD + stage * staircase.PERIOD / 2 - 5e-9
+    return (sample + stage / 2) * staircase.period(fclk) - 5e-9
 
 
 def common_mode(waves, stage, time):
@@ -72,11 +84,11 @@ def common_mode(waves, stage, time):
             + value_at(waves, f"v(xadc.r{stage}n)", time)) / 2
 
 
-def common_mode_levels(waves, samples):
+def common_mode_levels(waves, samples, fclk=staircase.FCLK):
     """Worst output common mode of each stage from 0.9 V at the end of amplify, in mV."""
     errors = []
     for stage in range(1, STAGES + 1):
-        deviations = [common_mode(waves, stage, end_of_amplify(sample, stage)) - COMMON_MODE
+        deviations = [common_mode(waves, stage, end_of_amplify(sample, stage, fclk)) - COMMON_MODE
                       for sample in samples]
         errors.append(1e3 * max(deviations, key=abs))
     worst = int(np.argmax(np.abs(errors)))
@@ -98,13 +110,13 @@ def endpoint_error(volts, codes):
     return float(np.max(np.abs(codes - line))), float(slope / ideal)
 
 
-def measure(waves, vdd, schedule=staircase.STAIRCASE):
-    samples = schedule.level_samples
-    volts = [input_of_sample(waves, sample) for sample in samples]
-    codes = [code_of_sample(waves, sample, vdd) for sample in samples]
+def measure(waves, vdd, schedule=staircase.STAIRCASE, fclk=staircase.FCLK):
+    samples = schedule.level_samples(fclk)
+    volts = [input_of_sample(waves, sample, fclk) for sample in samples]
+    codes = [code_of_sample(waves, sample, vdd, fclk) for sample in samples]
     error, gain = endpoint_error(volts, codes)
-    wake = code_of_sample(waves, staircase.WAKE_SAMPLE, vdd)
-    settled = code_of_sample(waves, schedule.settled_sample, vdd)
+    wake = code_of_sample(waves, staircase.wake_sample(fclk), vdd, fclk)
+    settled = code_of_sample(waves, schedule.settled_sample(fclk), vdd, fclk)
     result = {
         "codes": codes,
         "code_error_lsb": error,
@@ -116,7 +128,7 @@ def measure(waves, vdd, schedule=staircase.STAIRCASE):
         "wakeup_error_lsb": float(abs(wake - settled)),
     }
     if RESIDUES[0] in waves:
-        result.update(common_mode_levels(waves, samples))
+        result.update(common_mode_levels(waves, samples, fclk))
     return result
 
 
@@ -138,7 +150,7 @@ def report(result):
 def main(argv, schedule=staircase.STAIRCASE, file_name="adc_dc.txt"):
     return measurement.run(argv, file_name,
                            lambda path, vdd: measure(read_waveforms(path, COLUMNS + RESIDUES),
-                                                     vdd, schedule), report)
+                                                     vdd, schedule, bench_clock()), report)
 
 
 if __name__ == "__main__":

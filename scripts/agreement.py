@@ -40,7 +40,7 @@ def staircase_deck(header, netlist, root):
 def transistor_codes(path, vdd):
     """Inputs and codes of the sixteen staircase levels."""
     waves = adc_dc.read_waveforms(path, adc_dc.COLUMNS + adc_dc.RESIDUES)
-    samples = staircase.STAIRCASE.level_samples
+    samples = staircase.STAIRCASE.level_samples()
     volts = [adc_dc.input_of_sample(waves, sample) for sample in samples]
     codes = [adc_dc.code_of_sample(waves, sample, vdd) for sample in samples]
     return volts, codes

@@ -8,27 +8,51 @@ from dataclasses import dataclass
 from pathlib import Path
 
 LSB = 1.6 / 256
-PERIOD = 200e-9
 COMMON_MODE = 0.9
 EDGE = 0.5e-9
 STEP_DELAY = 20e-9
 LATENCY = 4
 
+# Corner clock; a row moves it with fclk in its at key
+FCLK = 5e6
+
 # the first sample taken 1 us after EN
-WAKE_SAMPLE = 5
+WAKE_TIME = 1e-6
+
+
+def period(fclk=FCLK):
+    return 1.0 / fclk
+
+
+def wake_sample(fclk=FCLK):
+    """Index of the sampling edge (edge k at k / fclk) that falls 1 us after EN."""
+    if not fclk > 0:
+        raise ValueError(f"clock of {fclk} Hz")
+    sample = round(WAKE_TIME * fclk)
+    if sample < 1 or abs(sample - WAKE_TIME * fclk) > 1e-6:
+        raise ValueError(f"no sampling edge of a {fclk} Hz clock falls 1 us after EN")
+    return sample
+
+
+PERIOD = period()
+WAKE_SAMPLE = wake_sample()
 
 
 def code_centre(code):
     return -0.8 + (code + 0.5) * LSB
 
 
+def clock_time(wake_periods, offset):
+    """A deck time wake_periods clock periods plus offset seconds after the wake sample."""
+    return f"{{{(WAKE_TIME + offset) * 1e9:.3f}n + {wake_periods:g}/fclk}}"
+
+
 @dataclass(frozen=True)
 class Schedule:
-    """Wake level up to first_sample, one level a sample, then the wake level again."""
+    """Wake level up to the wake sample, one level a sample, then the wake level again."""
 
     level_codes: tuple
     wake_code: int
-    first_sample: int
 
     @property
     def levels(self):
@@ -38,41 +62,42 @@ class Schedule:
     def wake_volts(self):
         return code_centre(self.wake_code)
 
-    @property
-    def level_samples(self):
-        return range(self.first_sample, self.first_sample + len(self.level_codes))
+    def level_samples(self, fclk=FCLK):
+        first = wake_sample(fclk) + 1
+        return range(first, first + len(self.level_codes))
 
-    @property
-    def settled_sample(self):
-        return self.first_sample + len(self.level_codes)
+    def settled_sample(self, fclk=FCLK):
+        return wake_sample(fclk) + 1 + len(self.level_codes)
 
-    def sample_inputs(self):
-        """Differential input held for each sampling edge k (at k * PERIOD)."""
-        inputs = {sample: self.wake_volts for sample in range(1, self.settled_sample + 1)}
-        inputs.update(zip(self.level_samples, self.levels))
+    def sample_inputs(self, fclk=FCLK):
+        """Differential input held for each sampling edge k (at k / fclk)."""
+        inputs = {sample: self.wake_volts for sample in range(1, self.settled_sample(fclk) + 1)}
+        inputs.update(zip(self.level_samples(fclk), self.levels))
         return inputs
 
-    def stop_time(self):
-        return (self.settled_sample + LATENCY + 0.75) * PERIOD
+    def stop_time(self, fclk=FCLK):
+        return WAKE_TIME + self.stop_periods() * period(fclk)
+
+    def stop_periods(self):
+        return len(self.level_codes) + 1 + LATENCY + 0.75
 
     def pwl(self, sign):
-        points = [(0.0, COMMON_MODE + sign * self.wake_volts / 2)]
-        previous = self.wake_volts
-        for sample, volts in sorted(self.sample_inputs().items()):
-            if volts == previous:
+        """Input source points; each step is STEP_DELAY after the sampling edge ahead of its sample."""
+        points = [("0", COMMON_MODE + sign * self.wake_volts / 2)]
+        steps = [self.wake_volts] + self.levels + [self.wake_volts]
+        for index in range(1, len(steps)):
+            if steps[index] == steps[index - 1]:
                 continue
-            start = (sample - 1) * PERIOD + STEP_DELAY
-            points.append((start, COMMON_MODE + sign * previous / 2))
-            points.append((start + EDGE, COMMON_MODE + sign * volts / 2))
-            previous = volts
-        return " ".join(f"{time * 1e9:.3f}n {volts:.6f}" for time, volts in points)
+            points.append((clock_time(index - 1, STEP_DELAY), COMMON_MODE + sign * steps[index - 1] / 2))
+            points.append((clock_time(index - 1, STEP_DELAY + EDGE), COMMON_MODE + sign * steps[index] / 2))
+        return " ".join(f"{time} {volts:.6f}" for time, volts in points)
 
     def deck_lines(self, name):
         return [
             f"* {name}   input sources, written by scripts/staircase.py",
             f"Vinp  vinp_src  0  pwl({self.pwl(+1)})",
             f"Vinn  vinn_src  0  pwl({self.pwl(-1)})",
-            f".tran 0.5n {self.stop_time() * 1e9:.1f}n 0 {MAX_STEP * 1e9:.1f}n",
+            f".tran 0.5n {clock_time(self.stop_periods(), 0.0)} 0 {MAX_STEP * 1e9:.1f}n",
             "",
         ]
 
@@ -83,17 +108,14 @@ MAX_STEP = 5e-9
 
 # 16 levels in the middle of codes 8, 24, ... 248, after a wake-up sample
 # near full scale, where the stage-1 residue is largest
-STAIRCASE = Schedule(level_codes=tuple(8 + 16 * index for index in range(16)),
-                     wake_code=252, first_sample=WAKE_SAMPLE + 1)
+STAIRCASE = Schedule(level_codes=tuple(8 + 16 * index for index in range(16)), wake_code=252)
 
 # Inputs between the nominal and the moved thresholds of stage 1 for both
 # signs of the move, and the two extremes
-REDUNDANCY = Schedule(level_codes=(3, 80, 100, 115, 150, 170, 180, 252),
-                      wake_code=128, first_sample=WAKE_SAMPLE + 1)
+REDUNDANCY = Schedule(level_codes=(3, 80, 100, 115, 150, 170, 180, 252), wake_code=128)
 
 # The whole staircase and the extremes, for the recorded run
-REDUNDANCY_FULL = Schedule(level_codes=(3,) + STAIRCASE.level_codes + (252,),
-                           wake_code=128, first_sample=WAKE_SAMPLE + 1)
+REDUNDANCY_FULL = Schedule(level_codes=(3,) + STAIRCASE.level_codes + (252,), wake_code=128)
 
 SCHEDULES = {
     "adc_dc_input.inc": STAIRCASE,

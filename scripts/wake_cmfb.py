@@ -14,16 +14,20 @@ import staircase  # noqa: E402
 
 RESIDUES = adc_dc.RESIDUES
 COLUMNS = adc_dc.COLUMNS + RESIDUES
-SETTLED_SAMPLE = staircase.WAKE_SAMPLE + 3
+
+# samples after the wake sample that count as settled
+SETTLED_AFTER = 3
 
 
-def measure(waves, vdd):
-    wake = adc_dc.code_of_sample(waves, staircase.WAKE_SAMPLE, vdd)
-    settled = adc_dc.code_of_sample(waves, SETTLED_SAMPLE, vdd)
+def measure(waves, vdd, fclk=staircase.FCLK):
+    wake_sample = staircase.wake_sample(fclk)
+    settled_sample = wake_sample + SETTLED_AFTER
+    wake = adc_dc.code_of_sample(waves, wake_sample, vdd, fclk)
+    settled = adc_dc.code_of_sample(waves, settled_sample, vdd, fclk)
     errors = []
     for stage in range(1, adc_dc.STAGES + 1):
-        first = adc_dc.common_mode(waves, stage, adc_dc.end_of_amplify(staircase.WAKE_SAMPLE, stage))
-        final = adc_dc.common_mode(waves, stage, adc_dc.end_of_amplify(SETTLED_SAMPLE, stage))
+        first = adc_dc.common_mode(waves, stage, adc_dc.end_of_amplify(wake_sample, stage, fclk))
+        final = adc_dc.common_mode(waves, stage, adc_dc.end_of_amplify(settled_sample, stage, fclk))
         errors.append(1e3 * (first - final))
     worst = int(np.argmax(np.abs(errors)))
     return {
@@ -47,7 +51,8 @@ def report(result):
 
 def main(argv):
     return measurement.run(argv, "wake_cmfb.txt",
-                           lambda path, vdd: measure(adc_dc.read_waveforms(path, COLUMNS), vdd), report)
+                           lambda path, vdd: measure(adc_dc.read_waveforms(path, COLUMNS), vdd,
+                                                     adc_dc.bench_clock()), report)
 
 
 if __name__ == "__main__":

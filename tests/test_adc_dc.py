@@ -3,6 +3,8 @@
 # ============================================================================
 
 import math
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,16 +24,17 @@ def ideal_code(volts):
     return min(255, max(0, math.floor((volts + 0.8) / staircase.LSB)))
 
 
-def synthetic(code_of=ideal_code, gain=1.0, schedule=staircase.STAIRCASE, cm_of=None):
+def synthetic(code_of=ideal_code, gain=1.0, schedule=staircase.STAIRCASE, cm_of=None, fclk=5e6):
     """Waveforms of a converter; cm_of(stage, time) gives each stage's output common mode."""
-    times = np.arange(0.0, schedule.stop_time(), 1e-9)
-    inputs = schedule.sample_inputs()
+    period = 1 / fclk
+    times = np.arange(0.0, schedule.stop_time(fclk), 1e-9)
+    inputs = schedule.sample_inputs(fclk)
     vin = np.full_like(times, schedule.wake_volts)
     bits = np.zeros((8, len(times)))
     for sample, volts in sorted(inputs.items()):
-        vin[times > (sample - 1) * staircase.PERIOD + staircase.STEP_DELAY] = volts
+        vin[times > (sample - 1) * period + staircase.STEP_DELAY] = volts
         code = code_of(volts * gain)
-        start = (sample + staircase.LATENCY) * staircase.PERIOD + 1e-9
+        start = (sample + staircase.LATENCY) * period + 1e-9
         for bit in range(8):
             bits[bit, times > start] = VDD * ((code >> (7 - bit)) & 1)
     waves = {"time": times, "v(vinp)": 0.9 + vin / 2, "v(vinn)": 0.9 - vin / 2,
@@ -149,3 +152,91 @@ def test_undecided_bit_fails():
     waves["v(q3)"][:] = VDD / 2
     with pytest.raises(adc_dc.MeasureError):
         adc_dc.measure(waves, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+
+def test_wake_sample_falls_1_us_after_enable():
+    assert staircase.wake_sample(5e6) == 5 and staircase.wake_sample(10e6) == 10
+    assert list(staircase.STAIRCASE.level_samples(10e6)) == list(range(11, 27))
+    assert staircase.STAIRCASE.settled_sample(10e6) == 27
+    with pytest.raises(ValueError):
+        staircase.wake_sample(3.3e6)
+
+
+def test_ten_msps_staircase_is_read_at_its_own_clock():
+    waves = synthetic(fclk=10e6)
+    result = adc_dc.measure(waves, VDD, fclk=10e6)
+    assert result["codes"] == [8 + 16 * index for index in range(16)]
+    assert result["code_error_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert result["wake_code"] == 252 and result["wakeup_error_lsb"] == 0.0
+
+    # read at 5 MHz, the run ends before the samples that it looks for
+    with pytest.raises(adc_dc.MeasureError):
+        adc_dc.measure(waves, VDD, fclk=5e6)
+
+
+def test_ten_msps_wake_error_in_both_directions():
+    for shift in (+2, -2):
+        waves = synthetic(fclk=10e6)
+        code = 252 + shift
+        start = (10 + staircase.LATENCY) * 100e-9 + 1e-9
+        window = (waves["time"] > start) & (waves["time"] <= start + 100e-9)
+        for bit, name in enumerate(adc_dc.BITS):
+            waves[name][window] = VDD * ((code >> (7 - bit)) & 1)
+        assert adc_dc.measure(waves, VDD, fclk=10e6)["wakeup_error_lsb"] == 2.0
+        assert adc_dc.measure(synthetic(fclk=10e6), VDD, fclk=10e6)["wakeup_error_lsb"] == 0.0
+
+
+def run_command(path, fclk):
+    environment = dict(os.environ, SIGNOFF_FCLK=fclk)
+    return subprocess.run([sys.executable, str(ROOT / "scripts/adc_dc.py"), str(path)],
+                          capture_output=True, text=True, env=environment)
+
+
+def test_command_takes_the_clock_from_signoff(tmp_path):
+    path = tmp_path / "adc_dc.txt"
+    write(synthetic(fclk=10e6), path)
+    run = run_command(path, "10000000.0")
+    assert run.returncode == 0 and "code_error_lsb = 0.000" in run.stdout
+    assert "wake_code = 252" in run.stdout
+
+
+@pytest.mark.parametrize("fclk", ["ten", "3.3e6", "-5e6"])
+def test_command_refuses_an_unusable_clock(tmp_path, fclk):
+    path = tmp_path / "adc_dc.txt"
+    write(synthetic(), path)
+    run = run_command(path, fclk)
+    assert run.returncode != 0 and "code_error_lsb" not in run.stdout
+
+
+# ----------------------------------------------------------------------------
+# Deck schedule
+# ----------------------------------------------------------------------------
+
+def deck_times(text, fclk):
+    """The PWL times and stop time of a schedule's deck lines, evaluated at fclk."""
+    def value(token):
+        if token.startswith("{"):
+            constant, periods = token.strip("{}").split(" + ")
+            return float(constant.rstrip("n")) * 1e-9 + float(periods.split("/")[0]) / fclk
+        return float(token)
+    lines = text.split("\n")
+    points = re.findall(r"\{[^}]*\}|\S+", lines[1].split("pwl(")[1].rstrip(")"))
+    times = [value(token) for token in points[0::2]]
+    return times, value(re.findall(r"\{[^}]*\}", lines[3])[0])
+
+
+def test_deck_follows_the_clock():
+    text = "\n".join(staircase.STAIRCASE.deck_lines("adc_dc_input.inc"))
+    times, stop = deck_times(text, 5e6)
+    assert times[1:5] == pytest.approx([1020e-9, 1020.5e-9, 1220e-9, 1220.5e-9], abs=1e-15)
+    assert times[-1] == pytest.approx(4220.5e-9, abs=1e-15)
+    assert stop == pytest.approx(5350e-9, abs=1e-15)
+
+    times, stop = deck_times(text, 10e6)
+    assert times[1:5] == pytest.approx([1020e-9, 1020.5e-9, 1120e-9, 1120.5e-9], abs=1e-15)
+    assert stop == pytest.approx(3175e-9, abs=1e-15)
+    assert staircase.STAIRCASE.stop_time(10e6) == pytest.approx(stop)
