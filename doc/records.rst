@@ -162,3 +162,80 @@ hold no noise, and flash offsets of 0, on the tree of commit adf5a8c, every
 code was exact up to 200 mV at 49.49 dB, and the lowest seed read 49.43,
 49.24, 48.58, 46.78 and 44.52 dB at 210 to 250 mV. The 260 cases took 38
 CPU-seconds on one core.
+
+5. CMFB wake-up at 10 MS/s
+==========================
+
+At 10 MS/s the clock generator's preset still lasts three clock periods,
+because RATE reaches only the logic, so PRE ends 300 ns after EN where it ends
+600 ns after EN at 5 MS/s. At ss_cold the IB1 node needs about 300 ns to slew
+onto the preset's load. ``make wake-10msps-record`` runs the bench of the
+wakeup_negative_full_scale and wake_cmfb_common_mode rows, ``wake_cmfb``, at
+10 MS/s with RATE high, at ss_cold and ff_hot, with every CMFB capacitor
+forced to 0 V and to VDD (``signoff sim signoff/kunar.toml wake_cmfb --corner
+CORNER --at fclk=10e6 --at rate=1 --at cmfb_level=0,1``). The input is held
+near code 3, the largest negative stage-1 residue, and the wake sample is the
+sampling edge 1 us after EN (edge 10 of the 10 MHz clock). Its code is
+compared with that of edge 13, and each stage's output common mode at the end
+of its amplify phase with the same stage three samples later. Stage 1 is the
+layout extracted by Magic with its capacitances, and every other block is its
+schematic.
+
+The following table gives the result, at ss_cold on the tree of commit
+31aa592 and at ff_hot on that of commit 512d401, whose decks and scripts are
+the same.
+
+===========  ===========  =========  ============  ===========  ==========================
+Corner       CMFB start   Wake code  Settled code  Wake error   Common-mode error (stage)
+===========  ===========  =========  ============  ===========  ==========================
+ss_cold      0 V          3          3             0 LSB        1.02 mV (1)
+ss_cold      VDD          3          3             0 LSB        1.70 mV (1)
+ff_hot       0 V          3          3             0 LSB        0.17 mV (1)
+ff_hot       VDD          3          3             0 LSB        0.11 mV (6)
+===========  ===========  =========  ============  ===========  ==========================
+
+The wake sample holds at both corners, within the 1 LSB of the wakeup row and
+the 10 mV of the wake_cmfb_common_mode row, so the shorter preset does not
+limit the wake-up at 10 MS/s. The CMFB refreshes of the seven periods between
+the end of PRE and the wake sample (two at 5 MS/s) correct the charge that
+the short preset leaves. The two runs of a corner ran side by side and took 567
+CPU-seconds at ss_cold and 402 CPU-seconds at ff_hot.
+
+The preset itself is not held to its rows at 10 MS/s, and those rows already
+miss at 5 MS/s (``signoff/pending``). Timing PRE from RATE would keep it at
+600 ns at both clocks. The counter of ``kunar_clockgen`` would take RATE as
+a static input and gain three more master-slave stages behind Q3, and PRE
+would end on Q3 with RATE low and on Q6 with RATE high, selected by a
+two-input multiplexer of NAND gates in front of the PRI gate. RATE would be
+brought out of ``kunar_analog`` as a port and tied in the converter decks to
+the same strap that the logic reads. Because RATE is a strap and does not
+change while EN is high, the selection needs no synchroniser.
+
+6. Staircase at 10 MS/s
+=======================
+
+The rows dc_linearity_10msps and wakeup_10msps run ``adc_dc`` at every corner
+with fclk = 10 MHz and RATE high. The input schedule, the stop time and the
+power window follow fclk, so the wake sample is edge 10 (1 us after EN) and
+the 16 levels are edges 11 to 26. Each corner was run once with ``signoff sim
+signoff/kunar.toml adc_dc --corner CORNER --at fclk=10e6 --at rate=1`` on the
+tree of commit 31aa592, with stage 1 extracted and every other block a
+schematic. The following table gives the result.
+
+=======  ====================================================  ==============  ===========  ========  ===========
+Corner   Codes                                                 End-point error  Wake error   Power     CPU time
+=======  ====================================================  ==============  ===========  ========  ===========
+tt       8 24 40 56 72 88 ... 248, every code exact            0.002 LSB       0 LSB        1.069 mW  481 s
+ss_cold  8 24 40 56 72 88 ... 248, every code exact            0.001 LSB       0 LSB        0.803 mW  515 s
+ff_hot   8 24 40 56 **73** 88 ... 248                          1.000 LSB       0 LSB        1.436 mW  405 s
+=======  ====================================================  ==============  ===========  ========  ===========
+
+At ff_hot the input of code 72 reads 73, which meets the row only at its
+limit. Stage 6 decides +1 on that sample and its residue is held at
+-428 mV, 28 mV below the flash's -0.4 V threshold, until about 2.5 ns after
+the CLK fall, when its output short pulls it to 0 V; the flash decides on
+the residue as it is released and reads it above the threshold. This is the
+race between stage 6 and the flash of the design review (finding 26), and it
+is mended in the clock generator and comparators, not in the benches. The
+same run at 5 MS/s at tt reads every code exact, with 0.001 LSB, a wake error
+of 0 LSB and 1.007 mW, as before the schedule followed fclk.
