@@ -222,13 +222,13 @@ signoff/kunar.toml adc_dc --corner CORNER --at fclk=10e6 --at rate=1`` on the
 tree of commit 31aa592, with stage 1 extracted and every other block a
 schematic. The following table gives the result.
 
-=======  ====================================================  ==============  ===========  ========  ===========
+=======  ====================================================  ===============  ===========  ========  ===========
 Corner   Codes                                                 End-point error  Wake error   Power     CPU time
-=======  ====================================================  ==============  ===========  ========  ===========
-tt       8 24 40 56 72 88 ... 248, every code exact            0.002 LSB       0 LSB        1.069 mW  481 s
-ss_cold  8 24 40 56 72 88 ... 248, every code exact            0.001 LSB       0 LSB        0.803 mW  515 s
-ff_hot   8 24 40 56 **73** 88 ... 248                          1.000 LSB       0 LSB        1.436 mW  405 s
-=======  ====================================================  ==============  ===========  ========  ===========
+=======  ====================================================  ===============  ===========  ========  ===========
+tt       8 24 40 56 72 88 ... 248, every code exact            0.002 LSB        0 LSB        1.069 mW  481 s
+ss_cold  8 24 40 56 72 88 ... 248, every code exact            0.001 LSB        0 LSB        0.803 mW  515 s
+ff_hot   8 24 40 56 **73** 88 ... 248                          1.000 LSB        0 LSB        1.436 mW  405 s
+=======  ====================================================  ===============  ===========  ========  ===========
 
 At ff_hot the input of code 72 reads 73, which meets the row only at its
 limit. Stage 6 decides +1 on that sample and its residue is held at
