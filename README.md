@@ -174,6 +174,7 @@ OPEN means that everything that failed is on the pending list.
 | `make comparator-offset-table` | adds the comparator offset table (about 9 minutes, 1.4 GB of raw files) |
 | `make check` | builds from source, runs the tests, then `signoff run` on every configuration |
 | `make redundancy-record` | the redundancy bench at ss_cold over the 16 staircase inputs and both extremes, both signs (record in `doc/records.rst`) |
+| `make wake-10msps-record` | the CMFB wake-up bench at 10 MS/s with RATE high, at ss_cold and ff_hot, every CMFB capacitor forced to 0 V and to VDD (record in `doc/records.rst`) |
 | `make offset-300` | 300 mismatch samples of `mdac1_offset` at tt, with their statistics (record in `doc/records.rst`) |
 | `make -j5 crossings` | each block's shortest bench at the seven crossings of the ranges (record in `doc/crossings.rst`) |
 | `make model-figures` | the model bench at tt, keeping its block figures in `build/records/model_tt_figures.txt` |
