@@ -3,6 +3,7 @@
 # ============================================================================
 """Writes the PWL input sources of the adc_dc and redundancy benches."""
 
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,7 +27,7 @@ def period(fclk=FCLK):
 
 def wake_sample(fclk=FCLK):
     """Index of the sampling edge (edge k at k / fclk) that falls 1 us after EN."""
-    if not fclk > 0:
+    if not (math.isfinite(fclk) and fclk > 0):
         raise ValueError(f"clock of {fclk} Hz")
     sample = round(WAKE_TIME * fclk)
     if sample < 1 or abs(sample - WAKE_TIME * fclk) > 1e-6:

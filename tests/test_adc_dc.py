@@ -204,7 +204,7 @@ def test_command_takes_the_clock_from_signoff(tmp_path):
     assert "wake_code = 252" in run.stdout
 
 
-@pytest.mark.parametrize("fclk", ["ten", "3.3e6", "-5e6"])
+@pytest.mark.parametrize("fclk", ["ten", "3.3e6", "-5e6", "inf", ""])
 def test_command_refuses_an_unusable_clock(tmp_path, fclk):
     path = tmp_path / "adc_dc.txt"
     write(synthetic(), path)
