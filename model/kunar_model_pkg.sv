@@ -45,11 +45,10 @@ package kunar_model_pkg;
         return real'((state * 64'h2545F4914F6CDD1D) >> 11) / 9007199254740992.0;
     endfunction
 
-    // Use uniform only on a state that one process owns. Verilator 5 takes
-    // the inout actual for a write alone and can make a state shared by two
-    // processes a local that restarts from zero at every call, so the model
-    // steps its states with next_state in plain assignments
-    // (doc/failures/model-noise-localized.rst).
+    // Use uniform only on a state that one process owns. Verilator 5 can make
+    // a state passed as inout from two processes a local that restarts from
+    // zero at every call, so the model steps its states with next_state in
+    // plain assignments (doc/failures/model-noise-localized.rst).
     function automatic real uniform(inout longint unsigned state);
         state = next_state(state);
         return unit_interval(state);

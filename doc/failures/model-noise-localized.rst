@@ -4,13 +4,15 @@ Model noise lost to Verilator's localize pass
 With the figures of an ideal converter and 5 mV rms on stage 1's output, the
 model read 49.495 dB for every seed, exactly as with no noise, where the
 closed form gives 44.77 dB. The noise term of ``kunar_model_stage`` drew from
-``gaussian(state)``, whose generator state was an ``inout`` argument.
-Verilator 5.046 marks the actual of an ``inout`` argument as written only, so
-its localize pass saw the state written before it was read in both the
-initial block and the latch process. It made the state a local of each
-function, reset to zero on every clock edge. A zero xorshift state stays
-zero, so every draw was exactly 0. A build with ``-O0``, or with
-``-fno-localize``, keeps the state in the model and adds the noise.
+``gaussian(state)``, whose generator state was an ``inout`` argument. In
+the C++ that Verilator 5.046 wrote, the state was a local of the latch
+process, set to zero on every clock edge, and another local of the initial
+block. Its localize pass had taken the state for a variable that each
+function writes before it reads, which fits an ``inout`` actual taken as
+written only; moving the call into a statement of its own did not change it.
+A zero xorshift state stays zero, so every draw was exactly 0. A build with
+``-O0``, or with ``-fno-localize`` alone, keeps the state in the model and
+adds the noise.
 
 The package now steps the generator with two pure functions, ``next_state``
 and ``unit_interval``, and the stage and flash assign the state in plain
