@@ -41,6 +41,11 @@ SWING_HEADROOM_V = 0.25
 COMPARATOR_OFFSET_V = 0.03
 FLASH_OFFSET_V = 0.03
 
+# Each residue is read 1 ns before the next stage's early phase falls. At the
+# crossing itself that stage's top-plate switch and comparators already kick
+# the residue, and the read would depend on the time step.
+READ_AHEAD_S = 1e-9
+
 PIPELINE_COLUMNS = ["held", "p1e", "p2e", "r1", "r2", "r3",
                     "d1h", "d1l", "d2h", "d2l", "d3h", "d3l"]
 
@@ -200,15 +205,18 @@ def stage_samples(time, waves, vdd, fclk):
         middle = (start + end) / 2
         return digit(at(f"d{stage}h", middle), at(f"d{stage}l", middle), threshold)
 
+    def residue(stage, end):
+        return at(f"r{stage}", end - READ_AHEAD_S)
+
     sample1 = first[:SINE_SAMPLES]
     end1 = following(second, sample1)
     end2 = following(first, end1)
     end3 = following(second, end2)
     return {
         "times": sample1,
-        1: (at("held", sample1), decision(1, sample1, end1), at("r1", end1)),
-        2: (at("r1", end1), decision(2, end1, end2), at("r2", end2)),
-        3: (at("r2", end2), decision(3, end2, end3), at("r3", end3)),
+        1: (at("held", sample1), decision(1, sample1, end1), residue(1, end1)),
+        2: (residue(1, end1), decision(2, end1, end2), residue(2, end2)),
+        3: (residue(2, end2), decision(3, end2, end3), residue(3, end3)),
     }
 
 # ----------------------------------------------------------------------------

@@ -89,6 +89,45 @@ def test_falling_edges_interpolate():
     assert model_bench.falling_edges(time, phase, 0.9) == pytest.approx([2.5])
 
 
+def pipeline_waves(period=200e-9, step=0.05e-9, kick=0.1):
+    """Phases, flat decisions and residues that step each period and take a
+    kick from 0.3 ns before to 3 ns after each falling early phase."""
+    time = np.arange(0, 1.2e-6 + 30 * period, step)
+    cycle = np.floor(time / period)
+    into = time - cycle * period
+    p1e = np.where(into < period / 2 - 1e-9, 1.8, 0.0)
+    p2e = np.where((into >= period / 2) & (into < period - 1e-9), 1.8, 0.0)
+    near_p1e = np.abs(into - (period / 2 - 1e-9) - 1.35e-9) <= 1.65e-9
+    near_p2e = np.abs(into - (period - 1e-9) - 1.35e-9) <= 1.65e-9
+    waves = {"p1e": p1e, "p2e": p2e, "held": 0.3 * np.ones_like(time)}
+    for name in ("d1h", "d1l", "d2h", "d2l", "d3h", "d3l"):
+        waves[name] = np.full_like(time, 1.8)
+    waves["r1"] = 0.01 * cycle + kick * near_p2e
+    waves["r2"] = -0.02 * cycle + kick * near_p1e
+    waves["r3"] = 0.03 * cycle + kick * near_p2e
+    return time, waves
+
+
+def test_stage_samples_read_each_residue_ahead_of_the_kick():
+    time, waves = pipeline_waves()
+    samples = model_bench.stage_samples(time, waves, 1.8, 5e6)
+    cycles = np.round(samples["times"] / 200e-9 - 0.5)
+    assert samples[1][0] == pytest.approx(0.3)
+    assert list(samples[1][1]) == [1] * len(cycles)
+    assert samples[1][2] == pytest.approx(0.01 * cycles, abs=1e-12)
+    assert samples[2][0] == pytest.approx(0.01 * cycles, abs=1e-12)
+    assert samples[2][2] == pytest.approx(-0.02 * (cycles + 1), abs=1e-12)
+    assert samples[3][2] == pytest.approx(0.03 * (cycles + 1), abs=1e-12)
+
+
+def test_stage_samples_need_enough_edges():
+    time, waves = pipeline_waves()
+    keep = time < 3e-6
+    with pytest.raises(MeasureError):
+        model_bench.stage_samples(time[keep], {name: wave[keep] for name, wave in waves.items()},
+                                  1.8, 5e6)
+
+
 def test_digit_from_two_comparators():
     assert list(model_bench.digit(np.array([1.8, 0.0, 0.0]), np.array([1.8, 1.8, 0.0]), 0.9)) == [1, 0, -1]
 
