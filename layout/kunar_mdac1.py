@@ -10,14 +10,15 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices  # noqa: E402
 import kunar_ota1  # noqa: E402
-from devices import MET2 as M2, MET3 as M3, MET4 as M4, VIA2, rect, via  # noqa: E402
+from devices import MET1 as M1, MET2 as M2, MET3 as M3, MET4 as M4, VIA2, rect, via  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Tracks and trunks
 # ----------------------------------------------------------------------------
-# Every horizontal run is met3 and every vertical run met2. A net that
-# appears in more than one channel gets a met2 trunk column at the left of
-# the block, and each of its met3 tracks runs left to that column.
+# Every horizontal run is met3 and every vertical run met2, except the
+# summing trunks. A net that appears in more than one channel gets a trunk
+# column at the left of the block, and each of its met3 tracks runs left
+# to that column.
 
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
@@ -31,9 +32,19 @@ TRUNK_PITCH = 0.7
 # onto them is lost at each refresh and moves the output common mode. They
 # flank CMC, which they join in amplify and which sits near their level in
 # sampling, so that CMC sees both sides alike. None leaves a slot empty.
-TRUNK_ORDER = ["SN", "SP", "VCMI", "VSS", "OUTP", "VCM", "OUTN", "VREFP", "FP", "VREFN", "FN",
+TRUNK_ORDER = ["SN", None, "SP", "VSS", "VCMI", "OUTP", "VCM", "OUTN", "VREFP", "FP", "VREFN", "FN",
                "IB", "INP", "VDD", "INN", "AP", "BP", "AN", "BN", None,
                "RTP", "CSP", None, "RBP", "CMC", "RBN", None, "CSN", "RTN", None]
+
+# The summing nodes float in amplify, and the tracks of every other net
+# cross their trunks on the way to the devices. Their trunks are therefore
+# met1, under a met2 shield that joins the VSS trunk, with a hole round
+# each via. A decision line or DAC gate crossing a bare summing trunk
+# moved the residue step by up to 0.14 %.
+SUMMING      = ("SP", "SN")
+SHIELD_NET   = "VSS"
+SHIELD_OVER  = 0.5
+SHIELD_HOLE  = (0.3, 0.33)
 
 
 class Wiring:
@@ -64,12 +75,15 @@ class Wiring:
                 continue
             x = self.trunk_right - TRUNK_PITCH * slot[net]
             ys = [y for y, _, _ in segments]
+            bottom = "m1" if net in SUMMING else "m2"
             for y, _, x_far in segments:
                 rect(self.cell, M3, x - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2, x_far, y + TRACK_WIDTH / 2)
-                via(self.cell, x, y, "m2", "m3")
-            rect(self.cell, M2, x - STUB_WIDTH / 2, min(ys) - 0.2, x + STUB_WIDTH / 2, max(ys) + 0.2)
+                via(self.cell, x, y, bottom, "m3")
+            layer = M1 if net in SUMMING else M2
+            rect(self.cell, layer, x - STUB_WIDTH / 2, min(ys) - 0.2, x + STUB_WIDTH / 2, max(ys) + 0.2)
             if net in ports:
                 devices.label(self.cell, "m2", net, x, min(ys))
+        self.shield(slot)
 
         # a port that no device uses keeps a labelled pad of its own
         y_label = min(y for segments in self.segments.values() for y, _, _ in segments) - 1.0
@@ -79,6 +93,20 @@ class Wiring:
                 free += 1
                 rect(self.cell, M2, x - 0.2, y_label - 0.4, x + 0.2, y_label + 0.4)
                 devices.label(self.cell, "m2", port, x, y_label)
+
+    def shield(self, slot):
+        """The met2 cover of the summing trunks, from the VSS trunk rightwards."""
+        xs = [self.trunk_right - TRUNK_PITCH * slot[net] for net in SUMMING]
+        ys = [y for net in SUMMING for y, _, _ in self.segments[net]]
+        x_shield = self.trunk_right - TRUNK_PITCH * slot[SHIELD_NET]
+        snap = devices.snap
+        cover = gdstk.rectangle((snap(x_shield - STUB_WIDTH / 2), snap(min(ys) - 1.0)),
+                                (snap(max(xs) + SHIELD_OVER), snap(max(ys) + 1.0)))
+        dx, dy = SHIELD_HOLE
+        holes = [gdstk.rectangle((snap(x - dx), snap(y - dy)), (snap(x + dx), snap(y + dy)))
+                 for net, x in zip(SUMMING, xs) for y, _, _ in self.segments[net]]
+        for polygon in gdstk.boolean(cover, holes, "not", layer=M2[0], datatype=M2[1]):
+            self.cell.add(polygon)
 
 
 class Channel:
@@ -119,6 +147,12 @@ class Channel:
 # Unit 62.5 fF, the top plate (capm, met4 above) first in the netlist. Each
 # row has one top-plate net on a met4 strap; each unit's bottom plate drops
 # a via2 onto its net's met2 track under the row's plate extensions.
+#
+# A middle unit of a signal row has a summing-node plate on both sides, an
+# end unit (Cf) on one only, which left Cf 0.2 % short against the Cs
+# halves in the extraction. The strap of a signal row therefore runs half
+# a gap past its last unit, and each end unit has a met4 tab over its own
+# plate extension, sized in the extraction to make up the rest.
 
 UNIT          = 5.44
 PITCH_X       = 7.6
@@ -127,6 +161,7 @@ PLATE         = 0.2
 EXTENSION     = 2.75
 BOTTOM_TRACKS = (-0.55, -1.45, -2.35)
 RING          = 1.25
+END_TAB       = (0.6, 0.8)
 
 # Rows from the bottom, with the top-plate net and the bottom-plate net of
 # each column. The signal rows go P, N, N, P with mirrored halves, so every
@@ -207,7 +242,8 @@ def capacitor_array(cell, wiring, x0, y0):
                 segments.append([net, c, c])
         for index, (net, first, last) in enumerate(segments):
             xa, xb = x0 + first * PITCH_X, x0 + last * PITCH_X + UNIT
-            rect(cell, M4, xa - (1.2 if index == 0 else 0), y + 1.5, xb, y + UNIT - 1.5)
+            end = (PITCH_X - UNIT) / 2 if set(tops) <= set(SUMMING) else 0
+            rect(cell, M4, xa - (1.2 if index == 0 else 0), y + 1.5, xb + end, y + UNIT - 1.5)
             if index == 0:
                 gap_y = y - 3.25
                 rect(cell, M4, xa - 1.2, gap_y - 0.25, xa - 0.4, y + UNIT - 1.5)
@@ -218,6 +254,12 @@ def capacitor_array(cell, wiring, x0, y0):
                 rect(cell, M4, exit_x - 0.25, gap_y - 0.25, xb - 0.2, gap_y + 0.25)
             via(cell, exit_x, gap_y, "m3", "m4")
             wiring.track(net, gap_y, exit_x, exit_x)
+
+        # end tabs
+        if set(tops) <= set(SUMMING):
+            width, depth = END_TAB
+            for x in (x0, x0 + (cols - 1) * PITCH_X + UNIT - width):
+                rect(cell, M4, x, y - depth, x + width, y)
 
 
 # ----------------------------------------------------------------------------
@@ -378,6 +420,12 @@ CMFB_TRACKS = ["REF", "REFB", "PAR", "PARB", "R1M", "R3M", "VSS", "VDD",
                "RBP", "IB", "RBN", "VCM", "CMC", "RTP", "OUTP", "CSP", "CSN", "OUTN", "RTN"]
 
 
+# Source and drain tracks of the input switch row, nearest the devices
+# first. The summing nodes take the first tracks, on either side of VCMI,
+# so that both see the same quiet neighbours and no output track.
+SWITCH_TRACKS = ["SP", "VCMI", "SN", "VSS"]
+
+
 def finger_width(item):
     return item[2] / item[4]
 
@@ -474,8 +522,8 @@ def build(out_dir):
     wiring = Wiring(top, trunk_right=-1.0)
     capacitor_array(top, wiring, 14.0, 20.0)
     y = 20.0 - PITCH_Y - EXTENSION - 2.0
-    for kind, items in ROWS[:4]:
-        y = device_row(top, wiring, kind, items, 1.0, y)
+    for index, (kind, items) in enumerate(ROWS[:4]):
+        y = device_row(top, wiring, kind, items, 1.0, y, SWITCH_TRACKS if index == 0 else ())
     y = place_ota(top, wiring, library, 12.0, y - 1.0)
     for kind, items in ROWS[4:]:
         y = device_row(top, wiring, kind, items, 1.0, y - 1.0, CMFB_TRACKS)
