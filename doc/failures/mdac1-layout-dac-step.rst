@@ -141,9 +141,10 @@ The following runs were made on the drawing of commit 866a9fa.
 - mdac1_offset at tt, 30 samples: input_offset -10.61 mV to +10.59 mV
   (3 sigma, sample sigma 3.53 mV), against 10.60 mV in the CI run of
   commit 212e832 (7 min 53 s of CPU).
+- sampling_hd3 at ss_cold: -66.1 dBc against at most -60 dBc, and -65.0
+  dBc in the CI run of commit 212e832 (2 min 0 s of CPU).
 
-sampling_hd3 (ss_cold), the ota1_op rows and output_common_mode were not
-run. ota1_op, like ota1_loop, holds kunar_ota1 alone, whose drawing is
+The ota1_op rows and output_common_mode were not run. ota1_op, like ota1_loop, holds kunar_ota1 alone, whose drawing is
 unchanged. The refresh plates RBP and RBN and CMC kept their trunk order
 and now cross the grounded shield instead of the summing trunks. Their
 couplings to every net changed by 0.44 fF or less, which by the estimate
