@@ -11,8 +11,10 @@
 Xadc vinp vinn vrefp vrefn clk en
 +    D1H D1L D2H D2L D3H D3L D4H D4L D5H D5L D6H D6L F1 F2 F3 vdd 0  kunar_analog_shifted
 
-* Threshold moves of stages 1 to 4, in differential volts: offsets of both
-* signs in stages 1 and 2, a spread and a squeeze in stages 3 and 4
+* Threshold moves of stages 1 to 6, in differential volts: offsets of both
+* signs in stages 1, 2 and 5, a spread and a squeeze in stages 3 and 4, and
+* stage 6 squeezed for both signs, so that its residue leaves +/-0.4 V on
+* both sides and the flash decides beyond its outer thresholds
 .param shift_sign   = 1
 .param shift_high_1 = {0.15*shift_sign}
 .param shift_low_1  = {0.15*shift_sign}
@@ -22,10 +24,10 @@ Xadc vinp vinn vrefp vrefn clk en
 .param shift_low_3  = {-0.1*shift_sign}
 .param shift_high_4 = {-0.1*shift_sign}
 .param shift_low_4  = {0.1*shift_sign}
-.param shift_high_5 = 0
-.param shift_low_5  = 0
-.param shift_high_6 = 0
-.param shift_low_6  = 0
+.param shift_high_5 = {-0.15*shift_sign}
+.param shift_low_5  = {-0.15*shift_sign}
+.param shift_high_6 = -0.15
+.param shift_low_6  = 0.15
 
 .control
 set num_threads=1

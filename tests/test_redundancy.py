@@ -6,11 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "tests"))
+import adc_dc  # noqa: E402
 import redundancy  # noqa: E402
 import staircase  # noqa: E402
 from test_adc_dc import VDD, ideal_code, synthetic, write  # noqa: E402
@@ -55,3 +57,39 @@ def test_command_needs_its_schedule_and_its_file(tmp_path):
     run = subprocess.run([sys.executable, script, "short", str(tmp_path / "none.txt")],
                          capture_output=True, text=True)
     assert run.returncode != 0
+
+
+def with_stage6(waves, residue_of_sample):
+    """Stage-6 residue held over each sample's amplify phase, zero elsewhere."""
+    times = waves["time"]
+    residue = np.zeros_like(times)
+    for sample in SHORT.level_samples:
+        end = adc_dc.end_of_amplify(sample, adc_dc.STAGES) + 5e-9
+        residue[(times > end - staircase.PERIOD / 2) & (times <= end)] = residue_of_sample(sample)
+    waves["v(xadc.r6p)"] = 0.9 + residue / 2
+    waves["v(xadc.r6n)"] = 0.9 - residue / 2
+    return waves
+
+
+def test_stage6_residue_extremes_in_both_orders():
+    first = SHORT.level_samples[0]
+    last = SHORT.level_samples[-1]
+    low_first = with_stage6(synthetic(schedule=SHORT),
+                            lambda s: -0.6 if s == first else (0.5 if s == last else 0.1))
+    result = redundancy.measure(low_first, VDD, SHORT)
+    assert result["stage6_residue_min_mv"] == pytest.approx(-600.0, abs=0.1)
+    assert result["stage6_residue_max_mv"] == pytest.approx(500.0, abs=0.1)
+    assert result["stage6_residues_mv"][0] == pytest.approx(-600.0, abs=0.1)
+    high_first = with_stage6(synthetic(schedule=SHORT),
+                             lambda s: 0.6 if s == first else (-0.5 if s == last else -0.1))
+    result = redundancy.measure(high_first, VDD, SHORT)
+    assert result["stage6_residue_max_mv"] == pytest.approx(600.0, abs=0.1)
+    assert result["stage6_residue_min_mv"] == pytest.approx(-500.0, abs=0.1)
+
+
+def test_stage6_residue_read_before_the_flash_edge():
+    # a residue that collapses at the flash edge reads its held value
+    waves = with_stage6(synthetic(schedule=SHORT), lambda s: -0.55)
+    result = redundancy.measure(waves, VDD, SHORT)
+    assert result["stage6_residue_min_mv"] == pytest.approx(-550.0, abs=0.1)
+    assert result["stage6_residue_max_mv"] == pytest.approx(-550.0, abs=0.1)
