@@ -77,6 +77,8 @@ stages by up to 150 mV costs nothing at ss_cold on transistors. The
 end-point error is the staircase's deviation from its end-point line, under
 the 1 LSB limit of dc_linearity. The two runs took 1447 CPU-seconds together
 (12.1 minutes on two cores, with the machine otherwise nearly idle).
+This record was made before the bench also moved the thresholds of stages 5
+and 6 (section 5), and has not been repeated since.
 
 3. Model linearity at tt
 ========================
@@ -155,3 +157,94 @@ range, and the lowest seed loses 4.5 dB by 250 mV. With the ideal figures of
 adf5a8c, every code was exact up to 200 mV at 49.49 dB, and the lowest seed
 read 49.43, 49.24, 48.58, 46.78 and 44.52 dB at 210 to 250 mV. The 260 cases
 took about 30 seconds on one core.
+
+5. Race at the comparators
+==========================
+
+Every comparator latches on the rising edge of its comparator clock (CKO
+for stages 1, 3, 5 and the flash, CKE for stages 2, 4 and 6), which follows
+the fall of the early phase that ends the sampling of the stage it serves.
+The stage whose residue it reads stops amplifying when the late phase falls,
+one early-phase lead later, and shorts its outputs when the other phase
+rises, one non-overlap gap after that. A decision must therefore be complete
+within the lead plus the gap, and it must be taken on the residue as it was
+held, not on the residue as the comparators' own kickback has moved it
+(``failures/flash-kickback-common-mode.rst``).
+
+The ``flash_race`` bench drives stage 6 (``kunar_mdac3`` with its sub-ADC)
+from a stage-5-like source through 500 ohm a side, into the flash. The clock
+generator, bias block and ladder are the converter's, and stages 1 to 5 with
+their sub-ADCs load the phases, the comparator clocks and the taps. Twelve
+levels put stage 6's residue 60 mV and 150 mV either side of -0.4 V, 0 and
++0.4 V, and the figure is the number of levels at which the flash count
+differs from the count of the residue held 0.25 ns before CKO rises. The same
+run steps stage 3's residue across stage 4's +0.2 V threshold in about 10 mV
+steps and locates that sub-ADC's threshold on a quarter-scale stage output
+with its kickback and the converter's clocks. Stage 1 is the extracted
+layout, the other blocks are schematics, and the figures below come from the
+tree of commit c367906 (``signoff sim signoff/kunar.toml flash_race
+--corner CORNER``).
+
+The following table gives the figures of the flash_race runs.
+
+=======================================  ==========  ==========  ==========
+Figure                                   tt          ss_cold     ff_hot
+=======================================  ==========  ==========  ==========
+flash misreads, 12 levels                0           0           0
+flash misreads before the change         2           2           1
+closest level to a flash threshold       59.9 mV     53.1 mV     59.5 mV
+flash settled ahead of the output short  1.97 ns     2.56 ns     1.68 ns
+stage-4 sub-ADC threshold (+0.2 V)       180.3 mV    190.8 mV    180.3 mV
+threshold shift, +/-5 mV                 -19.2 mV    -8.8 mV     -19.2 mV
+CPU time                                 124 s       121 s       112 s
+=======================================  ==========  ==========  ==========
+
+The runs before the change are those of commit c2ca504 with the bench added
+and the flash inputs driven directly. There the residues of -458 mV and
++458 mV were read one count too close to the centre at tt and ss_cold, and
++463 mV at ff_hot.
+
+The race and kickback at a sub-ADC move its threshold by 9 mV to 19 mV
+(with the 5 mV resolution of the levels) at the three corners, against the
+200 mV that a sub-ADC threshold may be off. The budget of the design leaves
+110 mV of those 200 mV after the comparator offset (3 sigma), the ladder
+kickback, the aperture difference and the tracking lag, so the race takes
+at most about 25 mV, under a quarter of what is left. These figures come from stage 4's sub-ADC
+alone, whose residue comes from a quarter-scale stage, the softest output
+that a sub-ADC reads.
+
+The clock rows were read from the clockgen bench with its lumped switch
+loads (``signoff sim signoff/kunar.toml clockgen``), on the same tree, with
+the clock generator unchanged. The following table gives them.
+
+=======================================  ==========  ==========  ==========  ==========
+Figure                                   tt          ss_cold     ff_hot      limit
+=======================================  ==========  ==========  ==========  ==========
+CKO or CKE rise against early-phase fall 0.10 ns     0.19 ns     0.05 ns     at most 1 ns
+amplify window (late phase high)         97.68 ns    96.99 ns    98.13 ns    at least 92 ns
+non-overlap gap, shorter                 2.28 ns     2.98 ns     1.85 ns     at least 1 ns
+non-overlap gap, longer                  2.28 ns     2.98 ns     1.85 ns     at most 4 ns
+early-phase lead                         0.85 ns     1.12 ns     0.70 ns     at least 0.3 ns
+CPU time                                 28 s        32 s        31 s
+=======================================  ==========  ==========  ==========  ==========
+
+The flash now takes its inputs through a 1.6 ns filter, so its gates hold
+their value for some nanoseconds after the output short closes as well.
+The comparator row (``comparator``) is unchanged: 0.59 ns, 0.86 ns and
+0.45 ns at 1 mV at tt, ss_cold and ff_hot, 6 s to 7 s of CPU a run.
+
+The redundancy bench now also moves stages 5 and 6 (stage 5 by 150 mV with
+the sign of the run, stage 6 squeezed by 150 mV in both runs), so that stage
+6's residue leaves +/-0.4 V at both signs in each run. The following table
+gives its two runs at tt on the same tree (``signoff sim
+signoff/kunar.toml redundancy --corner tt --at shift_sign=SIGN``), with the
+stage-6 residue at the end of each sample's amplify phase.
+
+==========  ===============================  ====================================================  ===============  ========
+Shift sign  Codes                            Stage-6 residues (mV)                                 End-point error  CPU time
+==========  ===============================  ====================================================  ===============  ========
+-1          3 80 100 115 150 170 180 252     663 -583 -563 636 194 216 -585 -548                   0.001 LSB        261 s
++1          3 80 100 115 150 170 180 252     663 -496 -483 -74 259 261 -579 -548                   0.001 LSB        274 s
+==========  ===============================  ====================================================  ===============  ========
+
+Every code is the ideal code of its input.
