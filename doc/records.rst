@@ -202,7 +202,9 @@ CPU time                                 124 s       121 s       112 s
 The runs before the change are those of commit c2ca504 with the bench added
 and the flash inputs driven directly. There the residues of -458 mV and
 +458 mV were read one count too close to the centre at tt and ss_cold, and
-+463 mV at ff_hot.
++463 mV at ff_hot. At 10 MS/s and ff_hot (``--at fclk=1e7``, 119 s of CPU)
+the changed flash also reads every level, and settles 1.63 ns ahead of the
+output short.
 
 The race and kickback at a sub-ADC move its threshold by 9 mV to 19 mV
 (with the 5 mV resolution of the levels) at the three corners, against the
@@ -247,4 +249,8 @@ Shift sign  Codes                            Stage-6 residues (mV)              
 +1          3 80 100 115 150 170 180 252     663 -496 -483 -74 259 261 -579 -548                   0.001 LSB        274 s
 ==========  ===============================  ====================================================  ===============  ========
 
-Every code is the ideal code of its input.
+Every code is the ideal code of its input. The same +1 run with the flash
+of commit c2ca504, its inputs driven directly, read code 101 for the input of
+code 100, whose stage-6 residue of -483 mV the flash took for one above
+-0.4 V (253 s of CPU). That is 1 LSB, which the redundancy row (at most
+1 LSB) still passes, so the flash_race row is the one that holds the flash.
