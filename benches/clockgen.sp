@@ -3,6 +3,10 @@ clockgen: kunar_clockgen timing, preset and current
 * clockgen.sp   clock generator timing, preset and current
 **********************************************************************
 
+.include ../spice/kunar_subadc.spice
+.include ../spice/kunar_flash.spice
+.option klu
+
 *---------------------------------------------------------------------
 * Sources
 *---------------------------------------------------------------------
@@ -18,25 +22,61 @@ XDUT   clk en p1 p1b p1e p1eb p2 p2b p2e p2eb cko cke pre preb vddc 0 kunar_cloc
 *---------------------------------------------------------------------
 * Loads
 *---------------------------------------------------------------------
-* switch gate loads until the MDAC figures exist
-CP1    p1    0     1.0p
-CP1B   p1b   0     1.0p
-CP2    p2    0     1.0p
-CP2B   p2b   0     1.0p
-CP1E   p1e   0     0.3p
-CP1EB  p1eb  0     0.3p
-CP2E   p2e   0     0.3p
-CP2EB  p2eb  0     0.3p
-CCKO   cko   0     0.25p
-CCKE   cke   0     0.25p
-CPRE   pre   0     0.2p
-CPREB  preb  0     0.2p
+* The converter's own loads on their own supply: six MDACs holding d = 0,
+* the six sub-ADCs and the flash on CKO and CKE, and the wire estimates of
+* kunar_analog. Lumped capacitors of 1 pF on each phase read the gap 0.3 ns
+* to 0.6 ns longer than these loads do.
+VDDL   vddl  0     {vdd}
+VREFP  refps 0     1.3
+VREFN  refns 0     0.5
+RREFP  refps vrefp 10
+RREFN  refns vrefn 10
+VINP   vinps 0     0.905
+VINN   vinns 0     0.895
+RINP   vinps vinp  50
+RINN   vinns vinn  50
+
+XBIAS  en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vddl 0 kunar_bias
+XLAD   vrefp vrefn en t07 t08 t09 t10 t11 vddl 0 kunar_refladder
+XCREFP vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCREFN vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+CWP1   p1    0     60f
+CWP1B  p1b   0     60f
+CWP1E  p1e   0     60f
+CWP1EB p1eb  0     60f
+CWP2   p2    0     60f
+CWP2B  p2b   0     60f
+CWP2E  p2e   0     60f
+CWP2EB p2eb  0     60f
+CWCKO  cko   0     40f
+CWCKE  cke   0     40f
+
+XSUB1  vinp vinn t08 t10 cko d1h d1hb d1l d1lb vddl 0 kunar_subadc
+XMDAC1 vinp vinn r1p r1n 0 vddl vddl 0 p1 p1b p1e p1eb p2 p2b pre preb
++      en ib1 vcmi t09 vrefp vrefn vddl 0 kunar_mdac1
+XSUB2  r1p r1n t08 t10 cke d2h d2hb d2l d2lb vddl 0 kunar_subadc
+XMDAC2 r1p r1n r2p r2n 0 vddl vddl 0 p2 p2b p2e p2eb p1 p1b pre preb
++      en ib2 vcmi t09 vrefp vrefn vddl 0 kunar_mdac2
+XSUB3  r2p r2n t08 t10 cko d3h d3hb d3l d3lb vddl 0 kunar_subadc
+XMDAC3 r2p r2n r3p r3n 0 vddl vddl 0 p1 p1b p1e p1eb p2 p2b pre preb
++      en ib3 vcmi t09 vrefp vrefn vddl 0 kunar_mdac3
+XSUB4  r3p r3n t08 t10 cke d4h d4hb d4l d4lb vddl 0 kunar_subadc
+XMDAC4 r3p r3n r4p r4n 0 vddl vddl 0 p2 p2b p2e p2eb p1 p1b pre preb
++      en ib4 vcmi t09 vrefp vrefn vddl 0 kunar_mdac3
+XSUB5  r4p r4n t08 t10 cko d5h d5hb d5l d5lb vddl 0 kunar_subadc
+XMDAC5 r4p r4n r5p r5n 0 vddl vddl 0 p1 p1b p1e p1eb p2 p2b pre preb
++      en ib5 vcmi t09 vrefp vrefn vddl 0 kunar_mdac3
+XSUB6  r5p r5n t08 t10 cke d6h d6hb d6l d6lb vddl 0 kunar_subadc
+XMDAC6 r5p r5n r6p r6n 0 vddl vddl 0 p2 p2b p2e p2eb p1 p1b pre preb
++      en ib6 vcmi t09 vrefp vrefn vddl 0 kunar_mdac3
+XFLASH r6p r6n t07 t09 t11 cko f1 f2 f3 vddl 0 kunar_flash
 
 .control
 set num_threads=1
 save v(half) v(en) v(p1) v(p2) v(p1e) v(p2e) v(p1b) v(p1eb) v(p2b) v(p2eb)
 + v(cko) v(cke) v(pre) v(preb) i(vddc)
-tran 10p 1600n 0 50p
+tran 10p 1600n 0 0.5n
 
 * one period after the preset, CLK rises at 850 ns
 meas tran p2f  when v(p2)=v(half)  fall=1 td=840n
@@ -116,5 +156,10 @@ echo "current_ua = $&current_ua"
 echo "disabled_high_max_v = $&off_high"
 echo "disabled_complement_min_v = $&off_low"
 echo "disabled_current_ua = $&off_current_ua"
+
+* phases around the measured period, for the plots
+set wr_singlescale
+set wr_vecnames
+wrdata clockgen.txt v(p1) v(p1e) v(p2) v(p2e) v(cko) v(cke) v(pre)
 .endc
 .end

@@ -199,6 +199,10 @@ threshold shift, +/-5 mV                 -19.2 mV    -8.8 mV     -19.2 mV
 CPU time                                 124 s       121 s       112 s
 =======================================  ==========  ==========  ==========
 
+The closest level lies further from its threshold than the comparator's
+3-sigma offset (34 mV at ss_cold in the tables of ``comparator_table.py``)
+plus the 8 mV that fifteen comparators kick a tap pair.
+
 The runs before the change are those of commit c2ca504 with the bench added
 and the flash inputs driven directly. There the residues of -458 mV and
 +458 mV were read one count too close to the centre at tt and ss_cold, and
@@ -215,19 +219,26 @@ at most about 25 mV, under a quarter of what is left. These figures come from st
 alone, whose residue comes from a quarter-scale stage, the softest output
 that a sub-ADC reads.
 
-The clock rows were read from the clockgen bench with its lumped switch
-loads (``signoff sim signoff/kunar.toml clockgen``), on the same tree, with
-the clock generator unchanged. The following table gives them.
+The clock rows come from the clockgen bench, which now loads the clock
+generator as the converter does: the six MDACs, the six sub-ADCs, the flash,
+the bias block, the ladder and the wire estimates of kunar_analog, each on a
+supply of its own so that the generator's current is still read alone. Its
+former lumped loads (1 pF on each late phase) read the gap 0.3 ns to 0.6 ns
+longer than the real loads, 1.85 ns against 1.54 ns at ff_hot, and the
+generator's current 61 uA against 25 uA there. The clock generator itself is
+unchanged. The following table gives the rows with the converter's loads
+(commit of this section, ``signoff sim signoff/kunar.toml clockgen``).
 
 =======================================  ==========  ==========  ==========  ==========
 Figure                                   tt          ss_cold     ff_hot      limit
 =======================================  ==========  ==========  ==========  ==========
-CKO or CKE rise against early-phase fall 0.10 ns     0.19 ns     0.05 ns     at most 1 ns
-amplify window (late phase high)         97.68 ns    96.99 ns    98.13 ns    at least 92 ns
-non-overlap gap, shorter                 2.28 ns     2.98 ns     1.85 ns     at least 1 ns
-non-overlap gap, longer                  2.28 ns     2.98 ns     1.85 ns     at most 4 ns
-early-phase lead                         0.85 ns     1.12 ns     0.70 ns     at least 0.3 ns
-CPU time                                 28 s        32 s        31 s
+CKO or CKE rise against early-phase fall 0.14 ns     0.19 ns     0.11 ns     at most 1 ns
+amplify window (late phase high)         98.02 ns    97.39 ns    98.39 ns    at least 92 ns
+non-overlap gap, shorter                 1.95 ns     2.57 ns     1.54 ns     at least 1 ns
+non-overlap gap, longer                  1.96 ns     2.60 ns     1.63 ns     at most 4 ns
+early-phase lead                         0.81 ns     1.05 ns     0.66 ns     at least 0.3 ns
+clock generator current                  21.6 uA     19.1 uA     24.8 uA
+CPU time                                 99 s        85 s        100 s
 =======================================  ==========  ==========  ==========  ==========
 
 The flash now takes its inputs through a 1.6 ns filter, so its gates hold
