@@ -226,8 +226,9 @@ supply of its own so that the generator's current is still read alone. Its
 former lumped loads (1 pF on each late phase) read the gap 0.3 ns to 0.6 ns
 longer than the real loads, 1.85 ns against 1.54 ns at ff_hot, and the
 generator's current 61 uA against 25 uA there. The clock generator itself is
-unchanged. The following table gives the rows with the converter's loads
-(commit of this section, ``signoff sim signoff/kunar.toml clockgen``).
+unchanged. Stage 1 in this bench is the extracted layout and the rest are
+schematics. The following table gives the rows with the converter's loads
+on the tree of commit fb9ea5d (``signoff sim signoff/kunar.toml clockgen``).
 
 =======================================  ==========  ==========  ==========  ==========
 Figure                                   tt          ss_cold     ff_hot      limit
