@@ -8,12 +8,13 @@
 * Input isolation
 *==============================================================================
 * Every comparator input, residue and tap alike, sits on its own 31 fF
-* capacitor behind its own 40 kohm, so that the kickback at the latch instant
-* is the same on the signal and threshold gates of a comparator. Driven
-* directly, the soft stage-6 output took 45 mV of common-mode and 45 mV of
-* differential kick while the taps hardly moved, and the outer thresholds
-* read 100 mV further out (failures/flash-kickback-common-mode.rst).
-* The time constant is about 1.6 ns, well inside the amplify phase.
+* capacitor behind its own 40 kohm, so that at its threshold a comparator's
+* signal and threshold gates take equal kickback at the latch instant. Driven
+* directly, the stage-6 output took 45 mV of common-mode and 45 mV of
+* differential kick at ss_cold while the taps hardly moved, and the outer
+* thresholds read about 100 mV further out
+* (failures/flash-kickback-common-mode.rst). The time constant of about
+* 1.6 ns is short against the amplify phase.
 xr1sp     INP   g1sp  VSS  sky130_fd_pr__res_high_po  w=0.69  l=80.4
 xr1sn     INN   g1sn  VSS  sky130_fd_pr__res_high_po  w=0.69  l=80.4
 xr1rp     T07   g1rp  VSS  sky130_fd_pr__res_high_po  w=0.69  l=80.4
