@@ -18,7 +18,7 @@ from its gate. At a residue of -0.46 V the three devices on the 1.13 V output
 conduct and those on the 0.67 V output hardly do. The stage-6 output, which
 its OTA cannot hold within a fraction of a nanosecond, fell by 45 mV in
 common mode and moved 45 mV toward zero differentially (ss_cold), while the
-ladder taps with 0.48 pF each moved by less than 10 mV.
+ladder taps with 0.48 pF each moved by about 10 mV.
 
 At the outer thresholds each input pair sees +/-0.2 V, so at ss_cold the
 devices at 0.7 V are near cut-off and the decision rests on the 1.1 V devices
