@@ -210,14 +210,29 @@ and the flash inputs driven directly. There the residues of -458 mV and
 the changed flash also reads every level, and settles 1.63 ns ahead of the
 output short.
 
-The race and kickback at a sub-ADC move its threshold by 9 mV to 19 mV
-(with the 5 mV resolution of the levels) at the three corners, against the
-200 mV that a sub-ADC threshold may be off. The budget of the design leaves
-110 mV of those 200 mV after the comparator offset (3 sigma), the ladder
-kickback, the aperture difference and the tracking lag, so the race takes
-at most about 25 mV, under a quarter of what is left. These figures come from stage 4's sub-ADC
-alone, whose residue comes from a quarter-scale stage, the softest output
-that a sub-ADC reads.
+Two more runs of a copy of the same deck, with stage 6's residue 30 mV
+either side of each threshold (-430, -370, -520, -250, -30, +30, -120, +120,
++370, +430, +250 and +520 mV), show how far the outer thresholds still move.
+At ss_cold the residues of -428 mV and +428 mV were still read one count too
+close to the centre, and at ff_hot every level was read right (each run about
+150 s of CPU). After the change the outer thresholds therefore lie between
+28 mV and 58 mV out at ss_cold, against between 58 mV and 148 mV before, and
+within 33 mV at ff_hot. Flash inputs with 62.5 fF capacitors, behind 40 kohm
+or 20 kohm, left the ss_cold misreads at 28 mV in place, so the remainder is
+not the kick on the isolated gates.
+
+The race and kickback at a sub-ADC move its threshold by -19 mV to +32 mV
+(with the 5 mV resolution of the levels) over these runs, against the 200 mV
+that a sub-ADC threshold may be off: -19.2, -8.8 and -19.2 mV at tt, ss_cold
+and ff_hot with the levels of the table, and +31.5 and +0.6 mV at ss_cold
+and ff_hot with the levels 30 mV from the flash thresholds. The figure moves
+with the decisions that stage 6's sub-ADC takes on the same CKE edge from the
+same taps, which puts the ladder's share of the kickback in it. The budget of
+the design leaves 110 mV of the 200 mV after the comparator offset (3 sigma),
+the ladder kickback, the aperture difference and the tracking lag, so the
+race takes at most about 37 mV with the resolution, a third of what is left.
+These figures come from stage 4's sub-ADC alone, whose residue comes from a
+quarter-scale stage, the softest output that a sub-ADC reads.
 
 The clock rows come from the clockgen bench, which now loads the clock
 generator as the converter does: the six MDACs, the six sub-ADCs, the flash,
