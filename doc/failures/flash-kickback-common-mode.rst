@@ -45,4 +45,7 @@ short closes. The sub-ADCs keep their direct inputs, because the redundancy
 absorbs the same effect there.
 
 After the change the flash_race bench reads no misread level at tt, ss_cold
-and ff_hot (doc/records.rst, section on the race at the comparators).
+and ff_hot (doc/records.rst, section on the race at the comparators). At
+ss_cold a residue 28 mV beyond an outer threshold is still read inside it,
+so the outer thresholds lie 28 mV to 58 mV out there, against 58 mV to
+148 mV before.
