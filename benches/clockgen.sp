@@ -25,7 +25,7 @@ XDUT   clk en p1 p1b p1e p1eb p2 p2b p2e p2eb cko cke pre preb vddc 0 kunar_cloc
 * The converter's own loads on their own supply: six MDACs holding d = 0,
 * the six sub-ADCs and the flash on CKO and CKE, and the wire estimates of
 * kunar_analog. Lumped capacitors of 1 pF on each phase read the gap 0.3 ns
-* to 0.6 ns longer than these loads do.
+* to 0.4 ns longer than these loads do.
 VDDL   vddl  0     {vdd}
 VREFP  refps 0     1.3
 VREFN  refns 0     0.5
