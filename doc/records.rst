@@ -236,8 +236,8 @@ quarter-scale stage, the softest output that a sub-ADC reads.
 
 The clock rows come from the clockgen bench, which now loads the clock
 generator as the converter does: the six MDACs, the six sub-ADCs, the flash,
-the bias block, the ladder and the wire estimates of kunar_analog, each on a
-supply of its own so that the generator's current is still read alone. Its
+the bias block, the ladder and the wire estimates of kunar_analog, on a
+supply apart from the generator's, so that the generator's current is still read alone. Its
 former lumped loads (1 pF on each late phase) read the gap 0.3 ns to 0.4 ns
 longer than the real loads, 1.85 ns against 1.54 ns at ff_hot, and the
 generator's current 61 uA against 25 uA there. The clock generator itself is
