@@ -245,17 +245,17 @@ unchanged. Stage 1 in this bench is the extracted layout and the rest are
 schematics. The following table gives the rows with the converter's loads
 on the tree of commit fb9ea5d (``signoff sim signoff/kunar.toml clockgen``).
 
-=======================================  ==========  ==========  ==========  ==========
+=======================================  ==========  ==========  ==========  ===============
 Figure                                   tt          ss_cold     ff_hot      limit
-=======================================  ==========  ==========  ==========  ==========
-CKO or CKE rise against early-phase fall 0.14 ns     0.19 ns     0.11 ns     at most 1 ns
+=======================================  ==========  ==========  ==========  ===============
+comparator clock against early phase     0.14 ns     0.19 ns     0.11 ns     at most 1 ns
 amplify window (late phase high)         98.02 ns    97.39 ns    98.39 ns    at least 92 ns
 non-overlap gap, shorter                 1.95 ns     2.57 ns     1.54 ns     at least 1 ns
 non-overlap gap, longer                  1.96 ns     2.60 ns     1.63 ns     at most 4 ns
 early-phase lead                         0.81 ns     1.05 ns     0.66 ns     at least 0.3 ns
 clock generator current                  21.6 uA     19.1 uA     24.8 uA
 CPU time                                 99 s        85 s        100 s
-=======================================  ==========  ==========  ==========  ==========
+=======================================  ==========  ==========  ==========  ===============
 
 The flash now takes its inputs through a 1.6 ns filter, so its gates hold
 their value for some nanoseconds after the output short closes as well.
