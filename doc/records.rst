@@ -219,7 +219,15 @@ close to the centre, and at ff_hot every level was read right (each run about
 28 mV and 58 mV out at ss_cold, against between 58 mV and 148 mV before, and
 within 33 mV at ff_hot. Flash inputs with 62.5 fF capacitors, behind 40 kohm
 or 20 kohm, left the ss_cold misreads at 28 mV in place, so the remainder is
-not the kick on the isolated gates.
+not the kick on the isolated gates. In that ss_cold run stage 6's output
+common mode at the end of amplify lay 16 mV to 27 mV below 0.9 V, against
+3 mV below to 7 mV above it with the levels of the table, and the outer
+thresholds move by about twice the difference between the residue's and the
+taps' common modes at ss_cold (``failures/flash-kickback-common-mode.rst``).
+The same comparator, isolated as in the flash and driven through 2 kohm from
+an ideal residue at 0.9 V against taps through 200 ohm, put the -0.4 V
+threshold between -0.40 V and -0.39 V at ss_cold, where the same comparator
+driven directly read every level down to -0.45 V as above it.
 
 The race and kickback at a sub-ADC move its threshold by -19 mV to +32 mV
 (with the 5 mV resolution of the levels) over these runs, against the 200 mV
