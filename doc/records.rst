@@ -77,6 +77,8 @@ stages by up to 150 mV costs nothing at ss_cold on transistors. The
 end-point error is the staircase's deviation from its end-point line, under
 the 1 LSB limit of dc_linearity. The two runs took 1447 CPU-seconds together
 (12.1 minutes on two cores, with the machine otherwise nearly idle).
+This record was made before the bench also moved the thresholds of stages 5
+and 6 (section 5), and has not been repeated since.
 
 3. Model linearity at tt
 ========================
@@ -232,10 +234,142 @@ ff_hot   8 24 40 56 **73** 88 ... 248                          1.000 LSB        
 
 At ff_hot the input of code 72 reads 73, which meets the row only at its
 limit. Stage 6 decides +1 on that sample and its residue is held at
--428 mV, 28 mV below the flash's -0.4 V threshold, until about 2.5 ns after
-the CLK fall, when its output short pulls it to 0 V; the flash decides on
-the residue as it is released and reads it above the threshold. This is the
-race between stage 6 and the flash of the design review (finding 26), and it
-is mended in the clock generator and comparators, not in the benches. The
-same run at 5 MS/s at tt reads every code exact, with 0.001 LSB, a wake error
-of 0 LSB and 1.007 mW, as before the schedule followed fclk.
+-428 mV, 28 mV below the flash's -0.4 V threshold, and the flash reads it
+above the threshold. This is finding 26 of the design review. The cause is
+the flash comparators' own kickback into the stage-6 output, mended by the
+flash's input isolation (section 7); these runs are of the flash before that
+mend, and the CI run after it is the record of these rows. The same run at
+5 MS/s at tt reads every code exact, with 0.001 LSB, a wake error of 0 LSB
+and 1.007 mW, as before the schedule followed fclk.
+
+7. Race at the comparators
+==========================
+
+Every comparator latches on the rising edge of its comparator clock (CKO
+for stages 1, 3, 5 and the flash, CKE for stages 2, 4 and 6), which follows
+the fall of the early phase that ends the sampling of the stage it serves.
+The stage whose residue it reads stops amplifying when the late phase falls,
+one early-phase lead later, and shorts its outputs when the other phase
+rises, one non-overlap gap after that. A decision must therefore be complete
+within the lead plus the gap, and it must be taken on the residue as it was
+held, not on the residue as the comparators' own kickback has moved it
+(``failures/flash-kickback-common-mode.rst``).
+
+The ``flash_race`` bench drives stage 6 (``kunar_mdac3`` with its sub-ADC)
+from a stage-5-like source through 500 ohm a side, into the flash. The clock
+generator, bias block and ladder are the converter's, and stages 1 to 5 with
+their sub-ADCs load the phases, the comparator clocks and the taps. Twelve
+levels put stage 6's residue 60 mV and 150 mV either side of -0.4 V, 0 and
++0.4 V, and the figure is the number of levels at which the flash count
+differs from the count of the residue held 0.25 ns before CKO rises. The same
+run steps stage 3's residue across stage 4's +0.2 V threshold in about 10 mV
+steps and locates that sub-ADC's threshold on a quarter-scale stage output
+with its kickback and the converter's clocks. Stage 1 is the extracted
+layout, the other blocks are schematics, and the figures below come from the
+tree of commit c367906 (``signoff sim signoff/kunar.toml flash_race
+--corner CORNER``).
+
+The following table gives the figures of the flash_race runs.
+
+=======================================  ==========  ==========  ==========
+Figure                                   tt          ss_cold     ff_hot
+=======================================  ==========  ==========  ==========
+flash misreads, 12 levels                0           0           0
+flash misreads before the change         2           2           1
+closest level to a flash threshold       59.9 mV     53.1 mV     59.5 mV
+flash settled ahead of the output short  1.97 ns     2.56 ns     1.68 ns
+stage-4 sub-ADC threshold (+0.2 V)       180.3 mV    190.8 mV    180.3 mV
+threshold shift, +/-5 mV                 -19.2 mV    -8.8 mV     -19.2 mV
+CPU time                                 124 s       121 s       112 s
+=======================================  ==========  ==========  ==========
+
+The closest level lies further from its threshold than the comparator's
+3-sigma offset (34 mV at ss_cold in the tables of ``comparator_table.py``)
+plus the 8 mV that fifteen comparators kick a tap pair.
+
+The runs before the change are those of commit c2ca504 with the bench added
+and the flash inputs driven directly. There the residues of -458 mV and
++458 mV were read one count too close to the centre at tt and ss_cold, and
++463 mV at ff_hot. At 10 MS/s and ff_hot (``--at fclk=1e7``, 119 s of CPU)
+the changed flash also reads every level, and settles 1.63 ns ahead of the
+output short.
+
+Two more runs of a copy of the same deck, with stage 6's residue 30 mV
+either side of each threshold (-430, -370, -520, -250, -30, +30, -120, +120,
++370, +430, +250 and +520 mV), show how far the outer thresholds still move.
+At ss_cold the residues of -428 mV and +428 mV were still read one count too
+close to the centre, and at ff_hot every level was read right (each run about
+150 s of CPU). After the change the outer thresholds therefore lie between
+28 mV and 58 mV out at ss_cold, against between 58 mV and 148 mV before, and
+within 33 mV at ff_hot. Flash inputs with 62.5 fF capacitors, behind 40 kohm
+or 20 kohm, left the ss_cold misreads at 28 mV in place, so the remainder is
+not the kick on the isolated gates. In that ss_cold run stage 6's output
+common mode at the end of amplify lay 16 mV to 27 mV below 0.9 V, against
+3 mV below to 7 mV above it with the levels of the table, and the outer
+thresholds move by about twice the difference between the residue's and the
+taps' common modes at ss_cold (``failures/flash-kickback-common-mode.rst``).
+The same comparator, isolated as in the flash and driven through 2 kohm from
+an ideal residue at 0.9 V against taps through 200 ohm, put the -0.4 V
+threshold between -0.40 V and -0.39 V at ss_cold, where the same comparator
+driven directly read every level down to -0.45 V as above it.
+
+The race and kickback at a sub-ADC move its threshold by -19 mV to +32 mV
+(with the 5 mV resolution of the levels) over these runs, against the 200 mV
+that a sub-ADC threshold may be off: -19.2, -8.8 and -19.2 mV at tt, ss_cold
+and ff_hot with the levels of the table, and +31.5 and +0.6 mV at ss_cold
+and ff_hot with the levels 30 mV from the flash thresholds. The figure moves
+with the decisions that stage 6's sub-ADC takes on the same CKE edge from the
+same taps, which puts the ladder's share of the kickback in it. The budget of
+the design leaves 110 mV of the 200 mV after the comparator offset (3 sigma),
+the ladder kickback, the aperture difference and the tracking lag, so the
+race takes at most about 37 mV with the resolution, a third of what is left.
+These figures come from stage 4's sub-ADC alone, whose residue comes from a
+quarter-scale stage, the softest output that a sub-ADC reads.
+
+The clock rows come from the clockgen bench, which now loads the clock
+generator as the converter does: the six MDACs, the six sub-ADCs, the flash,
+the bias block, the ladder and the wire estimates of kunar_analog, on a
+supply apart from the generator's, so that the generator's current is still read alone. Its
+former lumped loads (1 pF on each late phase) read the gap 0.3 ns to 0.4 ns
+longer than the real loads, 1.85 ns against 1.54 ns at ff_hot, and the
+generator's current 61 uA against 25 uA there. The clock generator itself is
+unchanged. Stage 1 in this bench is the extracted layout and the rest are
+schematics. The following table gives the rows with the converter's loads
+on the tree of commit fb9ea5d (``signoff sim signoff/kunar.toml clockgen``).
+
+=======================================  ==========  ==========  ==========  ===============
+Figure                                   tt          ss_cold     ff_hot      limit
+=======================================  ==========  ==========  ==========  ===============
+comparator clock against early phase     0.14 ns     0.19 ns     0.11 ns     at most 1 ns
+amplify window (late phase high)         98.02 ns    97.39 ns    98.39 ns    at least 92 ns
+non-overlap gap, shorter                 1.95 ns     2.57 ns     1.54 ns     at least 1 ns
+non-overlap gap, longer                  1.96 ns     2.60 ns     1.63 ns     at most 4 ns
+early-phase lead                         0.81 ns     1.05 ns     0.66 ns     at least 0.3 ns
+clock generator current                  21.6 uA     19.1 uA     24.8 uA
+CPU time                                 99 s        85 s        100 s
+=======================================  ==========  ==========  ==========  ===============
+
+The flash now takes its inputs through a 1.6 ns filter, so its gates hold
+their value for some nanoseconds after the output short closes as well.
+The comparator row (``comparator``) is unchanged: 0.59 ns, 0.86 ns and
+0.45 ns at 1 mV at tt, ss_cold and ff_hot, 6 s to 7 s of CPU a run.
+
+The redundancy bench now also moves stages 5 and 6 (stage 5 by 150 mV with
+the sign of the run, stage 6 squeezed by 150 mV in both runs), so that stage
+6's residue leaves +/-0.4 V at both signs in each run. The following table
+gives its two runs at tt on the same tree (``signoff sim
+signoff/kunar.toml redundancy --corner tt --at shift_sign=SIGN``), with the
+stage-6 residue at the end of each sample's amplify phase.
+
+==========  ===============================  ====================================================  ===============  ========
+Shift sign  Codes                            Stage-6 residues (mV)                                 End-point error  CPU time
+==========  ===============================  ====================================================  ===============  ========
+-1          3 80 100 115 150 170 180 252     663 -583 -563 636 194 216 -585 -548                   0.001 LSB        261 s
++1          3 80 100 115 150 170 180 252     663 -496 -483 -74 259 261 -579 -548                   0.001 LSB        274 s
+==========  ===============================  ====================================================  ===============  ========
+
+Every code is the ideal code of its input. The same +1 run with the flash
+of commit c2ca504, its inputs driven directly, read code 101 for the input of
+code 100, whose stage-6 residue of -483 mV the flash took for one above
+-0.4 V (253 s of CPU). That is 1 LSB, which the redundancy row (at most
+1 LSB) still passes, so the flash_race row is the one that holds the flash.
