@@ -13,20 +13,20 @@ import staircase  # noqa: E402
 SCHEDULES = {"short": staircase.REDUNDANCY, "full": staircase.REDUNDANCY_FULL}
 
 
-def stage6_residues(waves, samples):
+def stage6_residues(waves, samples, fclk=staircase.FCLK):
     """Stage-6 residue of each sample at the end of its amplify phase, ahead of the flash."""
     residues = []
     for sample in samples:
-        time = adc_dc.end_of_amplify(sample, adc_dc.STAGES)
+        time = adc_dc.end_of_amplify(sample, adc_dc.STAGES, fclk)
         residues.append(adc_dc.value_at(waves, "v(xadc.r6p)", time)
                         - adc_dc.value_at(waves, "v(xadc.r6n)", time))
     return residues
 
 
-def measure(waves, vdd, schedule):
-    result = adc_dc.measure(waves, vdd, schedule)
+def measure(waves, vdd, schedule, fclk=staircase.FCLK):
+    result = adc_dc.measure(waves, vdd, schedule, fclk)
     kept = {name: result[name] for name in ("codes", "code_error_lsb", "ideal_error_lsb", "endpoint_gain")}
-    residues = stage6_residues(waves, schedule.level_samples)
+    residues = stage6_residues(waves, schedule.level_samples(fclk), fclk)
     kept["stage6_residues_mv"] = [1e3 * residue for residue in residues]
     kept["stage6_residue_max_mv"] = 1e3 * max(residues)
     kept["stage6_residue_min_mv"] = 1e3 * min(residues)
@@ -50,7 +50,8 @@ def main(argv):
     schedule = SCHEDULES[argv[1]]
     columns = adc_dc.COLUMNS + adc_dc.RESIDUES
     return measurement.run([argv[0]] + argv[2:], "redundancy.txt",
-                           lambda path, vdd: measure(adc_dc.read_waveforms(path, columns), vdd, schedule),
+                           lambda path, vdd: measure(adc_dc.read_waveforms(path, columns), vdd, schedule,
+                                                     adc_dc.bench_clock()),
                            report)
 
 

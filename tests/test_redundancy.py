@@ -63,7 +63,7 @@ def with_stage6(waves, residue_of_sample):
     """Stage-6 residue held over each sample's amplify phase, zero elsewhere."""
     times = waves["time"]
     residue = np.zeros_like(times)
-    for sample in SHORT.level_samples:
+    for sample in SHORT.level_samples():
         end = adc_dc.end_of_amplify(sample, adc_dc.STAGES) + 5e-9
         residue[(times > end - staircase.PERIOD / 2) & (times <= end)] = residue_of_sample(sample)
     waves["v(xadc.r6p)"] = 0.9 + residue / 2
@@ -72,8 +72,8 @@ def with_stage6(waves, residue_of_sample):
 
 
 def test_stage6_residue_extremes_in_both_orders():
-    first = SHORT.level_samples[0]
-    last = SHORT.level_samples[-1]
+    first = SHORT.level_samples()[0]
+    last = SHORT.level_samples()[-1]
     low_first = with_stage6(synthetic(schedule=SHORT),
                             lambda s: -0.6 if s == first else (0.5 if s == last else 0.1))
     result = redundancy.measure(low_first, VDD, SHORT)
