@@ -290,7 +290,117 @@ and what answers each in this build. Figures name the run that made them.
        47 dB and a stage-2 gain of 3 reads low without a crash; the planted
        fault mdac2_feedback_cap is caught by sndr.
 
-4. Changes made in the build
+4. Findings of the review of the landed specification
+=====================================================
+
+The converter that met every part of the specification was reviewed again
+from its runs. The following table holds those findings and what answers
+each in this build. Findings 31 and 33 concern the drawing of stages 2 to 6
+and the comparator, which is not done yet (section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - With every sub-ADC threshold moved 180 mV at ss_cold, inputs at codes
+       24, 56 and 88 read one code high, and at 10 MS/s and ff_hot input 72
+       read 73: the flash took a stage-6 residue of about -430 mV to -500 mV
+       for one above -0.4 V.
+     - high
+     - The comparators decide within 0.3 ns of their clock edge, well before
+       stage 6 lets go. The cause is their own kickback, which pulled the
+       soft stage-6 output 45 mV in common mode and toward zero, and moved the
+       outer thresholds about 100 mV out at ss_cold. Each flash comparator
+       input, residue and tap alike, now sits on its own 31 fF behind its own
+       40 kohm, so the signal and threshold gates take equal kicks
+       (``failures/flash-kickback-common-mode.rst``). The sub-ADCs keep
+       direct inputs, because the redundancy absorbs their share, -19 mV to
+       +32 mV in the flash_race runs (``records.rst``, section 7).
+     - flash_race (12 levels 60 mV and 150 mV either side of -0.4 V, 0 and
+       +0.4 V, at most 0 misreads) and flash_decision_margin at every
+       corner; redundancy with stages 5 and 6 moved, so that stage 6's
+       residue leaves +/-0.4 V at both signs; dc_linearity_10msps.
+   * - 27
+     - The model's noise did nothing: 5 mV rms on stage 1 of the ideal
+       figures read 49.495 dB for every seed, against about 44.8 dB from the
+       closed form.
+     - high
+     - Verilator's localize pass made the generator state, passed as an
+       inout argument, a local reset to zero at every edge. The stage and
+       flash now step their state in plain assignments
+       (``failures/model-noise-localized.rst``). The ideal figures with
+       5 mV read 44.75 dB against 44.77 dB from the closed form.
+     - ``tests/test_model_noise.py``: noise alone within 0.3 dB of the
+       closed form on stages 1 and 2, codes changing with the seed, and the
+       model's codes equal to a Python reckoning of the stage equations over
+       a full sine.
+   * - 28
+     - The gain bench could not see the capacitor ratio, and stage 3's Cf of
+       one 5.44 um unit against Cs of 3.80 um half units moved the ratio with
+       the corner: a DAC step error of 1.62 % at ff_hot.
+     - high
+     - Stage 3 takes Cf from two half units, the unit of its Cs halves
+       (``failures/mdac3-array-unit-size.rst``), and reads 0.060 % there.
+       The gain benches now also step the input 50 mV either side of each
+       sub-ADC threshold and read the DAC step. That showed the drawn
+       stage 1 at 0.438 % at ff_hot, from gate and decision lines coupled
+       into the summing nodes and an unbalanced N side. The summing trunks
+       are now shielded and the end units trimmed, and the worst point reads
+       0.068 % (``failures/mdac1-layout-dac-step.rst``).
+     - stage1_dac_step at every corner and temperature; stage2_gain_error
+       and stage3_gain_error, each the worse of the full-scale pair and the
+       DAC step.
+   * - 29
+     - No row bounded the gain of stages 2 to 6, and the model bench fitted
+       stage 2's input gain at 1.981.
+     - medium
+     - mdac2_gain and mdac3_gain run each stage with its clocks, bias,
+       ladder and sub-ADC, loaded by its next stage. Stage 2 reads at most
+       0.129 % and stage 3 at most 0.060 % on the schematic. The 1.981 came
+       from the model bench reading each residue at the next stage's early
+       edge, inside its kick. It now reads 1 ns ahead, as the gain benches
+       do, and fits 1.9993 at tt.
+     - stage2_gain_error (at most 0.8 %) and stage3_gain_error (at most
+       1.6 %) at three corners; the fault mdac2_feedback_cap_gain;
+       ``tests/test_model_bench.py`` on the read instant.
+   * - 30
+     - The datasheet's Source column said "transistors" where a figure must
+       name its netlist, and signoff's table of a models configuration says
+       "on the schematic" whatever ran.
+     - low
+     - The datasheet generator reads the cells.spice of each row's runs and
+       names the blocks that ran extracted. The README's results table names
+       its sources the same way.
+     - ``tests/test_datasheet.py``.
+   * - 32
+     - A mend of the race trades against the comparator clock skew and the
+       amplify window, which no row judged, and the clock bench's lumped
+       loads read the gap 0.3 ns to 0.4 ns long.
+     - medium
+     - The clock generator is unchanged, because the race was not a late
+       decision. Its bench now carries the converter's MDACs, sub-ADCs and
+       flash as loads.
+     - clock_comparator_skew (at most 1 ns) and clock_amplify_window (at
+       least 92 ns) at every corner, beside the gap and lead rows;
+       flash_race at the flash's own input common mode and clock load.
+   * - 34
+     - At 10 MS/s the preset lasts 300 ns, while IB1 needs about 300 ns to
+       slew at ss_cold.
+     - medium
+     - The CMFB wake-up at 10 MS/s with every CMFB node forced to 0 V or to
+       VDD reads its first sample at its settled code at ss_cold and ff_hot,
+       with 1.7 mV of common-mode error at worst (``records.rst``,
+       section 5), so PRE is still timed by the clock alone.
+     - make wake-10msps-record; dc_linearity_10msps and wakeup_10msps at
+       every corner.
+
+5. Changes made in the build
 ============================
 
 The build changed the plan where a simulation showed it wrong or a check could
@@ -349,7 +459,7 @@ not be made otherwise.
   decision. The run takes about 1.5 minutes alone at tt. Stages 4 to 6 take stage 3's figures, because they are the same
   cell on the same load.
 
-5. Open findings of this build
+6. Open findings of this build
 ==============================
 
 The following are measured in this build and not yet mended. Each is listed
@@ -360,3 +470,19 @@ in ``signoff/pending`` with its figure where a row misses.
   crossings with high resistors (``crossings.rst``). The wake-up rows, which
   read the converter's first sample 1 us after EN, hold at every corner and
   crossing.
+- With the flash isolated, its outer thresholds still lie 28 mV to 58 mV
+  out at ss_cold when stage 6's output common mode sits 16 mV to 27 mV low at
+  the end of amplify, which it does for some residue patterns
+  (``records.rst``, section 7). flash_race holds levels 60 mV from each
+  threshold, so it passes there with little margin. A tighter stage-6
+  common mode, or a flash threshold pair referred to the residue's own
+  common mode, would close it.
+- The model bench's fit of the extracted stage 1 leaves 1.16 mV rms of
+  residue error at tt that its gain, DAC gain, cubic and offset terms do not
+  hold, against 0.05 mV for stages 2 and 3 (``make model-figures`` on the
+  tree of commit fdfdbb1). The model leaves that error out, so its SNDR may
+  read high by up to about 0.4 dB if the error is random from sample to
+  sample. Its cause is not yet found.
+- Finding 31 (the stage-2 planted fault must patch the layout once stage 2
+  is drawn) and finding 33 (the CI time of an extracted signal path) belong
+  to the drawing of stages 2 to 6 and the comparator, which is not done.

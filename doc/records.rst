@@ -95,36 +95,38 @@ with INL taken from the end-point line. Every code's figures are written to
 ``build/records/model_linearity.csv``. Another figures file is given with
 ``make model-linearity FIGURES=file``.
 
-The following table gives the result on the tree of commit 3aacffc, where the
-model bench read 48.97 dB SNDR at tt (3.5 CPU-minutes and 1.8 minutes of wall
-time for its two runs at 5 and 10 MS/s), and the same ramp with the ideal figures of
-``tests/cases/model_ideal.txt`` beside it.
+The following table gives the result on the tree of commit fdfdbb1, with
+the redrawn stage 1 and the model bench reading each residue 1 ns ahead of
+the next stage's early phase, where the model bench read 49.22 dB SNDR at tt,
+and the same ramp with the ideal figures of ``tests/cases/model_ideal.txt``
+beside it.
 
 ======================================  ===============  ===============
 Figure                                  tt block figures Ideal figures
 ======================================  ===============  ===============
-worst DNL (codes 1 to 254)              0.282 LSB        0.000 LSB
-worst INL (codes 1 to 254)              0.279 LSB        0.000 LSB
+worst DNL (codes 1 to 254)              0.141 LSB        0.000 LSB
+worst INL (codes 1 to 254)              0.178 LSB        0.000 LSB
 missing codes                           0                0
 worst error against the ideal code      1 LSB            0 LSB
 ======================================  ===============  ===============
 
 With ideal figures the model is an ideal 8-bit quantiser to within the
 ramp's resolution of 1/64 LSB, which confirms the code mapping of the model
-and the correction logic. The tt figures (stage-1 input gain 2.004 and DAC
-gain 1.003, stage-2 input gain 1.981, offsets, cubic terms and the noise of
+and the correction logic. The tt figures (stage-1 input gain 2.0007 and DAC
+gain 1.0002, stage-2 input gain 1.9995, offsets, cubic terms and the noise of
 each stage, 0.55 mV to 0.99 mV rms at the stage outputs) move some code edges
-by a quarter of an LSB, and no code is missing. Runs before commit 3aacffc
-held no noise at all (``doc/failures/model-noise-localized.rst``) and read a
-worst DNL of 0.220 LSB and INL of 0.242 LSB; the noise now spreads each code
-edge, which the 64 ramp points of a code resolve. Each run took about 12
+by a sixth of an LSB, and no code is missing. On the tree of commit 3aacffc,
+with the first drawing of stage 1 (DAC gain 1.003) and stage 2 fitted at
+1.981, the same ramp read a worst DNL of 0.282 LSB and INL of 0.279 LSB. Runs
+before that commit held no noise at all
+(``doc/failures/model-noise-localized.rst``). Each run took about 12
 CPU-seconds, most of it the Verilator build.
 
 4. Model comparator offset sweep
 ================================
 
 ``make model-offset-sweep`` runs ``scripts/model_offset_sweep.py`` on the
-model with the tt block figures of section 3, on the tree of commit 3aacffc.
+model with the tt block figures of section 3, on the tree of commit fdfdbb1.
 The bound of the comparator offsets (``comparator_offset_v``) is stepped from
 0 to 250 mV in 10 mV steps, and at each bound ten seeds (1 to 10) draw the
 two offsets of every stage uniformly within +/-bound and the noise of every
@@ -140,24 +142,24 @@ the most missing codes over the ten seeds.
 ==============  ================  ================  ==================  =============
 Offset bound    Lowest SNDR       Mean SNDR         Worst code error    Most missing
 ==============  ================  ================  ==================  =============
-0 mV            48.83 dB          48.98 dB          1 LSB               0
-100 mV          48.79 dB          48.96 dB          1 LSB               0
-150 mV          48.81 dB          48.92 dB          1 LSB               0
-200 mV          48.77 dB          48.88 dB          1 LSB               0
-210 mV          48.73 dB          48.87 dB          1 LSB               0
-220 mV          48.63 dB          48.82 dB          1 LSB               0
-230 mV          48.02 dB          48.59 dB          2 LSB               1
-240 mV          46.52 dB          48.08 dB          4 LSB               3
-250 mV          44.48 dB          47.26 dB          5 LSB               7
+0 mV            49.05 dB          49.22 dB          1 LSB               0
+100 mV          49.11 dB          49.21 dB          1 LSB               0
+150 mV          49.10 dB          49.21 dB          1 LSB               0
+200 mV          49.09 dB          49.20 dB          1 LSB               0
+210 mV          49.08 dB          49.20 dB          1 LSB               0
+220 mV          48.83 dB          49.15 dB          1 LSB               0
+230 mV          48.30 dB          48.92 dB          2 LSB               1
+240 mV          46.74 dB          48.41 dB          4 LSB               3
+250 mV          44.59 dB          47.56 dB          5 LSB               7
 ==============  ================  ================  ==================  =============
 
 Up to 220 mV the worst code error stays at the 1 LSB that the stage gain
 errors give with no offset at all, and no code goes missing, as the 1.5-bit
 redundancy predicts for offsets within a quarter of the 0.8 V reference.
-The mean SNDR falls by 0.10 dB from 0 to 200 mV, because a moved threshold
-sends more inputs through the parts of a residue where the stage's gain and
-cubic errors are largest. Past 220 mV a residue leaves the next stage's
-range, and the lowest seed loses 4.4 dB by 250 mV. At 0 mV the seeds differ
+The mean SNDR moves by 0.02 dB from 0 to 200 mV (0.10 dB with the stage
+figures of commit 3aacffc, whose larger stage-1 and stage-2 gain errors a
+moved threshold exposed more). Past 220 mV a residue leaves the next stage's
+range, and the lowest seed loses 4.5 dB by 250 mV. At 0 mV the seeds differ
 by their flash offsets and their noise; before commit 3aacffc the model added
 no noise and read 49.03 dB (lowest) and 49.18 dB (mean) there. With the ideal figures of ``tests/cases/model_ideal.txt``, which
 hold no noise, and flash offsets of 0, on the tree of commit adf5a8c, every
