@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import adc_dc  # noqa: E402
 import measurement  # noqa: E402
 from measurement import MeasureError  # noqa: E402
 
@@ -27,22 +28,10 @@ HOLD_LEAD = 0.25e-9
 
 
 def read_waveforms(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path}")
-    lines = path.read_text().split("\n")
-    if lines[0].split() != COLUMNS:
-        raise MeasureError(f"unexpected columns in {path}: {lines[0].split()}")
-    try:
-        data = np.array([[float(value) for value in line.split()]
-                         for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise MeasureError(f"garbled line in {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or len(data) < 10:
-        raise MeasureError(f"too little data in {path}")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    waves = adc_dc.read_waveforms(path, COLUMNS)
+    if np.any(np.diff(waves["time"]) <= 0):
         raise MeasureError(f"time does not increase in {path}")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return waves
 
 
 def rising_edges(times, wave, level):

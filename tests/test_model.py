@@ -17,18 +17,6 @@ import spectrum  # noqa: E402
 IDEAL = ROOT / "tests/cases/model_ideal.txt"
 
 
-@pytest.fixture(scope="session")
-def work(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("model")
-    model_run.build(folder, 5e6)
-    return folder
-
-
-@pytest.fixture
-def ideal():
-    return model_run.read_figures(IDEAL)
-
-
 def fake_model(folder, output, status=0):
     """A stand-in executable that prints the given text and exits with status."""
     path = folder / "fake_model"

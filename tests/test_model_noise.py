@@ -16,18 +16,6 @@ import model_run  # noqa: E402
 IDEAL = ROOT / "tests/cases/model_ideal.txt"
 
 
-@pytest.fixture(scope="module")
-def work(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("model_noise")
-    model_run.build(folder, 5e6)
-    return folder
-
-
-@pytest.fixture
-def ideal():
-    return model_run.read_figures(IDEAL)
-
-
 def sine_codes(figures, work):
     inputs, cycles = model_run.sine_inputs(figures["vref_v"], 5e6)
     return inputs, cycles, model_run.convert(model_run.build(work, 5e6), figures, inputs, work)
