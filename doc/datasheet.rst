@@ -98,11 +98,12 @@ ss_cold (ss devices, 1.7 V, -40 C, resistors and capacitors high) and ff_hot
 (ff devices, 1.9 V, 85 C, resistors and capacitors low). Min and max are taken
 over those corners and, where a row sweeps temperature, over its
 temperatures. Typ is tt at 27 C, and "--" marks a row that is not run at
-tt. In every transistor run, stage 1 (``kunar_mdac1`` with its OTA1) is the
-drawn layout extracted with its capacitances, and every other block is its
-schematic. "Model" marks the real-number model fed with block figures from
-transistor runs of the same corner, and "routed logic" the OpenROAD flow of
-``kunar_digital``.
+tt. The Source column names the netlist of each row's runs. Stage 1
+(``kunar_mdac1`` with its OTA1) is the only drawn block, and a row that holds
+it ran its layout extracted with its capacitances. Every block not named as
+extracted is its schematic. "Model" marks the real-number model fed with
+block figures from transistor runs of the same corner, and "routed logic"
+the OpenROAD flow of ``kunar_digital``.
 
 The following table is generated from one sign-off run, named in its first
 line.
@@ -126,9 +127,13 @@ the README.
 A sub-ADC threshold may move by up to a quarter of the reference (200 mV)
 before any code changes, because the next stage's residue range absorbs the
 error and the overlap bit of the correction restores it. On transistors, the
-thresholds of stages 1 to 4 moved by 150 mV in both signs left every
-staircase code exact (row redundancy at tt, and the record at ss_cold in
-``doc/records.rst``). On the model the comparator offsets were swept from
+thresholds of all six stages moved by up to 150 mV in both signs, with
+stage 6's residue beyond both flash thresholds, left every code exact (row
+redundancy at tt), and so did the thresholds of stages 1 to 4 over the whole
+staircase at ss_cold (record in ``doc/records.rst``). The flash has no
+redundancy, so each of its comparator inputs is isolated by its own RC
+network, which keeps the comparators' kickback equal on the signal and
+threshold gates (row flash_race). On the model the comparator offsets were swept from
 0 to 250 mV (section 6, ``doc/records.rst``).
 
 6. Typical curves
@@ -150,6 +155,6 @@ model-offset-sweep``, ``doc/records.rst``).
 
 .. image:: model_offset_sweep.png
 
-The drawn stage-1 MDAC (38,014 um2, OTA1 4,778 um2) is shown below.
+The drawn stage-1 MDAC (38,245 um2, OTA1 4,778 um2) is shown below.
 
 .. image:: kunar_mdac1_layout.png
