@@ -54,31 +54,34 @@ runs used three more cores.
 inputs and both extremes (codes 3 and 252) at ss_cold, with the sub-ADC
 thresholds moved in a bench-only copy of the top level
 (``benches/kunar_analog_shifted.inc``, written by ``scripts/shifted_analog.py``)
-by series sources on the comparator references: both thresholds of stage 1
-moved by +150 mV, both of stage 2 by -150 mV, stage 3's spread and stage 4's
-squeezed by 100 mV each, and all of it again with every sign reversed
+by series sources on the comparator references: both thresholds of stages 1
+and 5 moved by +150 mV and of stage 2 by -150 mV, stage 3's spread and
+stage 4's squeezed by 100 mV each, and all of it again with every sign
+reversed, while stage 6 is squeezed by 150 mV in both runs so that its
+residue leaves +/-0.4 V and the flash decides beyond its outer thresholds
 (``signoff sim signoff/kunar.toml redundancy_full --corner ss_cold --at
 shift_sign=-1,1``). Stage 1 is the extracted layout; the other blocks are
 schematics.
 
 The following table gives the codes of both runs on the tree of commit
-617ba0c, read by ``scripts/redundancy.py full``.
+e7e9b24, read by ``scripts/redundancy.py full``.
 
-==========  ================================================================================  ==================  ===============
-Shift sign  Codes                                                                             Ideal-code error    End-point error
-==========  ================================================================================  ==================  ===============
--1          3 8 24 40 56 72 88 104 120 136 152 168 184 200 216 232 248 252                  0 LSB               0.003 LSB
-+1          3 8 24 40 56 72 88 104 120 136 152 168 184 200 216 232 248 252                  0 LSB               0.001 LSB
-==========  ================================================================================  ==================  ===============
+==========  ================================================================================  ==================  ===============  ===================
+Shift sign  Codes                                                                             Ideal-code error    End-point error  Stage-6 residue
+==========  ================================================================================  ==================  ===============  ===================
+-1          3 8 24 40 56 72 88 104 120 136 152 168 184 200 216 232 248 252                  0 LSB               0.002 LSB        -580.7 to +644.5 mV
++1          3 8 24 40 56 72 88 104 120 136 152 168 184 200 216 232 248 252                  0 LSB               0.002 LSB        -580.6 to +644.4 mV
+==========  ================================================================================  ==================  ===============  ===================
 
 Every one of the 18 codes is the ideal code of its input at both signs, the
-same codes as with the thresholds in place: moving the thresholds of four
-stages by up to 150 mV costs nothing at ss_cold on transistors. The
-end-point error is the staircase's deviation from its end-point line, under
-the 1 LSB limit of dc_linearity. The two runs took 1447 CPU-seconds together
-(12.1 minutes on two cores, with the machine otherwise nearly idle).
-This record was made before the bench also moved the thresholds of stages 5
-and 6 (section 5), and has not been repeated since.
+same codes as with the thresholds in place: moving the thresholds of all six
+stages by up to 150 mV costs nothing at ss_cold on transistors, and the
+flash reads stage 6's residues beyond both of its outer thresholds right.
+The end-point error is the staircase's deviation from its end-point line,
+under the 1 LSB limit of dc_linearity. The two runs took 800 CPU-seconds
+together (6.8 minutes on two cores, beside the crossing runs on five). The
+record of commit 617ba0c, with stages 1 to 4 moved and the flash inputs
+driven directly, had read the same codes.
 
 3. Model linearity at tt
 ========================

@@ -150,9 +150,9 @@ more than the CPU time, because a run's wall time under load includes the
 time it waits for a core. The tables (gm/ID and comparator delay) and the
 tests run beside the two sign-off runs, and so do the DRC, LVS and extraction
 of the drawn stage 1. The planted faults run after the rows. Longer sweeps
-are make targets outside CI: `make crossings` took 90.5 CPU-minutes and
-`make offset-300` 33 minutes on five cores, both before the clock bench took
-the converter's loads, which made its runs about three times longer.
+are make targets outside CI: `make crossings` took 54.1 CPU-minutes on the
+tree of commit e7e9b24, `make redundancy-record` 13.3 CPU-minutes on the same
+tree, and `make offset-300` 33 minutes on five cores in an earlier build.
 
 ## 2. Files
 
