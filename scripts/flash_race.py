@@ -34,13 +34,6 @@ def read_waveforms(path):
     return waves
 
 
-def rising_edges(times, wave, level):
-    above = wave >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return times[index] + (level - wave[index]) * (times[index + 1] - times[index]) \
-        / (wave[index + 1] - wave[index])
-
-
 def decided(waves, name, time, vdd):
     level = float(np.interp(time, waves["time"], waves[name]))
     if 0.1 * vdd < level < 0.9 * vdd:
@@ -48,12 +41,19 @@ def decided(waves, name, time, vdd):
     return level > 0.5 * vdd
 
 
-def crossings(times, wave, level):
-    """Times where wave crosses level in either direction."""
+def crossings(times, wave, level, rising_only=False):
+    """Times where wave crosses level, in either direction or rising only."""
     above = wave >= level
-    index = np.nonzero(above[:-1] != above[1:])[0]
+    change = above[:-1] != above[1:]
+    if rising_only:
+        change &= above[1:]
+    index = np.nonzero(change)[0]
     return times[index] + (level - wave[index]) * (times[index + 1] - times[index]) \
         / (wave[index + 1] - wave[index])
+
+
+def rising_edges(times, wave, level):
+    return crossings(times, wave, level, rising_only=True)
 
 
 def decision_margin(waves, edges, period, vdd):
