@@ -110,10 +110,13 @@ datasheet:
 # ----------------------------------------------------------------------------
 
 layout:
+	$(PYTHON) layout/kunar_ota1.py build/gds
 	$(PYTHON) layout/kunar_mdac1.py build/gds
 
 plot: layout
 	$(PYTHON) layout/plot.py build/gds/kunar_mdac1.gds doc/kunar_mdac1_layout.png
+	$(PYTHON) layout/plot.py build/gds/kunar_ota2.gds doc/kunar_ota2_layout.png
+	$(PYTHON) layout/plot.py build/gds/kunar_ota3.gds doc/kunar_ota3_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -1,14 +1,16 @@
 # ============================================================================
-# kunar_ota1.py   stage-1 Miller OTA layout
+# kunar_ota1.py   Miller OTA layouts of stages 1 to 6
 # ============================================================================
-"""Draws kunar_ota1 into build/gds/kunar_ota1.gds.
+"""Draws kunar_ota1, kunar_ota2 and kunar_ota3 into build/gds/.
 
-kunar_ota1(lib) adds the cell to a gdstk library and returns it, so that a
-parent can place it as a reference. Every port is a 0.5 um met3 trunk that
-ends on the cell's top or bottom edge. PORTS gives its label point, 0.25 um
-inside that edge, in the cell's own micrometres; drawing stops if the layout
-disagrees. The cell uses met4 only for the Miller capacitors' top plates and
-their straps to the nulling resistors, and keeps met4 elsewhere free.
+The three OTAs share one placement and differ only in the sizes of SIZES.
+draw(lib, name) adds one of them to a gdstk library and returns it, so that
+a parent can place it as a reference; kunar_ota1(lib) draws stage 1. Every
+port is a 0.5 um met3 trunk that ends on the cell's top or bottom edge.
+STAGE_PORTS gives its label point, 0.25 um inside that edge, in the cell's
+own micrometres; drawing stops if the layout disagrees. The cells use met4
+only for the Miller capacitors' top plates and their straps to the nulling
+resistors, and keep met4 elsewhere free.
 """
 
 import sys
@@ -40,6 +42,40 @@ PORTS = [
     ("VSS",  "m3", 18.830,  0.250),
 ]
 
+STAGE_PORTS = {
+    "kunar_ota1": PORTS,
+    "kunar_ota2": [
+        ("INP",  "m3",  6.130, 70.660),
+        ("INN",  "m3",  2.630, 70.660),
+        ("OUTP", "m3", 19.630,  0.250),
+        ("OUTN", "m3", 14.420,  0.250),
+        ("CMC",  "m3", 16.930, 70.660),
+        ("VGD",  "m3", 26.250,  0.250),
+        ("VGL",  "m3", 10.570,  0.250),
+        ("IB",   "m3",  5.230, 70.660),
+        ("PS",   "m3",  7.155,  0.250),
+        ("PSB",  "m3", 15.365, 70.660),
+        ("EN",   "m3", 12.290, 70.660),
+        ("VDD",  "m3", 25.370, 70.660),
+        ("VSS",  "m3",  5.280,  0.250),
+    ],
+    "kunar_ota3": [
+        ("INP",  "m3",  9.830, 66.160),
+        ("INN",  "m3", 10.730, 66.160),
+        ("OUTP", "m3", 19.330,  0.250),
+        ("OUTN", "m3", 21.270,  0.250),
+        ("CMC",  "m3", 13.550, 66.160),
+        ("VGD",  "m3", 27.160,  0.250),
+        ("VGL",  "m3", 10.570,  0.250),
+        ("IB",   "m3",  6.400, 66.160),
+        ("PS",   "m3",  7.155,  0.250),
+        ("PSB",  "m3", 14.485, 66.160),
+        ("EN",   "m3", 12.660, 66.160),
+        ("VDD",  "m3", 16.560, 66.160),
+        ("VSS",  "m3",  5.280,  0.250),
+    ],
+}
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # ----------------------------------------------------------------------------
@@ -55,9 +91,7 @@ DEVICE_GAP = 0.8
 TAP_W      = 0.5
 MARGIN     = 0.52    # gate strap pads beyond the diffusion
 ZONE_GAP   = 0.7     # between a channel's gate tracks and its drain tracks
-CAP_SIDE   = 12.1
 RES_W      = 1.41
-RES_L      = 8.91
 
 # The sampling clocks keep CLOCK_CLEAR from the input trunks and their drops,
 # so that INP and INN see no clock edge at all, rather than unequal ones.
@@ -72,6 +106,11 @@ CLOCK_CLEAR  = 2.5
 SIGN_CLEAR   = 1.3
 OUTPUT_CLEAR = 0.6
 BOTTOM       = ("PS",)   # PS leaves at the bottom edge, below the input trunks
+
+# The first-stage outputs keep their trunks apart, because the coupling
+# between them loads the first stage twice in differential mode.
+FIRST_STAGE  = ("D1P", "D1N")
+FIRST_CLEAR  = 3.0
 
 
 # ----------------------------------------------------------------------------
@@ -107,66 +146,131 @@ def island(net, *items):
 
 N, NL, P, PL = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
 
-ROWS = [
-    # second-stage drivers, ABBA in pairs of fingers
-    {"well": None, "tap": "VSS", "items": [
-        interleave("XM2", N, 0.5, 2.0, "AABBBBAA" * 3, "VSS",
-                   {"A": ("OUTP", "D1P"), "B": ("OUTN", "D1N")}, "VSS"),
-    ]},
-    # first-stage loads, two rows in opposite order
-    {"well": None, "tap": "VSS", "items": [
-        interleave("XML1", N, 2.0, 1.0, "AABBBBAA", "VSS",
-                   {"A": ("S1P", "VGL"), "B": ("S1N", "VGL")}, "VSS"),
-    ]},
-    {"well": None, "tap": "VSS", "items": [
-        interleave("XML2", N, 2.0, 1.0, "BBAAAABB", "VSS",
-                   {"A": ("S1P", "VGL"), "B": ("S1N", "VGL")}, "VSS"),
-    ]},
-    # cascodes A BB A, bias and common-mode diodes
-    {"well": None, "tap": "VSS", "items": [
-        device("XMCP1", N, 0.5, 2.0, ["S1P", "D1P"], ["VCAS"]),
-        device("XMCN", N, 0.5, 2.0, ["D1N", "S1N", "D1N"], ["VCAS", "VCAS"]),
-        device("XMCP2", N, 0.5, 2.0, ["D1P", "S1P"], ["VCAS"]),
-        device("XMB2", N, 0.5, 2.0, ["VREF", "VSS"], ["VREF"]),
-        device("XMSN", N, 2.0, 1.0, ["VGD", "VSS", "VGD", "VSS"], ["VGD"] * 3),
-        device("XMB4", N, 4.0, 0.5, ["VCAS", "VSS"], ["VCAS"]),
-    ]},
-    # power-down sinks, sampling short, split-gate pair round its diode loads
-    {"well": None, "tap": "VSS", "items": [
-        device("XMK45", N, 0.15, 0.5, ["D1P", "VSS", "D1N"], ["ENB", "ENB"]),
-        device("XMK67", N, 0.15, 0.5, ["VGL", "VSS", "VREF"], ["ENB", "ENB"]),
-        device("XMK8", N, 0.15, 0.5, ["VCAS", "VSS"], ["ENB"]),
-        device("XMEN", N, 0.15, 0.5, ["ENB", "VSS"], ["EN"]),
-        device("XMHN", NL, 0.15, 1.5, ["D1P", "D1N"], ["PS"]),
-        device("XMST", N, 0.5, 0.9, ["STAIL", "VSS"], ["VREF"]),
-        device("XMSA", NL, 1.0, 1.0, ["DA", "STAIL", "DA"], ["D1P", "D1N"]),
-        # diode loads gated from below, so that DA and DB stay in one channel
-        island("VDD",
-               device("XMSP", P, 0.5, 1.0, ["DA", "VDD", "VGD", "VDD", "VGD", "VDD", "VGD", "VDD"], ["DA"] * 7, "b" * 7),
-               device("XMK3", P, 0.18, 0.5, ["DA", "VDD"], ["EN"]),
-               device("XMSPB", P, 0.5, 1.0, ["VDD", "DB"], ["DB"], "b")),
-        device("XMSB", NL, 1.0, 1.0, ["DB", "STAIL", "DB"], ["VREF", "VREF"]),
-    ]},
-    # input pair in its own well on TAIL
-    {"well": "TAIL", "tap": "TAIL", "items": [
-        interleave("XMI", P, 1.0, 6.0, "AABBBBAA", "TAIL",
-                   {"A": ("D1P", "INP"), "B": ("D1N", "INN")}, "TAIL"),
-    ]},
-    # tail mirror with its bias diode and replica, bias, power-down
-    {"well": "VDD", "tap": "VDD", "items": [
-        device("XMT", P, 0.5, 3.5,
-               ["IB", "VDD", "TAIL", "VDD", "TAIL", "VDD", "TAIL", "VDD", "VREF"], ["IB"] * 8),
-        device("XMB3", P, 0.5, 1.75, ["VCAS", "VDD"], ["IB"]),
-        device("XMHP", PL, 0.35, 3.0, ["D1P", "D1N"], ["PSB"]),
-        device("XMK12", P, 0.18, 1.0, ["IB", "VDD", "CMC"], ["EN", "EN"]),
-        device("XMEP", P, 0.18, 1.0, ["ENB", "VDD"], ["EN"]),
-    ]},
-    # second-stage loads
-    {"well": "VDD", "tap": "VDD", "items": [
-        interleave("XM3", P, 0.5, 3.5, "AABBBBAA" * 3, "VDD",
-                   {"A": ("OUTP", "CMC"), "B": ("OUTN", "CMC")}, "VDD"),
-    ]},
-]
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+# Finger width and A/B pattern of the matched pairs, finger widths of the
+# single devices, and the source/drain columns of the shared diffusions.
+# Letters come in pairs of fingers that share a drain. A device with too few
+# fingers for its pattern is split into narrower ones, which LVS merges.
+STAGE_NAMES = ("kunar_ota1", "kunar_ota2", "kunar_ota3")
+
+#               kunar_ota1                     kunar_ota2                     kunar_ota3
+SIZES = {
+    "XM2":      ((2.0,  "AABBBBAA" * 3),       (2.0,  "AABBBBAAAABB"),       (1.0,  "AABBBBAA" * 2)),
+    "XM3":      ((3.5,  "AABBBBAA" * 3),       (3.5,  "AABBBBAAAABB"),       (3.5,  "AABBBBAA")),
+    "XML":      ((1.0,  "AABBBBAA"),           (1.0,  "AABB"),               (0.5,  "AABB")),
+    "XMI":      ((6.0,  "AABBBBAA"),           (3.0,  "AABBBBAA"),           (1.5,  "AABBBBAA")),
+    "XMC":      (2.0,                          1.0,                          0.5),
+    "XMB2":     (2.0,                          2.0,                          1.0),
+    "XMST":     (0.9,                          0.9,                          0.8),
+    "XMSN":     ("VGD VSS VGD VSS",            "VGD VSS",                    "VGD VSS"),
+    "XMSP":     ("DA VDD VGD VDD VGD VDD VGD VDD",
+                 "DA VDD VGD VDD",
+                 "DA VDD VGD VDD VGD"),
+    "XMT":      ("IB VDD TAIL VDD TAIL VDD TAIL VDD VREF",
+                 "IB VDD TAIL VDD TAIL",
+                 "IB VDD TAIL VDD"),
+    "XMB1":     (None,                         3.5,                          1.75),
+    "bias":     ("XMT XMB3 XMHP XMK12 XMEP",
+                 "XMT XMB1 XMB3 XMK12 XMEP XMHP",
+                 "XMT XMB1 XMB3 XMK12 XMEP XMHP"),
+    "trunks":   ("",                           "INP INN",                    "INP INN D1P D1N"),
+    "XRZ tie":  ("track",                      "met4",                       "met4"),
+    "D1 apart": (False,                        True,                         True),
+    "XCC":      ((12.1, 12.1),                 (8.51, 8.51),                 (6.92, 6.92)),
+    "XRZ":      (8.91,                         17.37,                        25.84),
+}
+
+
+def sizes(name):
+    index = STAGE_NAMES.index(name)
+    return {key: values[index] for key, values in SIZES.items()}
+
+
+# ----------------------------------------------------------------------------
+# Row contents
+# ----------------------------------------------------------------------------
+
+def swap(pattern):
+    return pattern.translate(str.maketrans("AB", "BA"))
+
+
+def stage_rows(size):
+    driver_w, driver_pattern = size["XM2"]
+    load_w, load_pattern = size["XM3"]
+    first_w, first_pattern = size["XML"]
+    pair_w, pair_pattern = size["XMI"]
+    cascode = size["XMC"]
+    sink = size["XMSN"].split()
+    control = size["XMSP"].split()
+    mirror = size["XMT"].split()
+
+    # XMB1 shares the mirror's diffusion where it has the mirror's finger width
+    bias = {
+        "XMT":   device("XMT", P, 0.5, 3.5, mirror, ["IB"] * (len(mirror) - 1)),
+        "XMB1":  device("XMB1", P, 0.5, size["XMB1"], ["VDD", "VREF"], ["IB"]),
+        "XMB3":  device("XMB3", P, 0.5, 1.75, ["VCAS", "VDD"], ["IB"]),
+        "XMHP":  device("XMHP", PL, 0.35, 3.0, ["D1P", "D1N"], ["PSB"]),
+        "XMK12": device("XMK12", P, 0.18, 1.0, ["IB", "VDD", "CMC"], ["EN", "EN"]),
+        "XMEP":  device("XMEP", P, 0.18, 1.0, ["ENB", "VDD"], ["EN"]),
+    }
+
+    return [
+        # second-stage drivers, ABBA in pairs of fingers
+        {"well": None, "tap": "VSS", "items": [
+            interleave("XM2", N, 0.5, driver_w, driver_pattern, "VSS",
+                       {"A": ("OUTP", "D1P"), "B": ("OUTN", "D1N")}, "VSS"),
+        ]},
+        # first-stage loads, two rows in opposite order
+        {"well": None, "tap": "VSS", "items": [
+            interleave("XML1", N, 2.0, first_w, first_pattern, "VSS",
+                       {"A": ("S1P", "VGL"), "B": ("S1N", "VGL")}, "VSS"),
+        ]},
+        {"well": None, "tap": "VSS", "items": [
+            interleave("XML2", N, 2.0, first_w, swap(first_pattern), "VSS",
+                       {"A": ("S1P", "VGL"), "B": ("S1N", "VGL")}, "VSS"),
+        ]},
+        # cascodes A BB A, bias and common-mode diodes
+        {"well": None, "tap": "VSS", "items": [
+            device("XMCP1", N, 0.5, cascode, ["S1P", "D1P"], ["VCAS"]),
+            device("XMCN", N, 0.5, cascode, ["D1N", "S1N", "D1N"], ["VCAS", "VCAS"]),
+            device("XMCP2", N, 0.5, cascode, ["D1P", "S1P"], ["VCAS"]),
+            device("XMB2", N, 0.5, size["XMB2"], ["VREF", "VSS"], ["VREF"]),
+            device("XMSN", N, 2.0, 1.0, sink, ["VGD"] * (len(sink) - 1)),
+            device("XMB4", N, 4.0, 0.5, ["VCAS", "VSS"], ["VCAS"]),
+        ]},
+        # power-down sinks, sampling short, split-gate pair round its diode loads
+        {"well": None, "tap": "VSS", "items": [
+            device("XMK45", N, 0.15, 0.5, ["D1P", "VSS", "D1N"], ["ENB", "ENB"]),
+            device("XMK67", N, 0.15, 0.5, ["VGL", "VSS", "VREF"], ["ENB", "ENB"]),
+            device("XMK8", N, 0.15, 0.5, ["VCAS", "VSS"], ["ENB"]),
+            device("XMEN", N, 0.15, 0.5, ["ENB", "VSS"], ["EN"]),
+            device("XMHN", NL, 0.15, 1.5, ["D1P", "D1N"], ["PS"]),
+            device("XMST", N, 0.5, size["XMST"], ["STAIL", "VSS"], ["VREF"]),
+            device("XMSA", NL, 1.0, 1.0, ["DA", "STAIL", "DA"], ["D1P", "D1N"]),
+            # diode loads gated from below, so that DA and DB stay in one channel
+            island("VDD",
+                   device("XMSP", P, 0.5, 1.0, control, ["DA"] * (len(control) - 1),
+                          "b" * (len(control) - 1)),
+                   device("XMK3", P, 0.18, 0.5, ["DA", "VDD"], ["EN"]),
+                   device("XMSPB", P, 0.5, 1.0, ["VDD", "DB"], ["DB"], "b")),
+            device("XMSB", NL, 1.0, 1.0, ["DB", "STAIL", "DB"], ["VREF", "VREF"]),
+        ]},
+        # input pair in its own well on TAIL
+        {"well": "TAIL", "tap": "TAIL", "items": [
+            interleave("XMI", P, 1.0, pair_w, pair_pattern, "TAIL",
+                       {"A": ("D1P", "INP"), "B": ("D1N", "INN")}, "TAIL"),
+        ]},
+        # tail mirror with its bias diode and replica, bias, power-down
+        {"well": "VDD", "tap": "VDD", "items": [bias[item] for item in size["bias"].split()]},
+        # second-stage loads
+        {"well": "VDD", "tap": "VDD", "items": [
+            interleave("XM3", P, 0.5, load_w, load_pattern, "VDD",
+                       {"A": ("OUTP", "CMC"), "B": ("OUTN", "CMC")}, "VDD"),
+        ]},
+    ]
 
 
 # ----------------------------------------------------------------------------
@@ -223,11 +327,16 @@ def place_row(cell, row, y, terminals):
 # ----------------------------------------------------------------------------
 
 def kunar_ota1(lib):
-    cell = lib.new_cell("kunar_ota1")
+    return draw(lib, "kunar_ota1")
+
+
+def draw(lib, name):
+    size = sizes(name)
+    cell = lib.new_cell(name)
 
     # channel contents: nets of the row above that drop, of the row below that rise
     # A trial placement into a throwaway cell lists each row's terminals.
-    rows = [{"row": row, "terms": []} for row in ROWS]
+    rows = [{"row": row, "terms": []} for row in stage_rows(size)]
     for entry in rows:
         place_row(gdstk.Cell("trial"), entry["row"], 0.0, entry["terms"])
     channels = [{"lower": [], "upper": []} for _ in range(len(rows) + 1)]
@@ -236,6 +345,10 @@ def kunar_ota1(lib):
             zone = channels[index]["upper"] if direction == "down" else channels[index + 1]["lower"]
             if net not in zone:
                 zone.append(net)
+    if size["D1 apart"]:
+        for channel in channels:
+            for zone in channel.values():
+                separate(zone, *FIRST_STAGE)
 
     # vertical floorplan
     y = 0.0
@@ -278,7 +391,7 @@ def kunar_ota1(lib):
             terminals.append((index,) + term)
 
     # trunks over the rows, each near the middle of its terminals
-    ports = [name for name, *_ in PORTS]
+    ports = [port for port, *_ in PORTS]
     top = dev.snap(top_tracks + 0.75)
     nets_channels = {}
     for index, ys in enumerate(track_y):
@@ -293,6 +406,8 @@ def kunar_ota1(lib):
                   if len(track_keys(track_y, net)) > 1 or net in ports]
     # clocks last among equals, so that they give way to the inputs
     trunk_nets.sort(key=lambda n: (-len(track_keys(track_y, n)), n in CLOCKS))
+    first = size["trunks"].split()
+    trunk_nets = first + [net for net in trunk_nets if net not in first]
     trunk_x, trunk_span, placed = {}, {}, []
     for net in trunk_nets:
         ys = [track_y[c][(zone, net)] for c, zone in track_keys(track_y, net)]
@@ -313,7 +428,7 @@ def kunar_ota1(lib):
                 if any(abs(sx - x) < 0.6 and sy0 < ty + 0.55 and ty - 0.55 < sy1
                        for ty in ys for sx, sy0, sy1, _ in segments):
                     continue
-                if any(abs(px - x) < max(0.85, clearance(net, other))
+                if any(abs(px - x) < max(0.85, clearance(net, other), apart(net, other))
                        and py0 < span[1] + 0.5 and span[0] < py1 + 0.5
                        for px, py0, py1, other in placed):
                     continue
@@ -344,10 +459,11 @@ def kunar_ota1(lib):
 
     # Miller capacitors beside the rows, on the bottom channel's output tracks
     cap_x = dev.snap(max([right] + [px + 1.0 for px, *_ in placed]) + 2.0)
-    capn_x = dev.snap(cap_x + CAP_SIDE + 2.0)
+    cap_w, cap_l = size["XCC"]
+    capn_x = dev.snap(cap_x + cap_w + 2.0)
     cap_y = 0.5
-    capp = dev.mim(cell, cap_x, cap_y, CAP_SIDE, CAP_SIDE)
-    capn = dev.mim(cell, capn_x, cap_y, CAP_SIDE, CAP_SIDE)
+    capp = dev.mim(cell, cap_x, cap_y, cap_w, cap_l)
+    capn = dev.mim(cell, capn_x, cap_y, cap_w, cap_l)
     tabs = {"OUTP": capp["bottom"][0] - 0.6, "OUTN": capn["bottom"][2] + 0.6}
     for net, x in tabs.items():
         ty = track_y[0][("upper", net)]
@@ -356,10 +472,25 @@ def kunar_ota1(lib):
         dev.via(cell, x, ty, "m1", "m3")
         spans[(0, "upper", net)].append(x)
 
-    # nulling resistors above them, D1 head down to a first-stage track
-    res_y = cap_y + CAP_SIDE + 1.5
+    # nulling resistors above them
+    res_y = cap_y + cap_l + 1.5
+    res_top = res_y + 2 * dev.HEAD + size["XRZ"]
     for cap, rx, net in ((capp, cap_x + 2.0, "D1P"), (capn, capn_x + 2.0, "D1N")):
-        low, high = dev.res_high_po(cell, rx, res_y, RES_W, RES_L)
+        low, high = dev.res_high_po(cell, rx, res_y, RES_W, size["XRZ"])
+        if size["XRZ tie"] == "met4":
+            # A long resistor would stretch a first-stage track across the
+            # cell, so its upper head goes to the trunk on met4 and its lower
+            # head to the capacitor. D1N passes above the D1P resistor.
+            dev.via(cell, low[0], low[1], "m1", "m4")
+            dev.wire(cell, "m4", low[0], cap["top"][3] - 0.5, low[0], low[1], 1.0)
+            dev.via(cell, high[0], high[1], "m1", "m4")
+            y = high[1] if net == "D1P" else dev.snap(res_top + 1.0)
+            dev.via(cell, trunk_x[net], y, "m3", "m4")
+            dev.wire(cell, "m4", trunk_x[net], y, high[0], y, TRUNK_W)
+            dev.wire(cell, "m4", high[0], y, high[0], high[1], TRUNK_W)
+            continue
+
+        # D1 head down to a first-stage track
         dev.via(cell, high[0], high[1], "m1", "m4")
         dev.wire(cell, "m4", high[0], cap["top"][3] - 0.5, high[0], high[1], 1.0)
         key = min(track_keys(track_y, net), key=lambda k: abs(track_y[k[0]][(k[1], net)] - low[1]))
@@ -393,9 +524,11 @@ def kunar_ota1(lib):
             end = low if low == 0.25 else high
             dev.label(cell, "m3", net, x, end)
             drawn[net] = ("m3", dev.snap(x), dev.snap(end))
-    for name, level, x, y in PORTS:
-        if drawn[name] != (level, x, y):
-            raise RuntimeError(f"port {name} is drawn at {drawn[name]}, not where PORTS says")
+    expected = {port: (level, x, y) for port, level, x, y in STAGE_PORTS[name]}
+    if drawn != expected:
+        wrong = sorted(port for port in drawn if drawn[port] != expected.get(port))
+        raise RuntimeError(f"{name}: ports {wrong} are drawn at {[drawn[p] for p in wrong]}, "
+                           "not where STAGE_PORTS says")
     return cell
 
 
@@ -411,6 +544,22 @@ def clearance(net, other):
     return 0.0
 
 
+def separate(zone, net, other):
+    """Moves other to the far end of a zone where it lies beside net."""
+    if net in zone and other in zone and len(zone) > 2:
+        if abs(zone.index(net) - zone.index(other)) == 1:
+            zone.remove(other)
+            if zone.index(net) < len(zone) / 2:
+                zone.append(other)
+            else:
+                zone.insert(0, other)
+
+
+def apart(net, other):
+    """Least distance between the trunks of the two first-stage outputs."""
+    return FIRST_CLEAR if {net, other} == set(FIRST_STAGE) else 0.0
+
+
 def track_keys(track_y, net):
     return [(channel, zone) for channel, ys in enumerate(track_y)
             for zone, name in ys if name == net]
@@ -420,15 +569,16 @@ def track_keys(track_y, net):
 # Main
 # ----------------------------------------------------------------------------
 
-def main():
-    lib = gdstk.Library("kunar_ota1")
-    cell = kunar_ota1(lib)
-    out = ROOT / "build" / "gds" / "kunar_ota1.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{out}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+def main(folder):
+    out = Path(folder)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in STAGE_NAMES:
+        lib = gdstk.Library(name)
+        cell = draw(lib, name)
+        lib.write_gds(str(out / f"{name}.gds"))
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        print(f"{out / name}.gds: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "gds")
