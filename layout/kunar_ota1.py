@@ -62,17 +62,17 @@ STAGE_PORTS = {
     "kunar_ota3": [
         ("INP",  "m3",  9.830, 66.160),
         ("INN",  "m3", 10.730, 66.160),
-        ("OUTP", "m3", 19.330,  0.250),
-        ("OUTN", "m3", 21.270,  0.250),
-        ("CMC",  "m3", 13.550, 66.160),
+        ("OUTP", "m3", 19.280,  0.250),
+        ("OUTN", "m3", 20.170,  0.250),
+        ("CMC",  "m3", 12.900, 66.160),
         ("VGD",  "m3", 27.160,  0.250),
-        ("VGL",  "m3", 10.570,  0.250),
+        ("VGL",  "m3",  5.660,  0.250),
         ("IB",   "m3",  6.400, 66.160),
-        ("PS",   "m3",  7.155,  0.250),
-        ("PSB",  "m3", 14.485, 66.160),
-        ("EN",   "m3", 12.660, 66.160),
-        ("VDD",  "m3", 16.560, 66.160),
-        ("VSS",  "m3",  5.280,  0.250),
+        ("PS",   "m3", 10.255,  0.250),
+        ("PSB",  "m3", 15.335, 66.160),
+        ("EN",   "m3", 14.460, 66.160),
+        ("VDD",  "m3", 26.260, 66.160),
+        ("VSS",  "m3", 13.990,  0.250),
     ],
 }
 
@@ -150,19 +150,29 @@ N, NL, P, PL = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
 # Sizes
 # ----------------------------------------------------------------------------
 
-# Finger width and A/B pattern of the matched pairs, finger widths of the
+# Finger width and pattern of the matched devices, finger widths of the
 # single devices, and the source/drain columns of the shared diffusions.
-# Letters come in pairs of fingers that share a drain. A device with too few
-# fingers for its pattern is split into narrower ones, which LVS merges.
+# Letters come in pairs of fingers that share a drain, and a column list
+# (S1P VSS S1N) gives one finger of each side.
+#
+# Fingers keep the schematic's width wherever a pattern allows, because a
+# narrower finger falls in another model bin. Split into 0.5 um fingers, the
+# 1 um loads of kunar_ota3 cost 4 deg of phase margin. The input pairs and
+# the kunar_ota2 cascodes are split into narrower fingers, which LVS merges.
+#
+# The last rows apply to stages 2 and 3 only, so that kunar_ota1 keeps the
+# drawing extracted in kunar_mdac1: XMHP ends a short mirror row to keep its
+# PSB drop off the input pair, the input trunks are placed first, and the
+# D1P and D1N tracks of a channel are kept apart.
 STAGE_NAMES = ("kunar_ota1", "kunar_ota2", "kunar_ota3")
 
 #               kunar_ota1                     kunar_ota2                     kunar_ota3
 SIZES = {
     "XM2":      ((2.0,  "AABBBBAA" * 3),       (2.0,  "AABBBBAAAABB"),       (1.0,  "AABBBBAA" * 2)),
     "XM3":      ((3.5,  "AABBBBAA" * 3),       (3.5,  "AABBBBAAAABB"),       (3.5,  "AABBBBAA")),
-    "XML":      ((1.0,  "AABBBBAA"),           (1.0,  "AABB"),               (0.5,  "AABB")),
+    "XML":      ((1.0,  "AABBBBAA"),           (1.0,  "AABB"),               (1.0,  "S1P VSS S1N")),
     "XMI":      ((6.0,  "AABBBBAA"),           (3.0,  "AABBBBAA"),           (1.5,  "AABBBBAA")),
-    "XMC":      (2.0,                          1.0,                          0.5),
+    "XMC":      ((2.0,  "ABBA"),               (1.0,  "ABBA"),               (1.0,  "AB")),
     "XMB2":     (2.0,                          2.0,                          1.0),
     "XMST":     (0.9,                          0.9,                          0.8),
     "XMSN":     ("VGD VSS VGD VSS",            "VGD VSS",                    "VGD VSS"),
@@ -176,8 +186,7 @@ SIZES = {
     "bias":     ("XMT XMB3 XMHP XMK12 XMEP",
                  "XMT XMB1 XMB3 XMK12 XMEP XMHP",
                  "XMT XMB1 XMB3 XMK12 XMEP XMHP"),
-    "trunks":   ("",                           "INP INN",                    "INP INN D1P D1N"),
-    "XRZ tie":  ("track",                      "met4",                       "met4"),
+    "trunks":   ("",                           "INP INN",                    "INP INN"),
     "D1 apart": (False,                        True,                         True),
     "XCC":      ((12.1, 12.1),                 (8.51, 8.51),                 (6.92, 6.92)),
     "XRZ":      (8.91,                         17.37,                        25.84),
@@ -194,7 +203,18 @@ def sizes(name):
 # ----------------------------------------------------------------------------
 
 def swap(pattern):
+    if " " in pattern:
+        return " ".join({"S1P": "S1N", "S1N": "S1P"}.get(net, net) for net in pattern.split())
     return pattern.translate(str.maketrans("AB", "BA"))
+
+
+def first_loads(name, wf, pattern):
+    """One row of XMLP and XMLN; a column list gives one finger of each."""
+    if " " in pattern:
+        columns = pattern.split()
+        return device(name, N, 2.0, wf, columns, ["VGL"] * (len(columns) - 1))
+    return interleave(name, N, 2.0, wf, pattern, "VSS",
+                      {"A": ("S1P", "VGL"), "B": ("S1N", "VGL")}, "VSS")
 
 
 def stage_rows(size):
@@ -202,7 +222,14 @@ def stage_rows(size):
     load_w, load_pattern = size["XM3"]
     first_w, first_pattern = size["XML"]
     pair_w, pair_pattern = size["XMI"]
-    cascode = size["XMC"]
+    cascode_w, cascode_pattern = size["XMC"]
+    cascodes = [
+        device("XMCP1", N, 0.5, cascode_w, ["S1P", "D1P"], ["VCAS"]),
+        device("XMCN", N, 0.5, cascode_w, ["D1N", "S1N", "D1N"], ["VCAS", "VCAS"]),
+        device("XMCP2", N, 0.5, cascode_w, ["D1P", "S1P"], ["VCAS"]),
+    ]
+    if cascode_pattern == "AB":
+        cascodes = [cascodes[0], device("XMCN", N, 0.5, cascode_w, ["D1N", "S1N"], ["VCAS"])]
     sink = size["XMSN"].split()
     control = size["XMSP"].split()
     mirror = size["XMT"].split()
@@ -224,19 +251,10 @@ def stage_rows(size):
                        {"A": ("OUTP", "D1P"), "B": ("OUTN", "D1N")}, "VSS"),
         ]},
         # first-stage loads, two rows in opposite order
-        {"well": None, "tap": "VSS", "items": [
-            interleave("XML1", N, 2.0, first_w, first_pattern, "VSS",
-                       {"A": ("S1P", "VGL"), "B": ("S1N", "VGL")}, "VSS"),
-        ]},
-        {"well": None, "tap": "VSS", "items": [
-            interleave("XML2", N, 2.0, first_w, swap(first_pattern), "VSS",
-                       {"A": ("S1P", "VGL"), "B": ("S1N", "VGL")}, "VSS"),
-        ]},
+        {"well": None, "tap": "VSS", "items": [first_loads("XML1", first_w, first_pattern)]},
+        {"well": None, "tap": "VSS", "items": [first_loads("XML2", first_w, swap(first_pattern))]},
         # cascodes A BB A, bias and common-mode diodes
-        {"well": None, "tap": "VSS", "items": [
-            device("XMCP1", N, 0.5, cascode, ["S1P", "D1P"], ["VCAS"]),
-            device("XMCN", N, 0.5, cascode, ["D1N", "S1N", "D1N"], ["VCAS", "VCAS"]),
-            device("XMCP2", N, 0.5, cascode, ["D1P", "S1P"], ["VCAS"]),
+        {"well": None, "tap": "VSS", "items": cascodes + [
             device("XMB2", N, 0.5, size["XMB2"], ["VREF", "VSS"], ["VREF"]),
             device("XMSN", N, 2.0, 1.0, sink, ["VGD"] * (len(sink) - 1)),
             device("XMB4", N, 4.0, 0.5, ["VCAS", "VSS"], ["VCAS"]),
@@ -429,7 +447,7 @@ def draw(lib, name):
                        for ty in ys for sx, sy0, sy1, _ in segments):
                     continue
                 if any(abs(px - x) < max(0.85, clearance(net, other), apart(net, other))
-                       and py0 < span[1] + 0.5 and span[0] < py1 + 0.5
+                       and py0 < span[1] + 0.8 and span[0] < py1 + 0.8
                        for px, py0, py1, other in placed):
                     continue
                 if any(abs(sx - x) < clearance(net, other)
@@ -472,25 +490,10 @@ def draw(lib, name):
         dev.via(cell, x, ty, "m1", "m3")
         spans[(0, "upper", net)].append(x)
 
-    # nulling resistors above them
+    # nulling resistors above them, D1 head down to a first-stage track
     res_y = cap_y + cap_l + 1.5
-    res_top = res_y + 2 * dev.HEAD + size["XRZ"]
     for cap, rx, net in ((capp, cap_x + 2.0, "D1P"), (capn, capn_x + 2.0, "D1N")):
         low, high = dev.res_high_po(cell, rx, res_y, RES_W, size["XRZ"])
-        if size["XRZ tie"] == "met4":
-            # A long resistor would stretch a first-stage track across the
-            # cell, so its upper head goes to the trunk on met4 and its lower
-            # head to the capacitor. D1N passes above the D1P resistor.
-            dev.via(cell, low[0], low[1], "m1", "m4")
-            dev.wire(cell, "m4", low[0], cap["top"][3] - 0.5, low[0], low[1], 1.0)
-            dev.via(cell, high[0], high[1], "m1", "m4")
-            y = high[1] if net == "D1P" else dev.snap(res_top + 1.0)
-            dev.via(cell, trunk_x[net], y, "m3", "m4")
-            dev.wire(cell, "m4", trunk_x[net], y, high[0], y, TRUNK_W)
-            dev.wire(cell, "m4", high[0], y, high[0], high[1], TRUNK_W)
-            continue
-
-        # D1 head down to a first-stage track
         dev.via(cell, high[0], high[1], "m1", "m4")
         dev.wire(cell, "m4", high[0], cap["top"][3] - 0.5, high[0], high[1], 1.0)
         key = min(track_keys(track_y, net), key=lambda k: abs(track_y[k[0]][(k[1], net)] - low[1]))
