@@ -378,3 +378,49 @@ of commit c2ca504, its inputs driven directly, read code 101 for the input of
 code 100, whose stage-6 residue of -483 mV the flash took for one above
 -0.4 V (253 s of CPU). That is 1 LSB, which the redundancy row (at most
 1 LSB) still passes, so the flash_race row is the one that holds the flash.
+
+8. Drawn OTA2 and OTA3 in their loops
+=====================================
+
+kunar_ota2 and kunar_ota3 are drawn by ``layout/kunar_ota1.py`` with the
+placement of OTA1 and a size table for each stage. ``signoff/kunar.toml``
+does not yet give them layout keys, so CI still simulates their schematics.
+The extracted cells were run from a copy of ``signoff/kunar.toml`` under
+``build/`` that adds the layout keys of both cells with capacitance only
+(``signoff sim build/kunar_drawn.toml ota2_loop --corner CORNER``, and the
+same for ota3_loop), on the tree of commit c58bfeb. The cells.spice of each
+run holds kunar_ota2 and kunar_ota3 as extracted by Magic, which also places
+the extracted OTA3 inside the stage-3 load of the ota2_loop bench. The
+schematic runs are the same commands on ``signoff/kunar.toml``.
+
+The following table gives the worst figure of each row over -40, 27 and
+85 C, on the schematic and on the extracted cell, with the CPU time of each
+run of three temperatures.
+
+============  ========  ==============  ==============  ==============  ===============
+Cell          Corner    Differential    Common mode     First-stage CM  CPU time
+                        (at least 60)   (at least 45)   (at least 45)   schematic / drawn
+============  ========  ==============  ==============  ==============  ===============
+kunar_ota2    tt        71.07 / 68.95   82.05 / 79.00   57.85 / 51.36   8.3 s / 11.9 s
+kunar_ota2    ss_cold   71.31 / 70.75   85.79 / 84.12   61.12 / 56.17   8.7 s / 14.8 s
+kunar_ota2    ff_hot    68.54 / 65.42   78.15 / 74.09   54.10 / 46.54   7.8 s / 13.6 s
+kunar_ota3    tt        66.58 / 63.10   89.33 / 86.78   69.19 / 60.49   10.4 s / 17.1 s
+kunar_ota3    ss_cold   65.90 / 62.58   91.61 / 89.56   70.91 / 64.18   11.0 s / 16.8 s
+kunar_ota3    ff_hot    65.29 / 62.03   87.10 / 83.92   66.55 / 56.36   8.9 s / 12.8 s
+============  ========  ==============  ==============  ==============  ===============
+
+Every phase margin is in degrees, schematic first. Every row is met on
+both netlists. The closest is the first-stage common-mode loop of kunar_ota2
+at ff_hot and 85 C, 1.5 deg above its limit, where the joined VGD and VGL
+wiring slows the loop as it does in OTA1 (46.7 deg in the CI run of commit
+440ce54). The differential return ratio of kunar_ota2 at low frequency
+falls from 73.5 dB to 57.8 dB at tt and 27 C, because its input trunks pass
+0.6 um from drains of the opposite output (0.18 fF from INP to OUTN), which
+the probe sees as a local loop. OTA1 reads 63.4 dB in ota1_loop at tt and
+27 C on the same tree.
+
+The drawn cells are 53.94 by 70.91 um (3,825 um2) and 51.64 by 66.41 um
+(3,429 um2), against 64.64 by 73.91 um (4,778 um2) for OTA1. Both pass DRC
+(KLayout and Magic) with no errors and match their schematics in LVS, from
+``signoff run`` with ``--only drc,lvs`` on a scratch configuration of kind
+analog that lists the two cells (9 s of CPU).

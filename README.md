@@ -99,8 +99,11 @@ The following table gives the worst figure of every row over its corners.
 | Stage-1 gain error in `signoff/kunar_mdac1.toml` | at most 0.4 % | 0.094 % | tt | schematic, stage 1 extracted |
 
 The drawn stage 1 covers 38,245 um2, of which OTA1 4,778 um2
-(`doc/kunar_mdac1_layout.png`, made by `make plot`). At typical the staircase
-codes are 8, 24, 40, ... 248, exactly the code of each input, and the model
+(`doc/kunar_mdac1_layout.png`, made by `make plot`). OTA2 and OTA3 are
+drawn too (3,825 um2 and 3,429 um2), but no configuration simulates them
+yet, so every figure above holds their schematics. Their extracted loop
+runs are in `doc/records.rst`. At typical the staircase codes are 8, 24,
+40, ... 248, exactly the code of each input, and the model
 at the same 16 inputs gives the same codes. The model with the tt block
 figures of the tree of commit fdfdbb1 reads no missing code, a worst DNL of
 0.14 LSB and a worst INL of 0.18 LSB, and holds its SNDR within 0.02 dB for
@@ -165,7 +168,7 @@ SystemVerilog, and a short gdstk script for the drawn stage 1.
 | `rtl/` | `kunar_digital` (capture, alignment, correction, VALID) and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model (stages, flash, analog part, top with `kunar_digital`, stimulus bench), built by Verilator |
 | `flow/` | the OpenROAD flow of `kunar_digital` on sky130hd (`config.mk`, `constraint.sdc`) and its script `run.py` |
-| `layout/` | the drawing of `kunar_ota1` and `kunar_mdac1` (`kunar_mdac1.py`, with `kunar_ota1.py` and the device primitives in `devices.py`) and its plot script |
+| `layout/` | the drawing of `kunar_mdac1` (`kunar_mdac1.py`), of `kunar_ota1`, `kunar_ota2` and `kunar_ota3` from one placement and a size table (`kunar_ota1.py`), the device primitives (`devices.py`) and the plot script |
 | `benches/` | ngspice decks, one for each bench of `signoff/kunar.toml` and `signoff/kunar_mdac1.toml`, their shared fixtures, and the generated input schedules and shifted-threshold top level (each says so and names its generator) |
 | `scripts/` | gm/ID and comparator tables, the input schedules, the measurements that the benches' post scripts print, the model's runner and its block-figure bench (`model_run.py`, `model_bench.py`, `agreement.py`), the logic bench's runner, the gate-level netlist of the logic for the power-down bench, and the datasheet's generator |
 | `tests/` | pytest tests of the measurements and the layout, the benches of the logic (Icarus, the reset test, and Verilator around the model), test cases and planted faults |
@@ -187,8 +190,8 @@ OPEN means that everything that failed is on the pending list.
 |---|---|
 | `make` | runs the whole converter at typical and prints its 16 staircase codes |
 | `make test` | runs the pytest tests, the Icarus bench of the logic, and the logic bench around the model with the reset test |
-| `make layout` | draws `kunar_ota1` and `kunar_mdac1` into `build/gds/` |
-| `make plot` | redraws `doc/kunar_mdac1_layout.png` from the layout |
+| `make layout` | draws `kunar_ota1`, `kunar_ota2`, `kunar_ota3` and `kunar_mdac1` into `build/gds/` |
+| `make plot` | redraws `doc/kunar_mdac1_layout.png`, `doc/kunar_ota2_layout.png` and `doc/kunar_ota3_layout.png` from the layout |
 | `make tables` | builds the gm/ID tables and the comparator delay table |
 | `make comparator-offset-table` | adds the comparator offset table (about 9 minutes, 1.4 GB of raw files) |
 | `make check` | builds from source, runs the tests, then `signoff run` on every configuration |
