@@ -160,10 +160,10 @@ N, NL, P, PL = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
 # 1 um loads of kunar_ota3 cost 4 deg of phase margin. The input pairs and
 # the kunar_ota2 cascodes are split into narrower fingers, which LVS merges.
 #
-# The last rows apply to stages 2 and 3 only, so that kunar_ota1 keeps the
-# drawing extracted in kunar_mdac1: XMHP ends a short mirror row to keep its
-# PSB drop off the input pair, the input trunks are placed first, and the
-# D1P and D1N tracks of a channel are kept apart.
+# The last three rows change stages 2 and 3 only, so that kunar_ota1 keeps
+# the drawing extracted in kunar_mdac1. XMHP ends a short mirror row to keep
+# its PSB drop off the input pair, the input trunks are placed first, and
+# the D1P and D1N tracks of a channel are kept apart.
 STAGE_NAMES = ("kunar_ota1", "kunar_ota2", "kunar_ota3")
 
 #               kunar_ota1                     kunar_ota2                     kunar_ota3
@@ -183,13 +183,13 @@ SIZES = {
                  "IB VDD TAIL VDD TAIL",
                  "IB VDD TAIL VDD"),
     "XMB1":     (None,                         3.5,                          1.75),
+    "XCC":      ((12.1, 12.1),                 (8.51, 8.51),                 (6.92, 6.92)),
+    "XRZ":      (8.91,                         17.37,                        25.84),
     "bias":     ("XMT XMB3 XMHP XMK12 XMEP",
                  "XMT XMB1 XMB3 XMK12 XMEP XMHP",
                  "XMT XMB1 XMB3 XMK12 XMEP XMHP"),
     "trunks":   ("",                           "INP INN",                    "INP INN"),
     "D1 apart": (False,                        True,                         True),
-    "XCC":      ((12.1, 12.1),                 (8.51, 8.51),                 (6.92, 6.92)),
-    "XRZ":      (8.91,                         17.37,                        25.84),
 }
 
 
