@@ -109,11 +109,16 @@ datasheet:
 # Layout
 # ----------------------------------------------------------------------------
 
+LAYOUTS := $(addprefix build/gds/,kunar_mdac1.gds kunar_mdac2.gds kunar_mdac3.gds kunar_ota1.gds)
+
 layout:
 	$(PYTHON) layout/kunar_mdac1.py build/gds
+	ls $(LAYOUTS) > /dev/null
 
 plot: layout
 	$(PYTHON) layout/plot.py build/gds/kunar_mdac1.gds doc/kunar_mdac1_layout.png
+	$(PYTHON) layout/plot.py build/gds/kunar_mdac2.gds doc/kunar_mdac2_layout.png
+	$(PYTHON) layout/plot.py build/gds/kunar_mdac3.gds doc/kunar_mdac3_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests

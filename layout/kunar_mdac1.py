@@ -1,5 +1,5 @@
 # ============================================================================
-# kunar_mdac1.py   stage-1 MDAC layout, array, switches and OTA
+# kunar_mdac1.py   MDAC layouts of stages 1, 2 and 3
 # ============================================================================
 
 import sys
@@ -152,9 +152,12 @@ class Channel:
 # end unit (Cf) on one only, which left Cf 0.2 % short against the Cs
 # halves in the extraction. The strap of a signal row therefore runs half
 # a gap past its last unit, and each end unit has a met4 tab over its own
-# plate extension, sized in the extraction to make up the rest.
+# plate extension, sized in the extraction to make up the rest. In the
+# two-column rows of stages 2 and 3 every unit is an end unit, so strap
+# ends and tabs fall on Cf and Cs alike.
 
 UNIT          = 5.44
+HALF_UNIT     = 3.80
 PITCH_X       = 7.6
 PITCH_Y       = 10.4
 PLATE         = 0.2
@@ -163,76 +166,106 @@ BOTTOM_TRACKS = (-0.55, -1.45, -2.35)
 RING          = 1.25
 END_TAB       = (0.6, 0.8)
 
-# Rows from the bottom, with the top-plate net and the bottom-plate net of
-# each column. The signal rows go P, N, N, P with mirrored halves, so every
-# group of a side has its centroid at the centre of the signal rows. The
-# split row is the top one, so that its right half leaves through the gap
-# under the dummy row and no summing node runs beside it.
-ARRAY = [
-    (["RTP", "RTP", "RTP", "RTP"], ["RBP", "RBP", "RBP", "RBP"]),
-    (["SP", "SP", "SP", "SP"],     ["FP", "AP", "BP", "FP"]),
-    (["SN", "SN", "SN", "SN"],     ["FN", "AN", "BN", "FN"]),
-    (["SN", "SN", "SN", "SN"],     ["FN", "BN", "AN", "FN"]),
-    (["SP", "SP", "SP", "SP"],     ["FP", "BP", "AP", "FP"]),
-    (["RTN", "RTN", "RTN", "RTN"], ["RBN", "RBN", "RBN", "RBN"]),
-    (["CSP", "CSP", "CSN", "CSN"], ["CMC", "CMC", "CMC", "CMC"]),
-]
+# Rows from the bottom, with the top-plate net, the bottom-plate net of
+# each column and the unit size. The signal rows go P, N, N, P with
+# mirrored halves, so Cf and Cs of a side have their centroid at the centre
+# of the signal rows (in stage 1 each Cs half too). A split row has no
+# signal row above it, because its right half leaves through the gap above
+# and must not run beside a summing-node exit.
+#
+# Stage 2 has the rows of stage 1 with half the columns. Stage 3 draws its
+# signal and sense capacitors as 3.80 um half units and each refresh
+# capacitor as one 5.44 um unit, all on the stage-1 pitch.
+ARRAYS = {
+    "kunar_mdac1": [
+        (["RTP", "RTP", "RTP", "RTP"], ["RBP", "RBP", "RBP", "RBP"], UNIT),
+        (["SP", "SP", "SP", "SP"],     ["FP", "AP", "BP", "FP"],     UNIT),
+        (["SN", "SN", "SN", "SN"],     ["FN", "AN", "BN", "FN"],     UNIT),
+        (["SN", "SN", "SN", "SN"],     ["FN", "BN", "AN", "FN"],     UNIT),
+        (["SP", "SP", "SP", "SP"],     ["FP", "BP", "AP", "FP"],     UNIT),
+        (["RTN", "RTN", "RTN", "RTN"], ["RBN", "RBN", "RBN", "RBN"], UNIT),
+        (["CSP", "CSP", "CSN", "CSN"], ["CMC", "CMC", "CMC", "CMC"], UNIT),
+    ],
+    "kunar_mdac2": [
+        (["RTP", "RTP"], ["RBP", "RBP"], UNIT),
+        (["SP", "SP"],   ["FP", "AP"],   UNIT),
+        (["SN", "SN"],   ["FN", "AN"],   UNIT),
+        (["SN", "SN"],   ["BN", "FN"],   UNIT),
+        (["SP", "SP"],   ["BP", "FP"],   UNIT),
+        (["RTN", "RTN"], ["RBN", "RBN"], UNIT),
+        (["CSP", "CSN"], ["CMC", "CMC"], UNIT),
+    ],
+    "kunar_mdac3": [
+        (["SP", "SP"],   ["FP", "AP"],   HALF_UNIT),
+        (["SN", "SN"],   ["FN", "AN"],   HALF_UNIT),
+        (["SN", "SN"],   ["BN", "FN"],   HALF_UNIT),
+        (["SP", "SP"],   ["BP", "FP"],   HALF_UNIT),
+        (["CSP", "CSN"], ["CMC", "CMC"], HALF_UNIT),
+        (["RTP", "RTN"], ["RBP", "RBN"], UNIT),
+    ],
+}
 
 
-def unit(cell, x, y):
+def unit(cell, x, y, size=UNIT):
     """One MIM unit with its capm at (x, y) and its plate extension below."""
-    devices.mim(cell, x, y, UNIT, UNIT)
-    rect(cell, M3, x - PLATE, y - EXTENSION, x + UNIT + PLATE, y)
+    devices.mim(cell, x, y, size, size)
+    rect(cell, M3, x - PLATE, y - EXTENSION, x + size + PLATE, y)
 
 
-def capacitor_array(cell, wiring, x0, y0):
-    rows, cols = len(ARRAY), len(ARRAY[0][0])
+def capacitor_array(cell, wiring, array, x0, y0):
+    rows, cols = len(array), len(array[0][0])
+
+    # dummies take the size of their row, the rows above and below the
+    # core that of the nearest core row; the ring is as wide as the largest
+    sizes = [array[0][2]] + [size for _, _, size in array] + [array[-1][2]]
+    widest = max(sizes)
 
     # core and dummy ring
     for r in range(-1, rows + 1):
         for c in range(-1, cols + 1):
-            unit(cell, x0 + c * PITCH_X, y0 + r * PITCH_Y)
+            unit(cell, x0 + c * PITCH_X, y0 + r * PITCH_Y, sizes[r + 1])
 
     # dummy plates joined into one met3 ring, top plates tied to it
     left, right = x0 - PITCH_X, x0 + cols * PITCH_X
     bottom, top = y0 - PITCH_Y, y0 + rows * PITCH_Y
-    rect(cell, M3, left - RING, bottom, left + UNIT + PLATE, top + UNIT)
-    rect(cell, M3, right - PLATE, bottom, right + UNIT + RING, top + UNIT)
-    for y in (bottom, top):
-        rect(cell, M3, left - RING, y - EXTENSION, right + UNIT + RING, y + UNIT + PLATE)
+    rect(cell, M3, left - RING, bottom, left + widest + PLATE, top + sizes[-1])
+    rect(cell, M3, right - PLATE, bottom, right + widest + RING, top + sizes[-1])
+    for y, size in ((bottom, sizes[0]), (top, sizes[-1])):
+        rect(cell, M3, left - RING, y - EXTENSION, right + widest + RING, y + size + PLATE)
     for r in range(-1, rows + 1):
+        size = sizes[r + 1]
         for c in range(-1, cols + 1):
             x, y = x0 + c * PITCH_X, y0 + r * PITCH_Y
             if c == -1:
                 rect(cell, M4, x - RING + 0.1, y + 2.2, x, y + 3.2)
                 via(cell, x - RING + 0.4, y + 2.7, "m3", "m4")
             elif c == cols:
-                rect(cell, M4, x + UNIT, y + 2.2, x + UNIT + RING - 0.1, y + 3.2)
-                via(cell, x + UNIT + RING - 0.4, y + 2.7, "m3", "m4")
+                rect(cell, M4, x + size, y + 2.2, x + widest + RING - 0.1, y + 3.2)
+                via(cell, x + widest + RING - 0.4, y + 2.7, "m3", "m4")
             elif r in (-1, rows):
                 rect(cell, M4, x + 2.2, y - 1.2, x + 3.2, y)
                 via(cell, x + 2.7, y - 1.0, "m3", "m4")
 
-    ring_y = bottom + UNIT / 2
+    ring_y = bottom + sizes[0] / 2
     wiring.track("VSS", ring_y, left - RING, left - RING + 0.2)
 
     # bottom plates onto met2 tracks, tracks out to the left
     exit_x = left - RING - 1.6
-    for r, (tops, bottoms) in enumerate(ARRAY):
+    for r, (tops, bottoms, size) in enumerate(array):
         y = y0 + r * PITCH_Y
         nets = sorted(set(bottoms), key=bottoms.index)
         for net, dy in zip(nets, BOTTOM_TRACKS):
-            rect(cell, M2, exit_x - 0.2, y + dy - 0.2, right + UNIT, y + dy + 0.2)
+            rect(cell, M2, exit_x - 0.2, y + dy - 0.2, right + size, y + dy + 0.2)
             via(cell, exit_x, y + dy, "m2", "m3")
             wiring.track(net, y + dy, exit_x, exit_x)
         for c, net in enumerate(bottoms):
             dy = BOTTOM_TRACKS[nets.index(net)]
-            x = x0 + c * PITCH_X + UNIT / 2
+            x = x0 + c * PITCH_X + size / 2
             rect(cell, VIA2, x - 0.1, y + dy - 0.1, x + 0.1, y + dy + 0.1)
 
     # top plates: met4 strap along the row, out through the gap below it
-    # (the split row's right half leaves through the gap above)
-    for r, (tops, _) in enumerate(ARRAY):
+    # (a split row's right half leaves through the gap above)
+    for r, (tops, _, size) in enumerate(array):
         y = y0 + r * PITCH_Y
         segments = []
         for c, net in enumerate(tops):
@@ -241,16 +274,16 @@ def capacitor_array(cell, wiring, x0, y0):
             else:
                 segments.append([net, c, c])
         for index, (net, first, last) in enumerate(segments):
-            xa, xb = x0 + first * PITCH_X, x0 + last * PITCH_X + UNIT
-            end = (PITCH_X - UNIT) / 2 if set(tops) <= set(SUMMING) else 0
-            rect(cell, M4, xa - (1.2 if index == 0 else 0), y + 1.5, xb + end, y + UNIT - 1.5)
+            xa, xb = x0 + first * PITCH_X, x0 + last * PITCH_X + size
+            end = (PITCH_X - size) / 2 if set(tops) <= set(SUMMING) else 0
+            rect(cell, M4, xa - (1.2 if index == 0 else 0), y + 1.5, xb + end, y + size - 1.5)
             if index == 0:
                 gap_y = y - 3.25
-                rect(cell, M4, xa - 1.2, gap_y - 0.25, xa - 0.4, y + UNIT - 1.5)
+                rect(cell, M4, xa - 1.2, gap_y - 0.25, xa - 0.4, y + size - 1.5)
                 rect(cell, M4, exit_x - 0.25, gap_y - 0.25, xa - 0.4, gap_y + 0.25)
             else:
                 gap_y = y + PITCH_Y - 4.15
-                rect(cell, M4, xb - 1.0, y + UNIT - 1.5, xb - 0.2, gap_y + 0.25)
+                rect(cell, M4, xb - 1.0, y + size - 1.5, xb - 0.2, gap_y + 0.25)
                 rect(cell, M4, exit_x - 0.25, gap_y - 0.25, xb - 0.2, gap_y + 0.25)
             via(cell, exit_x, gap_y, "m3", "m4")
             wiring.track(net, gap_y, exit_x, exit_x)
@@ -258,7 +291,7 @@ def capacitor_array(cell, wiring, x0, y0):
         # end tabs
         if set(tops) <= set(SUMMING):
             width, depth = END_TAB
-            for x in (x0, x0 + (cols - 1) * PITCH_X + UNIT - width):
+            for x in (x0, x0 + (cols - 1) * PITCH_X + size - width):
                 rect(cell, M4, x, y - depth, x + width, y)
 
 
@@ -408,6 +441,45 @@ ROWS = [
     ]),
 ]
 
+# Stages 2 and 3 use the rows above with the following widths and drawn
+# fingers (w, nf); every other device keeps its stage-1 size. The input
+# gates are drawn in fingers of 3.25 um at most and merge in LVS.
+SIZES = {
+    "kunar_mdac1": {},
+    "kunar_mdac2": {
+        "XIFPN": (6.5,  2), "XIFNN": (6.5,  2), "XIFPP": (13,   4), "XIFNP": (13,   4),
+        "XIAPN": (3.25, 1), "XIANN": (3.25, 1), "XIAPP": (6.5,  2), "XIANP": (6.5,  2),
+        "XIBPN": (3.25, 1), "XIBNN": (3.25, 1), "XIBPP": (6.5,  2), "XIBNP": (6.5,  2),
+        "XTSP":  (1.5,  1), "XTSN":  (1.5,  1),
+        "XFPN":  (2,    1), "XFNN":  (2,    1), "XFPP":  (4,    1), "XFNP":  (4,    1),
+        "XDAPP": (2,    1), "XDBPP": (2,    1), "XDANP": (2,    1), "XDBNP": (2,    1),
+        "XDAPN": (1,    1), "XDBPN": (1,    1), "XDANN": (1,    1), "XDBNN": (1,    1),
+    },
+    "kunar_mdac3": {
+        "XIFPN": (3.25, 1), "XIFNN": (3.25, 1), "XIFPP": (6.5,  2), "XIFNP": (6.5,  2),
+        "XIAPN": (1.6,  1), "XIANN": (1.6,  1), "XIAPP": (3.25, 1), "XIANP": (3.25, 1),
+        "XIBPN": (1.6,  1), "XIBNN": (1.6,  1), "XIBPP": (3.25, 1), "XIBNP": (3.25, 1),
+        "XTSP":  (1,    1), "XTSN":  (1,    1),
+        "XFPN":  (1.5,  1), "XFNN":  (1.5,  1), "XFPP":  (3,    1), "XFNP":  (3,    1),
+        "XOSN":  (1.5,  1), "XOSP":  (3,    1),
+        "XDAPP": (1,    1), "XDBPP": (1,    1), "XDANP": (1,    1), "XDBNP": (1,    1),
+        "XDAPN": (0.5,  1), "XDBPN": (0.5,  1), "XDANN": (0.5,  1), "XDBNN": (0.5,  1),
+    },
+}
+
+
+def sized(items, sizes):
+    """A row of ROWS with the widths and fingers of one stage."""
+    row = []
+    for item in items:
+        if item != "tap" and item[0] in sizes:
+            name, model, _, l, _, drain, gate, source = item
+            w, nf = sizes[name]
+            item = (name, model, w, l, nf, drain, gate, source)
+        row.append(item)
+    return row
+
+
 DEVICE_GAP = 0.8
 TAP_WIDTH  = 0.6
 
@@ -486,12 +558,17 @@ def check_clock_ports(ports):
                 raise RuntimeError(f"OTA port {clock} is {abs(cx - ix):.2f} um from {net}")
 
 
-def place_ota(cell, wiring, library, x0, y_top):
-    ota = kunar_ota1.kunar_ota1(library)
-    check_clock_ports({port: (level, x, y) for port, level, x, y in kunar_ota1.PORTS})
+def ota_cell(library, name):
+    """The OTA cell of a stage and its ports."""
+    # stages 2 and 3 hold the stage-1 OTA until their own are drawn
+    return kunar_ota1.kunar_ota1(library), kunar_ota1.PORTS
+
+
+def place_ota(cell, wiring, ota, ports, x0, y_top):
+    check_clock_ports({port: (level, x, y) for port, level, x, y in ports})
     (_, low), (_, high) = ota.bounding_box()
-    above = [(port, x, y) for port, _, x, y in kunar_ota1.PORTS if y > (low + high) / 2]
-    below = [(port, x, y) for port, _, x, y in kunar_ota1.PORTS if y <= (low + high) / 2]
+    above = [(port, x, y) for port, _, x, y in ports if y > (low + high) / 2]
+    below = [(port, x, y) for port, _, x, y in ports if y <= (low + high) / 2]
     upper = Channel(wiring, y_top, upward=False)
     y0 = y_top - TRACK_PITCH * (len({OTA_NETS.get(p, p) for p, _, _ in above}) + 1) - 1.2 - high
     lower = Channel(wiring, y0 + low - 1.2, upward=False)
@@ -516,24 +593,37 @@ PORTS = ["INP", "INN", "OUTP", "OUTN", "DH", "DHB", "DL", "DLB", "PS", "PSB", "P
          "PA", "PAB", "PRE", "PREB", "EN", "IB", "VCMI", "VCM", "VREFP", "VREFN", "VDD", "VSS"]
 
 
-def build(out_dir):
+STAGES = ["kunar_mdac1", "kunar_mdac2", "kunar_mdac3"]
+OTAS   = {"kunar_mdac1": "kunar_ota1", "kunar_mdac2": "kunar_ota2", "kunar_mdac3": "kunar_ota3"}
+
+
+def draw(name):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    top = library.new_cell("kunar_mdac1")
+    top = library.new_cell(name)
     wiring = Wiring(top, trunk_right=-1.0)
-    capacitor_array(top, wiring, 14.0, 20.0)
+    capacitor_array(top, wiring, ARRAYS[name], 14.0, 20.0)
+    rows = [(kind, sized(items, SIZES[name])) for kind, items in ROWS]
     y = 20.0 - PITCH_Y - EXTENSION - 2.0
-    for index, (kind, items) in enumerate(ROWS[:4]):
+    for index, (kind, items) in enumerate(rows[:4]):
         y = device_row(top, wiring, kind, items, 1.0, y, SWITCH_TRACKS if index == 0 else ())
-    y = place_ota(top, wiring, library, 12.0, y - 1.0)
-    for kind, items in ROWS[4:]:
+    ota, ports = ota_cell(library, OTAS[name])
+    y = place_ota(top, wiring, ota, ports, 12.0, y - 1.0)
+    for kind, items in rows[4:]:
         y = device_row(top, wiring, kind, items, 1.0, y - 1.0, CMFB_TRACKS)
     wiring.finish(PORTS)
+    return library
+
+
+def build(out_dir):
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out / "kunar_mdac1.gds")
-    alone = gdstk.Library(unit=1e-6, precision=1e-9)
-    alone.add(library["kunar_ota1"])
-    alone.write_gds(out / "kunar_ota1.gds")
+    for name in STAGES:
+        library = draw(name)
+        library.write_gds(out / f"{name}.gds")
+        if name == "kunar_mdac1":
+            alone = gdstk.Library(unit=1e-6, precision=1e-9)
+            alone.add(library["kunar_ota1"])
+            alone.write_gds(out / "kunar_ota1.gds")
 
 
 if __name__ == "__main__":

@@ -20,11 +20,6 @@ XCFN1 SN    FN    sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
 XCFN2 SN    FN    sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
 XCAN  SN    AN    sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
 XCBN  SN    BN    sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
-* estimated wire loads
-CWSP  SP    VSS   10f
-CWSN  SN    VSS   10f
-CWOP  OUTP  VSS   20f
-CWON  OUTN  VSS   20f
 
 **************************************************************************
 * Input transmission gates
