@@ -611,19 +611,21 @@ def draw(name):
     for kind, items in rows[4:]:
         y = device_row(top, wiring, kind, items, 1.0, y - 1.0, CMFB_TRACKS)
     wiring.finish(PORTS)
-    return library
+    return library, ota
 
 
 def build(out_dir):
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
+    written = set()
     for name in STAGES:
-        library = draw(name)
+        library, ota = draw(name)
         library.write_gds(out / f"{name}.gds")
-        if name == "kunar_mdac1":
+        if ota.name not in written:
             alone = gdstk.Library(unit=1e-6, precision=1e-9)
-            alone.add(library["kunar_ota1"])
-            alone.write_gds(out / "kunar_ota1.gds")
+            alone.add(ota)
+            alone.write_gds(out / f"{ota.name}.gds")
+            written.add(ota.name)
 
 
 if __name__ == "__main__":

@@ -157,7 +157,7 @@ tree, and `make offset-300` 33 minutes on five cores in an earlier build.
 ## 2. Files
 
 The design is hand-written SPICE, one block a file, synthesisable
-SystemVerilog, and a short gdstk script for the drawn stage 1.
+SystemVerilog, and short gdstk scripts for the drawn MDACs.
 
 | Folder | Contents |
 |---|---|
@@ -165,7 +165,7 @@ SystemVerilog, and a short gdstk script for the drawn stage 1.
 | `rtl/` | `kunar_digital` (capture, alignment, correction, VALID) and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model (stages, flash, analog part, top with `kunar_digital`, stimulus bench), built by Verilator |
 | `flow/` | the OpenROAD flow of `kunar_digital` on sky130hd (`config.mk`, `constraint.sdc`) and its script `run.py` |
-| `layout/` | the drawing of `kunar_ota1` and `kunar_mdac1` (`kunar_mdac1.py`, with `kunar_ota1.py` and the device primitives in `devices.py`) and its plot script |
+| `layout/` | the drawing of `kunar_ota1` and of `kunar_mdac1`, `kunar_mdac2` and `kunar_mdac3` (`kunar_mdac1.py`, with `kunar_ota1.py` and the device primitives in `devices.py`) and its plot script |
 | `benches/` | ngspice decks, one for each bench of `signoff/kunar.toml` and `signoff/kunar_mdac1.toml`, their shared fixtures, and the generated input schedules and shifted-threshold top level (each says so and names its generator) |
 | `scripts/` | gm/ID and comparator tables, the input schedules, the measurements that the benches' post scripts print, the model's runner and its block-figure bench (`model_run.py`, `model_bench.py`, `agreement.py`), the logic bench's runner, the gate-level netlist of the logic for the power-down bench, and the datasheet's generator |
 | `tests/` | pytest tests of the measurements and the layout, the benches of the logic (Icarus, the reset test, and Verilator around the model), test cases and planted faults |
@@ -187,8 +187,8 @@ OPEN means that everything that failed is on the pending list.
 |---|---|
 | `make` | runs the whole converter at typical and prints its 16 staircase codes |
 | `make test` | runs the pytest tests, the Icarus bench of the logic, and the logic bench around the model with the reset test |
-| `make layout` | draws `kunar_ota1` and `kunar_mdac1` into `build/gds/` |
-| `make plot` | redraws `doc/kunar_mdac1_layout.png` from the layout |
+| `make layout` | draws `kunar_ota1`, `kunar_mdac1`, `kunar_mdac2` and `kunar_mdac3` into `build/gds/` |
+| `make plot` | redraws `doc/kunar_mdac1_layout.png`, `doc/kunar_mdac2_layout.png` and `doc/kunar_mdac3_layout.png` from the layouts |
 | `make tables` | builds the gm/ID tables and the comparator delay table |
 | `make comparator-offset-table` | adds the comparator offset table (about 9 minutes, 1.4 GB of raw files) |
 | `make check` | builds from source, runs the tests, then `signoff run` on every configuration |
