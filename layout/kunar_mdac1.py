@@ -173,6 +173,14 @@ END_TAB       = (0.6, 0.8)
 # signal row above it, because its right half leaves through the gap above
 # and must not run beside a summing-node exit.
 #
+# The top-plate exit of a signal row passes the first unit of the row
+# below, which is why the N rows of stages 2 and 3 start with A and F. The
+# summing node of the row above then couples to a Cf plate of the other
+# side or to an A plate of its own side, and the two DAC halves lose about
+# the same share of their step. The former order (FN AN, BN FN) let SP
+# couple to BN alone, which left the B half's step 0.16 % short against A
+# in stage 3.
+#
 # Stage 2 has the rows of stage 1 with half the columns. Stage 3 draws its
 # signal and sense capacitors as 3.80 um half units and each refresh
 # capacitor as one 5.44 um unit, all on the stage-1 pitch.
@@ -189,16 +197,16 @@ ARRAYS = {
     "kunar_mdac2": [
         (["RTP", "RTP"], ["RBP", "RBP"], UNIT),
         (["SP", "SP"],   ["FP", "AP"],   UNIT),
-        (["SN", "SN"],   ["FN", "AN"],   UNIT),
-        (["SN", "SN"],   ["BN", "FN"],   UNIT),
+        (["SN", "SN"],   ["AN", "FN"],   UNIT),
+        (["SN", "SN"],   ["FN", "BN"],   UNIT),
         (["SP", "SP"],   ["BP", "FP"],   UNIT),
         (["RTN", "RTN"], ["RBN", "RBN"], UNIT),
         (["CSP", "CSN"], ["CMC", "CMC"], UNIT),
     ],
     "kunar_mdac3": [
         (["SP", "SP"],   ["FP", "AP"],   HALF_UNIT),
-        (["SN", "SN"],   ["FN", "AN"],   HALF_UNIT),
-        (["SN", "SN"],   ["BN", "FN"],   HALF_UNIT),
+        (["SN", "SN"],   ["AN", "FN"],   HALF_UNIT),
+        (["SN", "SN"],   ["FN", "BN"],   HALF_UNIT),
         (["SP", "SP"],   ["BP", "FP"],   HALF_UNIT),
         (["CSP", "CSN"], ["CMC", "CMC"], HALF_UNIT),
         (["RTP", "RTN"], ["RBP", "RBN"], UNIT),
