@@ -484,5 +484,10 @@ in ``signoff/pending`` with its figure where a row misses.
   read high by up to about 0.4 dB if the error is random from sample to
   sample. Its cause is not yet found.
 - Finding 31 (the stage-2 planted fault must patch the layout once stage 2
-  is drawn) and finding 33 (the CI time of an extracted signal path) belong
-  to the drawing of stages 2 to 6 and the comparator, which is not done.
+  is drawn) is answered in the drawing of stages 2 and 3
+  (``mdac_stages_layout.rst``): ``mdac2_feedback_cap`` now also draws the
+  second Cf unit of each side as a dummy, with ``build = "make layout"``.
+  Stages 2 and 3 still hold OTA1 and run as schematics in
+  ``signoff/kunar.toml``, so the fault acts on the schematic until their
+  layout keys are added. Finding 33 (the CI time of an extracted signal
+  path) is open.

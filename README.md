@@ -99,7 +99,10 @@ The following table gives the worst figure of every row over its corners.
 | Stage-1 gain error in `signoff/kunar_mdac1.toml` | at most 0.4 % | 0.094 % | tt | schematic, stage 1 extracted |
 
 The drawn stage 1 covers 38,245 um2, of which OTA1 4,778 um2
-(`doc/kunar_mdac1_layout.png`, made by `make plot`). At typical the staircase
+(`doc/kunar_mdac1_layout.png`, made by `make plot`). Stages 2 and 3 are
+drawn by the same script (37,809 um2 and 36,514 um2, `doc/mdac_stages_layout.rst`)
+with OTA1 in place of their own OTAs, and still run as schematics in
+`signoff/kunar.toml` until OTA2 and OTA3 are drawn. At typical the staircase
 codes are 8, 24, 40, ... 248, exactly the code of each input, and the model
 at the same 16 inputs gives the same codes. The model with the tt block
 figures of the tree of commit fdfdbb1 reads no missing code, a worst DNL of
