@@ -1,0 +1,325 @@
+# ============================================================================
+# kunar_comparator.py   StrongARM comparator layout, mirrored about x = 0
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import devices as dev  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------------
+# Floorplan constants
+# ----------------------------------------------------------------------------
+
+TRACK      = 0.55    # met1 track pitch, via pads 0.14 apart
+TRACK_W    = 0.32
+DROP_W     = 0.26
+ZONE_GAP   = 0.2     # between the risers' tracks and the drops' tracks
+TRUNK_W    = 0.5
+TRUNK_GAP  = 0.85    # least trunk to trunk pitch
+DEVICE_GAP = 0.65
+TAP_W      = 0.5
+STRAP_TOP  = 0.52    # gate strap above the diffusion
+WELL_CLEAR = 0.6     # extra channel height where a row enters or leaves the well
+EDGE       = 0.25    # port label inside the cell edge
+
+# Each net has a mirror image; the latch and output sides swap A and B.
+MIRROR = {"INP": "INN", "REFN": "REFP", "da": "db", "oa": "ob", "sa": "sb",
+          "sna": "snb", "Q": "QB", "q_s": "qb_s"}
+MIRROR.update({b: a for a, b in list(MIRROR.items())})
+
+BOTTOM_PORTS = ("INP", "INN", "REFP", "REFN", "CK", "VSS")
+TOP_PORTS    = ("Q", "QB", "VDD")
+
+# The inputs keep this far from the clock and latch trunks, so that CK and
+# the latch swing reach INP and INN only through the devices themselves.
+QUIET       = ("INP", "INN", "REFP", "REFN")
+NOISY       = ("CK", "oa", "ob", "Q", "QB", "sa", "sb", "sna", "snb")
+QUIET_CLEAR = 1.5
+
+N, P = "nfet_01v8", "pfet_01v8"
+
+
+# ----------------------------------------------------------------------------
+# Row contents
+# ----------------------------------------------------------------------------
+
+def device(model, l, wf, columns, gates):
+    return {"model": model, "l": l, "wf": wf, "columns": columns, "gates": gates}
+
+
+def mirrored(item):
+    return device(item["model"], item["l"], item["wf"],
+                  [MIRROR.get(n, n) for n in reversed(item["columns"])],
+                  [MIRROR.get(n, n) for n in reversed(item["gates"])])
+
+
+def symmetric(*left):
+    """A row of devices as drawn left of the axis, then their mirror images."""
+    return list(left) + [mirrored(item) for item in reversed(left)]
+
+
+def input_row(order):
+    """Eight input fingers on one tail diffusion, a dummy at each end.
+
+    Each letter is one finger: A = INP, B = INN, C = REFN, D = REFP. Pairs
+    of fingers share a drain, so only A with C (DA) or B with D (DB) may
+    stand side by side.
+    """
+    gate = {"A": "INP", "B": "INN", "C": "REFN", "D": "REFP", "x": "tail"}
+    drain = {"A": "da", "C": "da", "B": "db", "D": "db"}
+    fingers = "x" + order + "x"
+    columns = ["tail"]
+    for k in range(1, len(fingers) + 1):
+        odd = k % 2 == 1 or k == len(fingers)
+        columns.append("tail" if odd else drain[fingers[k - 1]])
+    return device(N, 0.35, 0.75, columns, [gate[f] for f in fingers])
+
+
+#  well    tap    devices, left to right
+ROWS = [
+    # tail switch
+    (None, "VSS", [device(N, 0.15, 1.0, ["VSS", "tail", "VSS", "tail", "VSS"], ["CK"] * 4)]),
+    # input pairs, the two rows in swapped order for a common centroid in x and y
+    (None, "VSS", [input_row("ACBDDBCA")]),
+    (None, "VSS", [input_row("BDACCADB")]),
+    # latch NMOS
+    (None, "VSS", symmetric(device(N, 0.15, 0.5, ["oa", "da", "oa"], ["ob", "ob"]))),
+    # latch PMOS and reset switches
+    ("VDD", "VDD", symmetric(device(P, 0.18, 0.6, ["da", "VDD", "oa"], ["CK", "CK"]),
+                             device(P, 0.18, 0.5, ["oa", "VDD", "oa"], ["ob", "ob"]))),
+    # buffers and SR latch PMOS
+    ("VDD", "VDD", symmetric(device(P, 0.25, 0.84, ["Q", "VDD"], ["sna"]),
+                             device(P, 0.25, 0.84, ["VDD", "Q"], ["QB"]),
+                             device(P, 0.25, 0.84, ["sna", "VDD"], ["sa"]),
+                             device(P, 0.25, 0.84, ["VDD", "sa"], ["oa"]))),
+    # buffers and SR latch NMOS
+    (None, "VSS", symmetric(device(N, 0.25, 0.84, ["Q", "q_s"], ["sna"]),
+                            device(N, 0.25, 0.84, ["q_s", "VSS"], ["QB"]),
+                            device(N, 0.25, 0.84, ["sna", "VSS"], ["sa"]),
+                            device(N, 0.25, 0.42, ["VSS", "sa"], ["oa"]))),
+]
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+def row_width(items):
+    inner = sum(dev.mos_width(item["l"], len(item["gates"])) for item in items)
+    return 2 * TAP_W + (len(items) + 1) * DEVICE_GAP + inner
+
+
+def place_row(cell, row, y, terminals, half_width):
+    """Draws one row centred on x = 0 with a tap at each end."""
+    well, tap_net, items = row
+    height = max(item["wf"] for item in items)
+    kind = "n" if well else "p"
+    tap_h = max(height, 0.5)
+    x = -row_width(items) / 2
+    for tx in (x, -x - TAP_W):
+        dev.tap(cell, kind, tx, y, tx + TAP_W, y + tap_h)
+        terminals.append(("down", dev.snap(tx + TAP_W / 2), y + 0.25, tap_net, "m1"))
+    x += TAP_W + DEVICE_GAP
+    for item in items:
+        nf = len(item["gates"])
+        mos = dev.mosfet(cell, item["model"], x, y, item["wf"] * nf, item["l"], nf,
+                         nets=item["gates"])
+        for (cx, cy), net in zip(mos.columns, item["columns"]):
+            terminals.append(("down", cx, cy, net, "m1"))
+        for gx, gy, side, fingers in mos.gates:
+            terminals.append(("up", gx, gy, item["gates"][fingers[0]], "li"))
+        x = mos.box[2] + DEVICE_GAP
+    if well:
+        dev.well(cell, -half_width - dev.WELL_OVER, y - dev.WELL_OVER,
+                 half_width + dev.WELL_OVER, y + tap_h + dev.WELL_OVER)
+    return tap_h
+
+
+# ----------------------------------------------------------------------------
+# Trunks
+# ----------------------------------------------------------------------------
+
+def clearance(net, other):
+    if (net in QUIET and other in NOISY) or (net in NOISY and other in QUIET):
+        return QUIET_CLEAR
+    return 0.0
+
+
+def free(x, net, ys, span, segments, placed):
+    """True where a trunk of net at x meets no drop and keeps off other trunks."""
+    for ty in ys:
+        for sx, sy0, sy1, other in segments:
+            if abs(sx - x) < 0.6 and sy0 < ty + 0.55 and ty - 0.55 < sy1:
+                return False
+    for px, py0, py1, other in placed:
+        if abs(px - x) < max(TRUNK_GAP, clearance(net, other)) \
+                and py0 < span[1] + 0.5 and span[0] < py1 + 0.5:
+            return False
+    for sx, sy0, sy1, other in segments:
+        if abs(sx - x) < clearance(net, other) and sy0 < span[1] and span[0] < sy1:
+            return False
+    return True
+
+
+def place_trunks(nets, track_y, segments, top, limit):
+    """Trunk x for each net, a net left of the axis and its mirror right of it.
+
+    A net that is its own mirror takes the axis where it is free, or else a
+    trunk on each side.
+    """
+    trunks, placed, done = {}, [], set()
+    for net in nets:
+        if net in done:
+            continue
+        twin = MIRROR.get(net, net)
+        if twin not in nets:
+            twin = net
+        group = [net] if twin == net else [net, twin]
+        spans, ys = {}, {}
+        for name in group:
+            values = [y for (channel, zone, name_), y in track_y.items() if name_ == name]
+            low, high = min(values), max(values)
+            if name in BOTTOM_PORTS:
+                low = EDGE
+            if name in TOP_PORTS:
+                high = top - EDGE
+            spans[name], ys[name] = (low, high), values
+        left = net if twin == net or net < twin else twin
+        right = MIRROR.get(left, left)
+        candidates = [0.0] if twin == net else []
+        candidates += [-dev.snap(0.45 + 0.05 * k) for k in range(int(limit / 0.05))]
+        for x in candidates:
+            xs = [(left, x)] if x == 0.0 else [(left, x), (right, -x)]
+            trial = list(placed)
+            for name, px in xs:
+                if not free(px, name, ys[name], spans[name], segments, trial):
+                    break
+                trial.append((px, spans[name][0], spans[name][1], name))
+            else:
+                placed = trial
+                for name, px in xs:
+                    trunks.setdefault(name, []).append((px, spans[name]))
+                break
+        else:
+            raise RuntimeError(f"no room for the trunk of {net}")
+        done.update(group)
+    return trunks
+
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+def kunar_comparator(lib):
+    cell = lib.new_cell("kunar_comparator")
+    half_width = max(row_width(items) for _, _, items in ROWS) / 2
+
+    # nets of each channel: channel k lies below row k, channel len(ROWS) above the last
+    trial = []
+    for index, row in enumerate(ROWS):
+        terms = []
+        place_row(gdstk.Cell("trial"), row, 0.0, terms, half_width)
+        trial.append(terms)
+    channels = [{"lower": [], "upper": []} for _ in range(len(ROWS) + 1)]
+    for index, terms in enumerate(trial):
+        for direction, x, y, net, level in terms:
+            zone = channels[index]["upper"] if direction == "down" else channels[index + 1]["lower"]
+            if net not in zone:
+                zone.append(net)
+
+    # vertical floorplan
+    track_y, row_y = {}, []
+    y = 0.5
+    for index, row in enumerate(ROWS):
+        for zone in ("lower", "upper"):
+            for net in channels[index][zone]:
+                track_y[(index, zone, net)] = y
+                y += TRACK
+            if zone == "lower" and channels[index]["lower"]:
+                y += ZONE_GAP
+        y += 0.4
+        if index and bool(row[0]) != bool(ROWS[index - 1][0]):
+            y += WELL_CLEAR
+        row_y.append(dev.snap(y + 0.3))
+        height = max(item["wf"] for item in row[2])
+        y = row_y[-1] + height + STRAP_TOP + 0.3
+    for net in channels[-1]["lower"]:
+        track_y[(len(ROWS), "lower", net)] = y
+        y += TRACK
+    top = dev.snap(y + 0.3)
+
+    # rows
+    terminals = []
+    for index, row in enumerate(ROWS):
+        terms = []
+        place_row(cell, row, row_y[index], terms, half_width)
+        terminals += [(index,) + term for term in terms]
+
+    # drops and risers to their tracks
+    segments, spans = [], {}
+    for index, direction, x, y, net, level in terminals:
+        channel = index if direction == "down" else index + 1
+        zone = "upper" if direction == "down" else "lower"
+        ty = track_y[(channel, zone, net)]
+        dev.via(cell, x, y, level, "m2")
+        # a short drop is as wide as its pads, which leaves no notch between them
+        dev.wire(cell, "m2", x, y, x, ty, DROP_W if abs(ty - y) > 0.9 else dev.PAD["m2"][0])
+        dev.via(cell, x, ty, "m1", "m2")
+        segments.append((x, min(y, ty), max(y, ty), net))
+        spans.setdefault((channel, zone, net), []).append(x)
+
+    # trunks for nets in more than one channel, and for every port
+    count = {}
+    for channel, zone, net in track_y:
+        count[net] = count.get(net, 0) + 1
+    ports = BOTTOM_PORTS + TOP_PORTS
+    nets = [net for net in count if count[net] > 1 or net in ports]
+    nets.sort(key=lambda n: (n not in QUIET, -count[n], n))
+    trunks = place_trunks(nets, track_y, segments, top, half_width + 4.0)
+
+    # tracks
+    for key, xs in spans.items():
+        ty = track_y[key]
+        for tx, _ in trunks.get(key[2], []):
+            xs = xs + [tx]
+            dev.via(cell, tx, ty, "m1", "m3")
+        dev.wire(cell, "m1", min(xs), ty, max(xs), ty, TRACK_W)
+        xs = sorted(xs)
+        for left, right in zip(xs, xs[1:]):
+            if right - left < 0.6:
+                w, h = dev.PAD["m2"]
+                dev.rect(cell, dev.MET2, left - w / 2, ty - h / 2, right + w / 2, ty + h / 2)
+
+    # trunks, ports at their edge
+    for net, pieces in trunks.items():
+        for tx, (low, high) in pieces:
+            dev.wire(cell, "m3", tx, low, tx, high, TRUNK_W)
+        if net in ports:
+            tx, (low, high) = pieces[0]
+            dev.label(cell, "m3", net, tx, low if net in BOTTOM_PORTS else high)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    out_dir = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds"
+    lib = gdstk.Library("kunar_comparator")
+    cell = kunar_comparator(lib)
+    out = out_dir / "kunar_comparator.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{out}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
