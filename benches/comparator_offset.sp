@@ -5,6 +5,7 @@
 
 .param vcm    = 0.9
 .param vdiff  = 0
+.param vfirst = 0
 .param period = {1/fclk}
 
 *==============================================================================
@@ -27,19 +28,20 @@ xladder   vrefp vrefn en t07 t08 t09 t10 t11 vdd vss  kunar_refladder
 *==============================================================================
 * Clock
 *==============================================================================
-* CK rises at 50 ns and 250 ns; the second decision is the one read
+* CK rises at 50 ns and 250 ns. The first decision is taken at vfirst and
+* the second, the one read, at vdiff.
 vck       cks     0     pulse(0 {vdd} 50n 0.5n 0.5n {period/2-0.5n} {period})
 rck       cks     ck    50
 
 *==============================================================================
 * Residue and comparator
 *==============================================================================
-* A stage-6 output held at vdiff, through the 500 ohm of a quarter-scale
-* stage, into the flash's threshold-0 comparator with the flash's own input
-* isolation (kunar_flash.spice): 40 kohm and 31 fF on each gate, residue and
-* tap alike.
-vsp       sps     0     {vcm+vdiff/2}
-vsn       sns     0     {vcm-vdiff/2}
+* A stage-6 output through the 500 ohm of a quarter-scale stage, into the
+* flash's threshold-0 comparator with the flash's own input isolation
+* (kunar_flash.spice): 40 kohm and 31 fF on each gate, residue and tap
+* alike. The residue steps from vfirst to vdiff in reset, at 160 ns.
+vsp       sps     0     pulse({vcm+vfirst/2} {vcm+vdiff/2} 160n 0.5n 0.5n 1 2)
+vsn       sns     0     pulse({vcm-vfirst/2} {vcm-vdiff/2} 160n 0.5n 0.5n 1 2)
 rsp       sps     sp    500
 rsn       sns     sn    500
 
@@ -61,8 +63,10 @@ c_qb      qb     0  5f
 *==============================================================================
 * Analysis
 *==============================================================================
-* The offset is found by bisection on
-* vdiff between -80 mV and +80 mV, one transient of two decisions a step.
+* The threshold is found by bisection on vdiff between -80 mV and +80 mV,
+* one transient of two decisions a step. A decision can lean on the one
+* before it, so the search runs twice, after a first decision at -100 mV and
+* at +100 mV, and the offset is the mean of the two thresholds.
 .control
 set num_threads=1
 option klu
@@ -70,28 +74,28 @@ save v(vdd) v(ck) v(q) v(gsp) v(gsn) v(grp) v(grn)
 
 * Vectors live in the plot of their transient, so the search keeps its
 * state in variables.
-set bracket = 0
-set low = -0.08
-set high = 0.08
-set steps = 0
+set failed = 0
+foreach first -0.1 0.1
+  alterparam vfirst = $first
 
-* both ends first: -80 mV must read low and +80 mV high
-foreach end -0.08 0.08
-  alterparam vdiff = $end
-  reset
-  tran 0.1n 270n
-  let decided = -1
-  meas tran decided find v(q) at=265n
-  let above = decided gt v(vdd)[0] / 2
-  let inside = (decided gt -0.5) * (above eq ($end gt 0))
-  set bracket = "$&inside"
-  if $bracket = 0
-    break
+  * both ends first: -80 mV must read low and +80 mV high
+  foreach end -0.08 0.08
+    alterparam vdiff = $end
+    reset
+    tran 0.1n 270n
+    let decided = -1
+    meas tran decided find v(q) at=265n
+    let above = decided gt v(vdd)[0] / 2
+    let wrong = (decided lt -0.5) + (above ne ($end gt 0))
+    if wrong > 0
+      set failed = 1
+    end
   end
-end
 
-* eleven halvings, 0.08 mV resolution
-if $bracket = 1
+  * eleven halvings, 0.08 mV resolution
+  set low = -0.08
+  set high = 0.08
+  set steps = 0
   while $steps < 11
     let middle = ($low + $high) / 2
     set middle = "$&middle"
@@ -101,31 +105,34 @@ if $bracket = 1
     let decided = -1
     meas tran decided find v(q) at=265n
     if decided < -0.5
-      set steps = 100
-    else
-      if decided > v(vdd)[0] / 2
-        set high = $middle
-      else
-        set low = $middle
-      end
-      let steps = $steps + 1
-      set steps = "$&steps"
+      set failed = 1
     end
+    if decided > v(vdd)[0] / 2
+      set high = $middle
+    else
+      set low = $middle
+    end
+    let steps = $steps + 1
+    set steps = "$&steps"
+  end
+  let threshold = ($low + $high) / 2 * 1e3
+  if $first < 0
+    set after_low = "$&threshold"
+  else
+    set after_high = "$&threshold"
   end
 end
 
 * the last step's waveforms, for the plot
 wrdata comparator_offset.dat v(ck) v(q) v(gsp) v(gsn) v(grp) v(grn)
 
-if $bracket = 1
-  if $steps = 11
-    let offset = ($low + $high) / 2 * 1e3
-    echo "offset_mv = $&offset"
-  else
-    echo "no offset: a decision was not read"
-  end
+if $failed = 0
+  let offset = ($after_low + $after_high) / 2
+  let hysteresis = $after_high - $after_low
+  echo "offset_mv = $&offset"
+  echo "hysteresis_mv = $&hysteresis"
 else
-  echo "no offset: the ends -80 mV and +80 mV did not read low and high"
+  echo "no offset: a decision was not read, or the ends -80 mV and +80 mV did not read low and high"
 end
 .endc
 

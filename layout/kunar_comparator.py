@@ -65,7 +65,7 @@ def symmetric(*left):
 
 
 def input_row(order):
-    """Eight input fingers on one tail diffusion, a dummy at each end.
+    """Input fingers on one tail diffusion, a dummy at each end.
 
     Each letter is one finger: A = INP, B = INN, C = REFN, D = REFP. Pairs
     of fingers share a drain, so only A with C (DA) or B with D (DB) may
@@ -78,31 +78,36 @@ def input_row(order):
     for k in range(1, len(fingers) + 1):
         odd = k % 2 == 1 or k == len(fingers)
         columns.append("tail" if odd else drain[fingers[k - 1]])
-    return device(N, 0.35, 0.75, columns, [gate[f] for f in fingers])
+    return device(N, 0.35, 1.5, columns, [gate[f] for f in fingers])
 
+
+# The input and latch devices keep the schematic's finger widths or wider.
+# The kit's continuous model scales threshold mismatch up for narrow and
+# short devices beyond the area law, and the cell drawn with 0.75 um input
+# fingers and halved latch devices read 18.5 mV of offset sigma against
+# 9.2 mV for the schematic (doc/failures/comparator-layout-finger-mismatch.rst).
 
 #  well    tap    devices, left to right
 ROWS = [
     # tail switch
     (None, "VSS", [device(N, 0.15, 1.0, ["VSS", "tail", "VSS", "tail", "VSS"], ["CK"] * 4)]),
-    # input pairs, the two rows in swapped order for a common centroid in x and y
-    (None, "VSS", [input_row("ACBDDBCA")]),
-    (None, "VSS", [input_row("BDACCADB")]),
-    # latch NMOS
-    (None, "VSS", symmetric(device(N, 0.15, 0.5, ["oa", "da", "oa"], ["ob", "ob"]))),
-    # latch PMOS and reset switches
-    ("VDD", "VDD", symmetric(device(P, 0.18, 0.6, ["da", "VDD", "oa"], ["CK", "CK"]),
-                             device(P, 0.18, 0.5, ["oa", "VDD", "oa"], ["ob", "ob"]))),
-    # buffers and SR latch PMOS
-    ("VDD", "VDD", symmetric(device(P, 0.25, 0.84, ["Q", "VDD"], ["sna"]),
-                             device(P, 0.25, 0.84, ["VDD", "Q"], ["QB"]),
-                             device(P, 0.25, 0.84, ["sna", "VDD"], ["sa"]),
-                             device(P, 0.25, 0.84, ["VDD", "sa"], ["oa"]))),
-    # buffers and SR latch NMOS
-    (None, "VSS", symmetric(device(N, 0.25, 0.84, ["Q", "q_s"], ["sna"]),
-                            device(N, 0.25, 0.84, ["q_s", "VSS"], ["QB"]),
-                            device(N, 0.25, 0.84, ["sna", "VSS"], ["sa"]),
-                            device(N, 0.25, 0.42, ["VSS", "sa"], ["oa"]))),
+    # input pairs, the row its own mirror image with A and B, C and D swapped
+    (None, "VSS", [input_row("ACBDCADB")]),
+    # latch NMOS, with the first buffer inverter on OA and OB
+    (None, "VSS", symmetric(device(N, 0.25, 0.42, ["sa", "VSS"], ["oa"]),
+                            device(N, 0.15, 1.0, ["da", "oa"], ["ob"]))),
+    # latch PMOS, reset switches and the first buffer inverter
+    ("VDD", "VDD", symmetric(device(P, 0.25, 0.84, ["sa", "VDD"], ["oa"]),
+                             device(P, 0.18, 0.6, ["da", "VDD", "oa"], ["CK", "CK"]),
+                             device(P, 0.18, 1.0, ["VDD", "oa"], ["ob"]))),
+    # second buffer inverter and SR latch PMOS
+    ("VDD", "VDD", symmetric(device(P, 0.25, 0.84, ["sna", "VDD"], ["sa"]),
+                             device(P, 0.25, 0.84, ["Q", "VDD"], ["sna"]),
+                             device(P, 0.25, 0.84, ["VDD", "Q"], ["QB"]))),
+    # second buffer inverter and SR latch NMOS
+    (None, "VSS", symmetric(device(N, 0.25, 0.84, ["sna", "VSS"], ["sa"]),
+                            device(N, 0.25, 0.84, ["Q", "q_s"], ["sna"]),
+                            device(N, 0.25, 0.84, ["q_s", "VSS"], ["QB"]))),
 ]
 
 
@@ -132,7 +137,9 @@ def place_row(cell, row, y, terminals, half_width):
                          nets=item["gates"])
         for (cx, cy), net in zip(mos.columns, item["columns"]):
             terminals.append(("down", cx, cy, net, "m1"))
+        # each strap rises from its middle, so that mirrored devices rise alike
         for gx, gy, side, fingers in mos.gates:
+            gx = dev.snap(sum(mos.fingers[f] for f in fingers) / len(fingers))
             terminals.append(("up", gx, gy, item["gates"][fingers[0]], "li"))
         x = mos.box[2] + DEVICE_GAP
     if well:
@@ -142,8 +149,45 @@ def place_row(cell, row, y, terminals, half_width):
 
 
 # ----------------------------------------------------------------------------
-# Trunks
+# Tracks and trunks
 # ----------------------------------------------------------------------------
+
+def slots(zone, shields):
+    """Nets of one channel zone grouped by track, bottom up.
+
+    A net whose terminals all lie on its trunk's side of the axis shares
+    its track with its mirror image, so that the two see the same
+    neighbours. A pair that crosses the axis takes two tracks, each between
+    two VSS shields (named VSS/1, VSS/2 ...), and both are drawn to the
+    same extent.
+    """
+    result, crossing, done = [], [], set()
+    for net, xs in zone.items():
+        if net in done:
+            continue
+        twin = MIRROR.get(net)
+        done.update((net, twin))
+        if twin not in zone:
+            result.append([net])
+            continue
+        left, right = sorted((net, twin))
+        if max(zone[left]) < -0.3 and min(zone[right]) > 0.3:
+            result.append([left, right])
+        else:
+            crossing.append((left, right))
+    for pair in crossing:
+        for net in pair:
+            shields.append(f"VSS/{len(shields) + 1}")
+            result += [[shields[-1]], [net]]
+    if crossing:
+        shields.append(f"VSS/{len(shields) + 1}")
+        result.append([shields[-1]])
+    return result
+
+
+def base(net):
+    return net.split("/")[0]
+
 
 def clearance(net, other):
     if (net in QUIET and other in NOISY) or (net in NOISY and other in QUIET):
@@ -183,13 +227,18 @@ def place_trunks(nets, track_y, segments, top, limit):
         group = [net] if twin == net else [net, twin]
         spans, ys = {}, {}
         for name in group:
-            values = [y for (channel, zone, name_), y in track_y.items() if name_ == name]
+            values = [y for (channel, zone, name_), y in track_y.items() if base(name_) == name]
             low, high = min(values), max(values)
             if name in BOTTOM_PORTS:
                 low = EDGE
             if name in TOP_PORTS:
                 high = top - EDGE
             spans[name], ys[name] = (low, high), values
+        # twins' trunks run over the same height, so that they pass the same nets
+        if len(group) == 2:
+            low = min(span[0] for span in spans.values())
+            high = max(span[1] for span in spans.values())
+            spans = {name: (low, high) for name in group}
         left = net if twin == net or net < twin else twin
         right = MIRROR.get(left, left)
         candidates = [0.0] if twin == net else []
@@ -226,32 +275,32 @@ def kunar_comparator(lib):
         terms = []
         place_row(gdstk.Cell("trial"), row, 0.0, terms, half_width)
         trial.append(terms)
-    channels = [{"lower": [], "upper": []} for _ in range(len(ROWS) + 1)]
+    channels = [{"lower": {}, "upper": {}} for _ in range(len(ROWS) + 1)]
     for index, terms in enumerate(trial):
         for direction, x, y, net, level in terms:
             zone = channels[index]["upper"] if direction == "down" else channels[index + 1]["lower"]
-            if net not in zone:
-                zone.append(net)
+            zone.setdefault(net, []).append(x)
 
     # vertical floorplan
-    track_y, row_y = {}, []
+    track_y, row_y, shields = {}, [], []
     y = 0.5
-    for index, row in enumerate(ROWS):
+    for index in range(len(ROWS) + 1):
         for zone in ("lower", "upper"):
-            for net in channels[index][zone]:
-                track_y[(index, zone, net)] = y
+            for slot in slots(channels[index][zone], shields):
+                for net in slot:
+                    track_y[(index, zone, net)] = y
                 y += TRACK
             if zone == "lower" and channels[index]["lower"]:
                 y += ZONE_GAP
+        if index == len(ROWS):
+            break
+        row = ROWS[index]
         y += 0.4
         if index and bool(row[0]) != bool(ROWS[index - 1][0]):
             y += WELL_CLEAR
         row_y.append(dev.snap(y + 0.3))
         height = max(item["wf"] for item in row[2])
         y = row_y[-1] + height + STRAP_TOP + 0.3
-    for net in channels[-1]["lower"]:
-        track_y[(len(ROWS), "lower", net)] = y
-        y += TRACK
     top = dev.snap(y + 0.3)
 
     # rows
@@ -261,35 +310,60 @@ def kunar_comparator(lib):
         place_row(cell, row, row_y[index], terms, half_width)
         terminals += [(index,) + term for term in terms]
 
+    # tracks of crossing pairs and their shields, by channel zone
+    crossing = {}
+    for key, ty in track_y.items():
+        channel, zone, net = key
+        twin = (channel, zone, MIRROR.get(net))
+        if net.startswith("VSS/") or twin in track_y and track_y[twin] != ty:
+            crossing.setdefault(key[:2], []).append(key)
+
     # drops and risers to their tracks
     segments, spans = [], {}
     for index, direction, x, y, net, level in terminals:
         channel = index if direction == "down" else index + 1
         zone = "upper" if direction == "down" else "lower"
-        ty = track_y[(channel, zone, net)]
+        key = (channel, zone, net)
+        ty = track_y[key]
         dev.via(cell, x, y, level, "m2")
+        # A crossing pair's drops all run to the far track of its group, so
+        # that both nets' drops are equally long beside their neighbours.
+        end = ty
+        if key in crossing.get(key[:2], []):
+            ys = [track_y[other] for other in crossing[key[:2]] if not other[2].startswith("VSS/")]
+            end = min(ys) if direction == "down" else max(ys)
         # a short drop is as wide as its pads, which leaves no notch between them
-        dev.wire(cell, "m2", x, y, x, ty, DROP_W if abs(ty - y) > 0.9 else dev.PAD["m2"][0])
+        dev.wire(cell, "m2", x, y, x, end, DROP_W if abs(end - y) > 0.9 else dev.PAD["m2"][0])
         dev.via(cell, x, ty, "m1", "m2")
-        segments.append((x, min(y, ty), max(y, ty), net))
+        segments.append((x, min(y, end), max(y, end), net))
         spans.setdefault((channel, zone, net), []).append(x)
 
     # trunks for nets in more than one channel, and for every port
     count = {}
     for channel, zone, net in track_y:
-        count[net] = count.get(net, 0) + 1
+        count[base(net)] = count.get(base(net), 0) + 1
     ports = BOTTOM_PORTS + TOP_PORTS
     nets = [net for net in count if count[net] > 1 or net in ports]
     nets.sort(key=lambda n: (n not in QUIET, -count[n], n))
     trunks = place_trunks(nets, track_y, segments, top, half_width + 4.0)
 
-    # tracks
+    # tracks, a crossing pair and its shields to one symmetric extent
+    for key in track_y:
+        spans.setdefault(key, [])
+    reach = {key: max([abs(x) for x in xs] + [abs(tx) for tx, _ in trunks.get(base(key[2]), [])])
+             for key, xs in spans.items()}
+    spread = {}
+    for place, members in crossing.items():
+        extent = max(reach[key] for key in members)
+        for key in members:
+            spread[key] = extent
     for key, xs in spans.items():
         ty = track_y[key]
-        for tx, _ in trunks.get(key[2], []):
+        for tx, _ in trunks.get(base(key[2]), []):
             xs = xs + [tx]
             dev.via(cell, tx, ty, "m1", "m3")
-        dev.wire(cell, "m1", min(xs), ty, max(xs), ty, TRACK_W)
+        ends = xs + ([-spread[key], spread[key]] if key in spread else [])
+        dev.wire(cell, "m1", min(ends), ty, max(ends), ty, TRACK_W)
         xs = sorted(xs)
         for left, right in zip(xs, xs[1:]):
             if right - left < 0.6:
