@@ -16,13 +16,17 @@ module kunar_model_flash
     real vref;
     real threshold_offset [0:2];
     longint unsigned state;
+    real first;
 
     initial begin
         vref  = figure("vref_v");
         state = seed_state(longint'(figure("seed")), 64'd7);
         for (int i = 0; i < 3; i++) begin
             state               = next_state(state);
-            threshold_offset[i] = offset_within(unit_interval(state), figure("flash_offset_v"));
+            first               = unit_interval(state);
+            state               = next_state(state);
+            threshold_offset[i] = offset_gaussian(first, unit_interval(state),
+                                                  figure("comparator_offset_sigma_v"));
         end
     end
 

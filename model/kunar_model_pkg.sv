@@ -63,6 +63,11 @@ package kunar_model_pkg;
         return bound * (2.0 * draw - 1.0);
     endfunction
 
+    // Gaussian comparator offset of the given sigma from two uniform draws
+    function automatic real offset_gaussian(input real first, input real second, input real sigma);
+        return sigma * gaussian(first, second);
+    endfunction
+
     // ------------------------------------------------------------------------
     // OTA swing
     // ------------------------------------------------------------------------

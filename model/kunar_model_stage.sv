@@ -17,7 +17,7 @@ module kunar_model_stage
 );
 
     real vref, input_gain, dac_gain, cubic, offset, noise, swing;
-    real high_offset, low_offset, sampling_cubic;
+    real high_offset, low_offset, high_shift, low_shift, sampling_cubic;
     longint unsigned state;
     real first, second;
 
@@ -34,11 +34,21 @@ module kunar_model_stage
         noise      = figure(stage_name(STAGE, "noise_v"));
         swing      = figure(stage_name(STAGE, "swing_v"));
 
+        // each comparator's own offset, then the threshold shift that
+        // exercises the redundancy
         state       = seed_state(longint'(figure("seed")), 64'(STAGE));
         state       = next_state(state);
-        high_offset = offset_within(unit_interval(state), figure("comparator_offset_v"));
+        first       = unit_interval(state);
         state       = next_state(state);
-        low_offset  = offset_within(unit_interval(state), figure("comparator_offset_v"));
+        high_offset = offset_gaussian(first, unit_interval(state), figure("comparator_offset_sigma_v"));
+        state       = next_state(state);
+        first       = unit_interval(state);
+        state       = next_state(state);
+        low_offset  = offset_gaussian(first, unit_interval(state), figure("comparator_offset_sigma_v"));
+        state       = next_state(state);
+        high_shift  = offset_within(unit_interval(state), figure("threshold_shift_v"));
+        state       = next_state(state);
+        low_shift   = offset_within(unit_interval(state), figure("threshold_shift_v"));
 
         // Vs = Vin + a3 Vin^3 puts a third harmonic of hd3 dBc at amplitude A
         sampling_cubic = 0.0;
@@ -66,8 +76,8 @@ module kunar_model_stage
             state   = next_state(state);
             second  = unit_interval(state);
             sampled = VIN + sampling_cubic * VIN ** 3;
-            high    = sampled > vref / 4.0 + high_offset;
-            low     = sampled > -vref / 4.0 + low_offset;
+            high    = sampled > vref / 4.0 + high_shift + high_offset;
+            low     = sampled > -vref / 4.0 + low_shift + low_offset;
             digit   = int'(high) + int'(low) - 1;
             residue = 2.0 * sampled - digit * vref;
             S    <= {high, low};

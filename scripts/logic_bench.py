@@ -25,12 +25,12 @@ RESET_SOURCES = [
 ]
 
 # Ideal residues, so that the bench's reference is the plain quantiser; the
-# comparator offsets stay, within the redundancy, to exercise the correction.
+# sub-ADC thresholds are shifted within the redundancy to exercise the correction.
 FIGURES = {
     "vref_v":                          0.8,
     "seed":                            1,
-    "comparator_offset_v":             0.1,
-    "flash_offset_v":                  0.0,
+    "comparator_offset_sigma_v":       0.0,
+    "threshold_shift_v":               0.1,
     "stage1_sampling_hd3_dbc":         -300.0,
     "stage1_sampling_hd3_amplitude_v": 0.8,
 }

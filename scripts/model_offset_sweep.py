@@ -22,7 +22,7 @@ def sweep(figures, fclk, work):
     rows = []
     for offset in OFFSETS_MV:
         for seed in SEEDS:
-            case = dict(figures, comparator_offset_v=offset / 1e3, seed=float(seed))
+            case = dict(figures, threshold_shift_v=offset / 1e3, seed=float(seed))
             ramp = model_run.linearity(case, fclk, work)
             rows.append({"comparator_offset_mv": offset,
                          "seed": seed,

@@ -30,7 +30,7 @@ TOP = "kunar_model_bench"
 
 STAGES = range(1, 7)
 STAGE_QUANTITIES = ("input_gain", "dac_gain", "cubic_per_v2", "offset_v", "noise_v", "swing_v")
-FIGURES = ("vref_v", "seed", "comparator_offset_v", "flash_offset_v",
+FIGURES = ("vref_v", "seed", "comparator_offset_sigma_v", "threshold_shift_v",
            "stage1_sampling_hd3_dbc", "stage1_sampling_hd3_amplitude_v") \
     + tuple(f"stage{stage}_{quantity}" for stage in STAGES for quantity in STAGE_QUANTITIES)
 

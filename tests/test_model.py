@@ -163,13 +163,13 @@ def test_stage2_feedback_one_unit_short(work, ideal):
 
 def test_comparator_offsets_within_redundancy(work, ideal):
     reference = model_run.sine(ideal, 5e6, work)["sndr_db"]
-    ideal["comparator_offset_v"] = 0.19
+    ideal["threshold_shift_v"] = 0.19
     assert model_run.sine(ideal, 5e6, work)["sndr_db"] > reference - 0.5
     assert model_run.linearity(ideal, 5e6, work)["ideal_error_lsb"] == 0
 
 
 def test_comparator_offsets_beyond_redundancy(work, ideal):
-    ideal["comparator_offset_v"] = 0.25
+    ideal["threshold_shift_v"] = 0.25
     assert model_run.linearity(ideal, 5e6, work)["ideal_error_lsb"] > 0
 
 
