@@ -116,8 +116,11 @@ transistor run of stages 1 to 3 on the 2.4 MHz sine (stage 1 extracted), the
 third harmonic held by the stage-1 array from the same run, and the noise of
 each stage estimated from ``.noise`` of its OTA in the amplify network plus
 the kT/C of its sampling capacitors. The noise is an estimate, because
-devices make no noise in a transient run. The model's comparator offsets are
-drawn within +/-30 mV with a fixed seed. The rows that are still missed are
+devices make no noise in a transient run. Every comparator offset of the
+model, sub-ADC and flash alike, is drawn with a fixed seed from a Gaussian of
+8.85 mV sigma, that of 30 mismatch samples of the extracted comparator at
+ff_hot (``records/comparator_offset.txt``, written by ``make
+comparator-offset-record`` on the tree of commit e5f5371). The rows that are still missed are
 listed in ``signoff/pending`` with their figures and are printed in bold in
 the README.
 
@@ -149,9 +152,10 @@ The spectrum of the model at tt, 4096 samples of a -0.5 dBFS sine at
 
 .. image:: datasheet_spectrum.png
 
-SNDR and worst code error of the model against the bound of the sub-ADC
-comparator offsets, ten seeds a point, are shown below (``make
-model-offset-sweep``, ``doc/records.rst``).
+SNDR and worst code error of the model against the bound of a uniform shift
+of the sub-ADC thresholds, ten seeds a point, are shown below (``make
+model-offset-sweep``, ``doc/records.rst``; drawn before the model took
+Gaussian comparator offsets).
 
 .. image:: model_offset_sweep.png
 

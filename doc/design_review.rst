@@ -485,4 +485,16 @@ in ``signoff/pending`` with its figure where a row misses.
   sample. Its cause is not yet found.
 - Finding 31 (the stage-2 planted fault must patch the layout once stage 2
   is drawn) and finding 33 (the CI time of an extracted signal path) belong
-  to the drawing of stages 2 to 6 and the comparator, which is not done.
+  to the drawing of stages 2 to 6, which is not done. The comparator is
+  drawn and judged in its own configuration (``records.rst``, section 8),
+  but ``signoff/kunar.toml`` does not yet simulate its extraction. Drawn, it
+  decides at 1 mV in 2.87 ns at ss_cold against the 3 ns limit, three times
+  slower than the schematic, so the flash race rows will need a rerun with
+  it.
+- The schematic comparator driven at threshold 0 through 50 ohm, with both
+  threshold gates on one node behind 10 ohm and no input isolation, repeated
+  a first decision taken at +/-100 mV for inputs within about 16 mV of
+  threshold (a copy of ``comparator_offset.sp`` so driven, ``signoff sim
+  --schematic`` at tt, commit e5f5371). The extracted cell in the same copy
+  and both netlists behind the flash's isolation showed no such memory. Its
+  cause is not yet found.

@@ -130,7 +130,9 @@ CPU-seconds, most of it the Verilator build.
 
 ``make model-offset-sweep`` runs ``scripts/model_offset_sweep.py`` on the
 model with the tt block figures of section 3, on the tree of commit fdfdbb1.
-The bound of the comparator offsets (``comparator_offset_v``) is stepped from
+The bound of the comparator offsets (``comparator_offset_v``, since renamed
+``threshold_shift_v`` and drawn on top of the Gaussian offsets of section 8)
+is stepped from
 0 to 250 mV in 10 mV steps, and at each bound ten seeds (1 to 10) draw the
 two offsets of every stage uniformly within +/-bound and the noise of every
 sample. The flash offsets stay at the figures file's 30 mV. Each case runs the
@@ -378,3 +380,57 @@ of commit c2ca504, its inputs driven directly, read code 101 for the input of
 code 100, whose stage-6 residue of -483 mV the flash took for one above
 -0.4 V (253 s of CPU). That is 1 LSB, which the redundancy row (at most
 1 LSB) still passes, so the flash_race row is the one that holds the flash.
+
+8. Drawn comparator
+===================
+
+``kunar_comparator`` is drawn by ``layout/kunar_comparator.py`` as a mirror
+image about its vertical axis, 19.90 um by 51.50 um (1,025 um2). Its input
+devices form one row of two 1.5 um fingers each, A C B D C A D B with a dummy
+at each end, and every wiring track, drop and trunk of a net is matched by
+that of its twin (``failures/comparator-layout-wiring-balance.rst``). Its
+own configuration, ``signoff/kunar_comparator.toml``, judges DRC, LVS and
+the capacitance extraction, the decision time at 1 mV and the offset sigma.
+The figures below are those of ``signoff sim`` on that configuration, on the
+extracted cell, on the tree of commit e5f5371; the decision time of the
+schematic is that of section 7.
+
+The following table gives the comparator's figures at each corner.
+
+=======================================  ==========  ==========  ==========  ===============
+Figure                                   tt          ss_cold     ff_hot      limit
+=======================================  ==========  ==========  ==========  ===============
+decision at 1 mV, extracted              1.84 ns     2.87 ns     1.39 ns     at most 3 ns
+decision at 1 mV, schematic              0.59 ns     0.86 ns     0.45 ns
+supply current, extracted                1.27 uA     1.16 uA     1.40 uA
+offset sigma, 30 samples, extracted      8.69 mV     8.60 mV     8.85 mV     at most 15 mV
+offset mean, 30 samples, extracted       -3.12 mV    -3.03 mV    -3.18 mV
+offset without mismatch, extracted       0.04 mV     0.04 mV     0.04 mV
+CPU time, comparator bench               12.9 s      11.7 s      10.8 s
+CPU time, 30 offset samples              535 s       576 s       562 s
+=======================================  ==========  ==========  ==========  ===============
+
+The offset bench (``benches/comparator_offset.sp``) drives the comparator as
+the flash's threshold-0 comparator: residue through 500 ohm, both threshold
+gates from tap T09 of the real ladder, every gate behind its own 40 kohm and
+31 fF. For each sample it bisects the input between -80 mV and +80 mV to
+0.08 mV, once after a first decision at -100 mV and once after one at
++100 mV, and prints the mean of the two thresholds and their difference,
+which was within one step (0.08 mV) in every sample. The row takes the
+sigma at ff_hot alone, where it is largest. The 15 mV limit is the
+comparator's share of the redundancy, 45 mV as 3 sigma of the 200 mV that a
+sub-ADC threshold may be off.
+
+The drawn comparator decides about three times slower than the schematic,
+mostly in the regeneration of OA and OB, which carry 16.7 fF of wiring each
+with their VSS shields. The decision at ss_cold keeps 0.13 ns of margin.
+The sub-ADC and flash rows of ``signoff/kunar.toml`` still simulate the
+schematic comparator, because that configuration does not yet give the cell
+its layout key.
+
+``make comparator-offset-record`` reran the ff_hot samples and wrote
+``records/comparator_offset.txt`` (sigma 8.85 mV), which the model bench
+reads. With it the model bench (``signoff sim signoff/kunar.toml model
+--corner tt``, 259 CPU-seconds for both clocks) read an SNDR of 49.22 dB
+at 5 MS/s and 49.25 dB at 10 MS/s, as with the uniform +/-30 mV offsets
+before (49.22 dB, README).

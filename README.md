@@ -44,6 +44,15 @@ to a transistor run of stages 1 to 3 at the same corner, stage 1 extracted.
 `doc/crossings.rst` the runs outside CI, and `signoff/pending` what is not
 met.
 
+The comparator has since been drawn as well (`layout/kunar_comparator.py`,
+1,025 um2, `doc/kunar_comparator_layout.png`). Its own configuration,
+`signoff/kunar_comparator.toml`, judges DRC, LVS, extraction, the decision
+time at 1 mV and the offset sigma on the extracted cell; it has not yet had
+a whole `signoff run`. The two comparator rows below come from `signoff sim`
+on that configuration on the tree of commit e5f5371 (`doc/records.rst`,
+section 8). `signoff/kunar.toml` does not yet give the comparator its layout
+key, so every other row still simulates the schematic comparator.
+
 Verdicts: `signoff/kunar_mdac1.toml` SIGNOFF PASS (DRC by KLayout and Magic
 with no errors, LVS matched, extraction, the gain row on the extracted
 netlist, and the planted open unit caught by LVS); `signoff/kunar.toml`
@@ -92,7 +101,8 @@ The following table gives the worst figure of every row over its corners.
 | Early phase ahead of its late phase | at least 0.3 ns | 0.66 ns | ff_hot | schematic, stage 1 extracted as load |
 | Comparator clock against its early phase | at most 1 ns | 0.19 ns | ss_cold | schematic, stage 1 extracted as load |
 | Amplify window | at least 92 ns | 97.4 ns | ss_cold | schematic, stage 1 extracted as load |
-| Comparator decision at 1 mV overdrive | at most 3 ns | 0.86 ns | ss_cold | schematic |
+| Comparator decision at 1 mV overdrive | at most 3 ns | 2.87 ns (0.86 ns on the schematic) | ss_cold | comparator extracted |
+| Comparator offset at threshold 0, sigma of 30 mismatch samples | at most 15 mV | 8.85 mV | ff_hot | comparator extracted |
 | Logic around the model, failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | 5 and 10 MHz | RTL |
 | Routed logic: violations, setup / hold slack, 5 % derate | 0, at least 0 ns | 0, 27.56 / 0.117 ns | slow / fast Liberty | routed logic |
 | Routed logic power at 5 MHz | at most 0.03 mW | 0.027 mW | typical Liberty | routed logic |
@@ -149,7 +159,11 @@ Started and ended are minutes after `.ci/run` began. The run times add to
 more than the CPU time, because a run's wall time under load includes the
 time it waits for a core. The tables (gm/ID and comparator delay) and the
 tests run beside the two sign-off runs, and so do the DRC, LVS and extraction
-of the drawn stage 1. The planted faults run after the rows. Longer sweeps
+of the drawn stage 1. The planted faults run after the rows. The comparator
+bench has since moved to `signoff/kunar_comparator.toml`, where it runs on
+the extracted cell in 10.8 to 12.9 CPU-seconds a corner, beside the offset
+bench's 30 samples at ff_hot (562 CPU-seconds, 19 CPU-seconds a sample);
+neither has been timed in a CI run yet. Longer sweeps
 are make targets outside CI: `make crossings` took 54.1 CPU-minutes on the
 tree of commit e7e9b24, `make redundancy-record` 13.3 CPU-minutes on the same
 tree, and `make offset-300` 33 minutes on five cores in an earlier build.
@@ -165,12 +179,12 @@ SystemVerilog, and a short gdstk script for the drawn stage 1.
 | `rtl/` | `kunar_digital` (capture, alignment, correction, VALID) and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model (stages, flash, analog part, top with `kunar_digital`, stimulus bench), built by Verilator |
 | `flow/` | the OpenROAD flow of `kunar_digital` on sky130hd (`config.mk`, `constraint.sdc`) and its script `run.py` |
-| `layout/` | the drawing of `kunar_ota1` and `kunar_mdac1` (`kunar_mdac1.py`, with `kunar_ota1.py` and the device primitives in `devices.py`) and its plot script |
+| `layout/` | the drawings of `kunar_ota1` and `kunar_mdac1` (`kunar_mdac1.py`, with `kunar_ota1.py` and the device primitives in `devices.py`) and of `kunar_comparator`, and the plot script |
 | `benches/` | ngspice decks, one for each bench of `signoff/kunar.toml` and `signoff/kunar_mdac1.toml`, their shared fixtures, and the generated input schedules and shifted-threshold top level (each says so and names its generator) |
 | `scripts/` | gm/ID and comparator tables, the input schedules, the measurements that the benches' post scripts print, the model's runner and its block-figure bench (`model_run.py`, `model_bench.py`, `agreement.py`), the logic bench's runner, the gate-level netlist of the logic for the power-down bench, and the datasheet's generator |
 | `tests/` | pytest tests of the measurements and the layout, the benches of the logic (Icarus, the reset test, and Verilator around the model), test cases and planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `records/` | the crossing corners (`crossings.toml`, run by `make crossings`, never by CI) and the figures that those runs wrote |
+| `records/` | the crossing corners (`crossings.toml`, run by `make crossings`, never by CI), the figures that those runs wrote, and the comparator offset that the model draws (`comparator_offset.txt`, written by `make comparator-offset-record`) |
 | `doc/` | the datasheet (`datasheet.rst`) with its curves, design review findings, records of the runs outside CI, the crossing record, design-failure notes and the layout plot |
 
 ## 3. Building and testing
@@ -187,8 +201,9 @@ OPEN means that everything that failed is on the pending list.
 |---|---|
 | `make` | runs the whole converter at typical and prints its 16 staircase codes |
 | `make test` | runs the pytest tests, the Icarus bench of the logic, and the logic bench around the model with the reset test |
-| `make layout` | draws `kunar_ota1` and `kunar_mdac1` into `build/gds/` |
-| `make plot` | redraws `doc/kunar_mdac1_layout.png` from the layout |
+| `make layout` | draws `kunar_ota1`, `kunar_mdac1` and `kunar_comparator` into `build/gds/` |
+| `make plot` | redraws `doc/kunar_mdac1_layout.png` and `doc/kunar_comparator_layout.png` from the layout |
+| `make comparator-offset-record` | 30 mismatch samples of `comparator_offset` at ff_hot on the extracted comparator, and `records/comparator_offset.txt` from them (about 9.4 CPU-minutes) |
 | `make tables` | builds the gm/ID tables and the comparator delay table |
 | `make comparator-offset-table` | adds the comparator offset table (about 9 minutes, 1.4 GB of raw files) |
 | `make check` | builds from source, runs the tests, then `signoff run` on every configuration |
