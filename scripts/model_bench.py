@@ -380,6 +380,8 @@ def environment():
 def main():
     try:
         work, header, netlist, vdd, temp, fclk = environment()
+        # the record is read ahead of the block runs, so that a missing one fails at once
+        offset_sigma_v(OFFSET_RECORD)
         run_decks(block_decks(work, Path.cwd(), header, netlist, vdd, fclk))
         figures, report = block_figures(work, vdd, temp, fclk)
         (work / "figures.txt").write_text("".join(f"{name} = {value!r}\n" for name, value in figures.items()))
