@@ -106,9 +106,10 @@ datasheet:
 	$(PYTHON) scripts/datasheet.py build/signoff/kunar/spec --run "$(RUN)"
 
 # The model draws every comparator offset from a Gaussian of the sigma that
-# 30 samples of the extracted comparator give here. The record is written
-# even when the row misses, and only a sample without its figure fails it.
-OFFSET_CORNER := tt
+# 30 samples of the extracted comparator give here, at ff_hot where the
+# sigma is largest. The record is written even when the row misses, and only
+# a sample without its figure fails it.
+OFFSET_CORNER := ff_hot
 OFFSET_RUN    := build/records/comparator_offset
 
 comparator-offset-record: layout
