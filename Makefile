@@ -10,7 +10,7 @@ RTL      := rtl/kunar_digital.sv
 COSIM    := build/rtl/kunar_digital_cosim.vvp
 CELLS    := build/logic/kunar_digital_cells.spice
 
-.PHONY: all rtl inputs layout plot datasheet tables comparator-offset-table comparator-offset-record redundancy-record wake-10msps-record model-figures model-linearity model-offset-sweep test test-python test-logic check signoff $(SIGNOFF_RUNS) crossings offset-300 clean
+.PHONY: all rtl inputs layout plot datasheet tables comparator-offset-table comparator-offset-record redundancy-record wake-10msps-record wake-cmfb-record staircase-10msps-record model-figures model-linearity model-offset-sweep test test-python test-logic check signoff $(SIGNOFF_RUNS) crossings offset-300 clean
 
 # ----------------------------------------------------------------------------
 # Whole converter at typical
@@ -71,6 +71,31 @@ wake-10msps-record: rtl inputs layout
 	    --at cmfb_level=0,1 -j 2 --out build/records/wake_cmfb_10msps_$$corner \
 	    > build/records/wake_cmfb_10msps_$$corner.log 2>&1 || status=1; \
 	  cat build/records/wake_cmfb_10msps_$$corner.log build/records/wake_cmfb_10msps_$$corner.time; \
+	done; exit $$status
+
+# The wake-up rows at 5 MS/s run at ss_cold in CI; this takes the other two
+# corners, both CMFB levels.
+WAKE_CMFB_CORNERS := tt ff_hot
+
+wake-cmfb-record: rtl inputs layout
+	mkdir -p build/records
+	status=0; for corner in $(WAKE_CMFB_CORNERS); do \
+	  /usr/bin/time -f "cpu_seconds = %U %S" -o build/records/wake_cmfb_$$corner.time \
+	    $(SIGNOFF) sim signoff/kunar.toml wake_cmfb --corner $$corner --at cmfb_level=0,1 -j 2 \
+	    --out build/records/wake_cmfb_$$corner > build/records/wake_cmfb_$$corner.log 2>&1 || status=1; \
+	  cat build/records/wake_cmfb_$$corner.log build/records/wake_cmfb_$$corner.time; \
+	done; exit $$status
+
+# The 10 MS/s staircase runs at ss_cold in CI; this takes tt and ff_hot.
+STAIRCASE_10MSPS_CORNERS := tt ff_hot
+
+staircase-10msps-record: rtl inputs layout
+	mkdir -p build/records
+	status=0; for corner in $(STAIRCASE_10MSPS_CORNERS); do \
+	  /usr/bin/time -f "cpu_seconds = %U %S" -o build/records/adc_dc_10msps_$$corner.time \
+	    $(SIGNOFF) sim signoff/kunar.toml adc_dc --corner $$corner --at fclk=10e6 --at rate=1 \
+	    --out build/records/adc_dc_10msps_$$corner > build/records/adc_dc_10msps_$$corner.log 2>&1 || status=1; \
+	  cat build/records/adc_dc_10msps_$$corner.log build/records/adc_dc_10msps_$$corner.time; \
 	done; exit $$status
 
 # The model records take the block figures that the model bench fits at tt;
