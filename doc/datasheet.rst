@@ -98,10 +98,11 @@ ss_cold (ss devices, 1.7 V, -40 C, resistors and capacitors high) and ff_hot
 (ff devices, 1.9 V, 85 C, resistors and capacitors low). Min and max are taken
 over those corners and, where a row sweeps temperature, over its
 temperatures. Typ is tt at 27 C, and "--" marks a row that is not run at
-tt. The Source column names the netlist of each row's runs. Stage 1
-(``kunar_mdac1`` with its OTA1) is the only drawn block, and a row that holds
-it ran its layout extracted with its capacitances. Every block not named as
-extracted is its schematic. "Model" marks the real-number model fed with
+tt. The Source column names the netlist of each row's runs. The signal path
+(the three MDACs with their OTAs, and the comparator) is drawn (section 7),
+and a row that holds a stage or a comparator ran its layout extracted with
+its capacitances. The bias, the ladder and the clock generator are
+schematics, and so is every block not named as extracted. "Model" marks the real-number model fed with
 block figures from transistor runs of the same corner, and "routed logic"
 the OpenROAD flow of ``kunar_digital``.
 
@@ -112,7 +113,7 @@ line.
 
 The SNDR figures come from the model (``model/``), built by Verilator, with
 the stage gains, DAC gains, cubic terms and offsets fitted to residues of a
-transistor run of stages 1 to 3 on the 2.4 MHz sine (stage 1 extracted), the
+transistor run of stages 1 to 3 on the 2.4 MHz sine (extracted), the
 third harmonic held by the stage-1 array from the same run, and the noise of
 each stage estimated from ``.noise`` of its OTA in the amplify network plus
 the kT/C of its sampling capacitors. The noise is an estimate, because
@@ -159,6 +160,41 @@ Gaussian comparator offsets).
 
 .. image:: model_offset_sweep.png
 
-The drawn stage-1 MDAC (38,245 um2, OTA1 4,778 um2) is shown below.
+7. Layout
+=========
+
+The signal path is drawn by short gdstk scripts in ``layout/``: the three
+MDACs with their OTAs, and the comparator that the six sub-ADCs and the
+flash share. Each MDAC holds its capacitor array in a ring of dummy units,
+Cf and the two Cs halves of each side on one centroid and the two sides
+mirrored, with the switch rows below the array, the OTA below them and the
+CMFB rows at the bottom. Each OTA has its input pair interleaved with
+dummies in its own well, and the comparator is a mirror image about its
+vertical axis with its two input pairs interleaved in one row. Stages 4 to
+6 are further instances of ``kunar_mdac3``. The bias, ladder, clock
+generator and the converter's top level are not drawn; their wiring is
+estimated in the schematics.
+
+The following table gives the size of each drawn cell (``make plot``).
+
+.. include:: layout_area.rst
+
+Every drawn cell has no DRC error and matches its schematic in LVS in the
+sign-off run named in section 4, and every row that holds a stage or a
+comparator ran on the extracted netlists with their capacitances.
+
+The stage-1 MDAC is shown below.
 
 .. image:: kunar_mdac1_layout.png
+
+The stage-2 MDAC is shown below.
+
+.. image:: kunar_mdac2_layout.png
+
+The stage-3 MDAC, which also serves stages 4 to 6, is shown below.
+
+.. image:: kunar_mdac3_layout.png
+
+The comparator is shown below.
+
+.. image:: kunar_comparator_layout.png

@@ -133,10 +133,17 @@ def netlist_cells(spec, bench):
     return sorted(extracted), sorted(schematic)
 
 
+SIGNAL_PATH = {"kunar_comparator", "kunar_ota1", "kunar_mdac1", "kunar_ota2", "kunar_mdac2",
+               "kunar_ota3", "kunar_mdac3"}
+
+
 def netlist_text(extracted):
     if not extracted:
         return "schematic"
-    return "schematic, " + " and ".join(extracted) + " extracted"
+    names = sorted(extracted)
+    if SIGNAL_PATH <= set(names):
+        names = ["signal path"] + [name for name in names if name not in SIGNAL_PATH]
+    return "schematic, " + " and ".join(names) + " extracted"
 
 
 def source_text(name, spec, benches):

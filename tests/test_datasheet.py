@@ -111,3 +111,9 @@ def test_a_cell_both_extracted_and_schematic_fails(tmp_path, texts):
 def test_missing_or_garbled_cells_fail(tmp_path, texts):
     with pytest.raises(MeasureError):
         datasheet.netlist_cells(runs(tmp_path, "b", *texts), "b")
+
+
+def test_whole_signal_path_is_named_as_one():
+    cells = sorted(datasheet.SIGNAL_PATH) + ["kunar_bias"]
+    assert datasheet.netlist_text(cells) == "schematic, signal path and kunar_bias extracted"
+    assert datasheet.netlist_text(cells[1:]) == "schematic, " + " and ".join(sorted(cells[1:])) + " extracted"
