@@ -93,13 +93,8 @@ ROWS = [
     (None, "VSS", [device(N, 0.15, 1.0, ["VSS", "tail", "VSS", "tail", "VSS"], ["CK"] * 4)]),
     # input pairs, the row its own mirror image with A and B, C and D swapped
     (None, "VSS", [input_row("ACBDCADB")]),
-    # latch NMOS, with the first buffer inverter on OA and OB
-    (None, "VSS", symmetric(device(N, 0.25, 0.42, ["sa", "VSS"], ["oa"]),
-                            device(N, 0.15, 1.0, ["da", "oa"], ["ob"]))),
-    # latch PMOS, reset switches and the first buffer inverter
-    ("VDD", "VDD", symmetric(device(P, 0.25, 0.84, ["sa", "VDD"], ["oa"]),
-                             device(P, 0.18, 0.6, ["da", "VDD", "oa"], ["CK", "CK"]),
-                             device(P, 0.18, 1.0, ["VDD", "oa"], ["ob"]))),
+    # latch, reset switches and the first buffer inverter, drawn by place_core
+    "core",
     # second buffer inverter and SR latch PMOS
     ("VDD", "VDD", symmetric(device(P, 0.25, 0.84, ["sna", "VDD"], ["sa"]),
                              device(P, 0.25, 0.84, ["Q", "VDD"], ["sna"]),
@@ -112,16 +107,159 @@ ROWS = [
 
 
 # ----------------------------------------------------------------------------
+# Latch core
+# ----------------------------------------------------------------------------
+
+# The cross-coupled pairs, reset switches and first buffer inverters are
+# drawn as one block, NMOS below and PMOS above, so that OA and OB stay
+# within the block on li and met1 and need no track, trunk or shield.
+DRAIN_X   = 0.45    # OA drain columns of the latch, either side of the axis
+GATE_X    = 0.9     # cross-coupled gate contacts, outside the drain columns
+NMOS_TOP  = 1.0
+CROSS_LOW = 1.8     # OB to the left gates, on li
+CROSS_TOP = 2.21    # OA to the right gates, on li
+OA_Y      = 2.005   # OA on met1 to the reset switch and the buffer
+PMOS_Y    = 3.05
+LINK_Y    = 1.335   # DA from the reset switch to the latch source, on met2
+CORE_TOP  = 4.2
+CORE_HALF = 5.66
+
+
+def core_half(cell, terminals):
+    """Left half of the latch core; returns its terminals."""
+    # latch NMOS and first inverter NMOS
+    na = dev.mosfet(cell, N, -DRAIN_X - 0.19 - 0.53, NMOS_TOP - 1.0, 1.0, 0.15, 1, "t")
+    ian = dev.mosfet(cell, N, -4.51, NMOS_TOP - 0.42, 0.42, 0.25, 1, "t")
+
+    # latch PMOS, reset switches and first inverter PMOS
+    pa = dev.mosfet(cell, P, -DRAIN_X - 0.19 - 0.56, PMOS_Y, 1.0, 0.18, 1, "b")
+    reset = dev.mosfet(cell, P, -3.1, PMOS_Y, 1.2, 0.18, 2, "tt", ["CK", "CK"])
+    iap = dev.mosfet(cell, P, -4.51, PMOS_Y, 0.84, 0.25, 1, "b")
+
+    # taps
+    dev.tap(cell, "p", -CORE_HALF, 0.0, -CORE_HALF + TAP_W, NMOS_TOP)
+    dev.tap(cell, "n", -CORE_HALF, PMOS_Y, -CORE_HALF + TAP_W, PMOS_Y + 0.84)
+    tap_x = dev.snap(-CORE_HALF + TAP_W / 2)
+
+    # OA drains joined on met1
+    drain = na.columns[1][0]
+    dev.rect(cell, dev.MET1, drain - 0.13, NMOS_TOP - 0.1, drain + 0.13, PMOS_Y + 0.1)
+
+    # OB gates joined on li, outside the drain column
+    n_gate, p_gate = na.gates[0], pa.gates[0]
+    dev.rect(cell, dev.LI, -GATE_X - 0.085, n_gate[1] - 0.115, -GATE_X + 0.085, p_gate[1] + 0.115)
+    for gate in (n_gate, p_gate):
+        dev.rect(cell, dev.LI, -GATE_X - 0.085, gate[1] - 0.115, gate[0], gate[1] + 0.115)
+
+    # OA to the reset switch and the buffer gate
+    buffer_x = -3.6
+    dev.wire(cell, "m1", drain, OA_Y, buffer_x, OA_Y, 0.26)
+    reset_oa = reset.columns[2][0]
+    dev.rect(cell, dev.MET1, reset_oa - 0.13, OA_Y - 0.13, reset_oa + 0.13, PMOS_Y + 0.1)
+    finger, strap_y = ian.fingers[0], iap.gates[0][1]
+    dev.rect(cell, dev.POLY, finger - 0.125, ian.gates[0][1], finger + 0.125, strap_y)
+    dev.rect(cell, dev.POLY, finger, strap_y - 0.165, buffer_x, strap_y + 0.165)
+    dev.poly_contact(cell, buffer_x, strap_y)
+    dev.via(cell, buffer_x, strap_y, "li", "m1")
+    dev.rect(cell, dev.LI, finger, strap_y - 0.115, buffer_x, strap_y + 0.115)
+    dev.rect(cell, dev.NPC, finger, strap_y - 0.185, buffer_x, strap_y + 0.185)
+    dev.wire(cell, "m1", buffer_x, OA_Y, buffer_x, strap_y, 0.26)
+
+    # implants merged across narrow gaps
+    dev.rect(cell, dev.NSDM, na.box[2], na.box[1] - dev.IMPLANT, 0.0, na.box[3] + dev.IMPLANT)
+    for left, right in ((pa, None), (reset, pa), (iap, reset)):
+        x1 = 0.0 if right is None else right.box[0]
+        top = min(left.box[3], PMOS_Y + 1.0 if right is None else right.box[3])
+        dev.rect(cell, dev.PSDM, left.box[2], PMOS_Y - dev.IMPLANT, x1, top + dev.IMPLANT)
+
+    # SA between the inverter devices
+    sa = ian.columns[0][0]
+    dev.rect(cell, dev.MET1, sa - 0.13, NMOS_TOP - 0.3, sa + 0.13, PMOS_Y + 0.3)
+
+    # DA from the reset switch down to the latch source
+    source = na.columns[0]
+    reset_da = reset.columns[0]
+    dev.via(cell, reset_da[0], reset_da[1], "m1", "m2")
+    dev.via(cell, source[0], source[1], "m1", "m2")
+    dev.wire(cell, "m2", reset_da[0], reset_da[1], reset_da[0], LINK_Y, DROP_W)
+    dev.wire(cell, "m2", reset_da[0], LINK_Y, source[0], LINK_Y, DROP_W)
+    dev.wire(cell, "m2", source[0], LINK_Y, source[0], source[1], DROP_W)
+
+    terminals += [
+        ("down", source[0], source[1], "da", "m1"),
+        ("down", ian.columns[1][0], ian.columns[1][1], "VSS", "m1"),
+        ("down", tap_x, 0.25, "VSS", "m1"),
+        ("up", pa.columns[0][0], pa.columns[0][1], "VDD", "m1"),
+        ("up", reset.columns[1][0], reset.columns[1][1], "VDD", "m1"),
+        ("up", iap.columns[1][0], iap.columns[1][1], "VDD", "m1"),
+        ("up", iap.columns[0][0], iap.columns[0][1], "sa", "m1"),
+        ("up", tap_x, PMOS_Y + 0.25, "VDD", "m1"),
+    ]
+
+    # CK taken past the reset switch's OA column, clear of the VDD risers
+    ck_x = -1.55
+    strap = reset.gates[0]
+    dev.rect(cell, dev.POLY, reset.fingers[-1], strap[1] - 0.165, ck_x, strap[1] + 0.165)
+    dev.poly_contact(cell, ck_x, strap[1])
+    dev.rect(cell, dev.LI, reset.fingers[-1], strap[1] - 0.115, ck_x, strap[1] + 0.115)
+    dev.rect(cell, dev.NPC, reset.fingers[-1], strap[1] - 0.185, ck_x, strap[1] + 0.185)
+    terminals.append(("up", ck_x, strap[1], "CK", "li"))
+
+
+def place_core(cell, y, terminals, half_width):
+    """The latch core at height y, its left half mirrored about x = 0."""
+    half = gdstk.Cell("core_half")
+    local = []
+    core_half(half, local)
+    for polygon in half.polygons:
+        for points in (polygon.points, [(-px, py) for px, py in polygon.points]):
+            moved = gdstk.Polygon([(px, py + y) for px, py in points],
+                                  layer=polygon.layer, datatype=polygon.datatype)
+            cell.add(moved)
+    for direction, x, ty, net, level in local:
+        terminals.append((direction, x, dev.snap(ty + y), net, level))
+        terminals.append((direction, -x, dev.snap(ty + y), MIRROR.get(net, net), level))
+
+    # The crossing of OA and OB is the one part that is not mirrored: OB
+    # reaches the left gates on the lower li track and OA the right gates on
+    # the upper one, both over the same length.
+    for net_x, gate_x, track in ((DRAIN_X, -GATE_X, CROSS_LOW), (-DRAIN_X, GATE_X, CROSS_TOP)):
+        dev.via(cell, net_x, y + track, "li", "m1")
+        dev.wire(cell, "li", net_x, y + track, gate_x, y + track, 0.23)
+
+    dev.well(cell, -half_width - dev.WELL_OVER, y + PMOS_Y - 0.4,
+             half_width + dev.WELL_OVER, y + CORE_TOP + 0.2)
+
+
+# ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
 
 def row_width(items):
+    if items == "core":
+        return 2 * CORE_HALF
     inner = sum(dev.mos_width(item["l"], len(item["gates"])) for item in items)
     return 2 * TAP_W + (len(items) + 1) * DEVICE_GAP + inner
 
 
+def well_below(row):
+    return False if row == "core" else bool(row[0])
+
+
+def well_above(row):
+    return True if row == "core" else bool(row[0])
+
+
+def row_height(row):
+    if row == "core":
+        return CORE_TOP
+    return max(item["wf"] for item in row[2]) + STRAP_TOP
+
+
 def place_row(cell, row, y, terminals, half_width):
     """Draws one row centred on x = 0 with a tap at each end."""
+    if row == "core":
+        return place_core(cell, y, terminals, half_width)
     well, tap_net, items = row
     height = max(item["wf"] for item in items)
     kind = "n" if well else "p"
@@ -267,7 +405,7 @@ def place_trunks(nets, track_y, segments, top, limit):
 
 def kunar_comparator(lib):
     cell = lib.new_cell("kunar_comparator")
-    half_width = max(row_width(items) for _, _, items in ROWS) / 2
+    half_width = max(row_width(row if row == "core" else row[2]) for row in ROWS) / 2
 
     # nets of each channel: channel k lies below row k, channel len(ROWS) above the last
     trial = []
@@ -296,11 +434,10 @@ def kunar_comparator(lib):
             break
         row = ROWS[index]
         y += 0.4
-        if index and bool(row[0]) != bool(ROWS[index - 1][0]):
+        if index and well_below(row) != well_above(ROWS[index - 1]):
             y += WELL_CLEAR
         row_y.append(dev.snap(y + 0.3))
-        height = max(item["wf"] for item in row[2])
-        y = row_y[-1] + height + STRAP_TOP + 0.3
+        y = row_y[-1] + row_height(row) + 0.3
     top = dev.snap(y + 0.3)
 
     # rows
