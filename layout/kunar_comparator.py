@@ -42,6 +42,11 @@ QUIET       = ("INP", "INN", "REFP", "REFN")
 NOISY       = ("CK", "oa", "ob", "Q", "QB", "sa", "sb", "sna", "snb")
 QUIET_CLEAR = 1.5
 
+# Once OA and OB have regenerated, a difference between the loads of the two
+# output paths moves no threshold, so those pairs go without shields, which
+# would only load them.
+UNSHIELDED = ("sa", "sb", "sna", "snb", "Q", "QB", "q_s", "qb_s")
+
 N, P = "nfet_01v8", "pfet_01v8"
 
 
@@ -93,16 +98,10 @@ ROWS = [
     (None, "VSS", [device(N, 0.15, 1.0, ["VSS", "tail", "VSS", "tail", "VSS"], ["CK"] * 4)]),
     # input pairs, the row its own mirror image with A and B, C and D swapped
     (None, "VSS", [input_row("ACBDCADB")]),
-    # latch, reset switches and the first buffer inverter, drawn by place_core
+    # latch, reset switches and the first buffer inverter, drawn by place_block
     "core",
-    # second buffer inverter and SR latch PMOS
-    ("VDD", "VDD", symmetric(device(P, 0.25, 0.84, ["sna", "VDD"], ["sa"]),
-                             device(P, 0.25, 0.84, ["Q", "VDD"], ["sna"]),
-                             device(P, 0.25, 0.84, ["VDD", "Q"], ["QB"]))),
-    # second buffer inverter and SR latch NMOS
-    (None, "VSS", symmetric(device(N, 0.25, 0.84, ["sna", "VSS"], ["sa"]),
-                            device(N, 0.25, 0.84, ["Q", "q_s"], ["sna"]),
-                            device(N, 0.25, 0.84, ["q_s", "VSS"], ["QB"]))),
+    # second buffer inverter and NAND SR latch, drawn by place_block
+    "output",
 ]
 
 
@@ -206,11 +205,130 @@ def core_half(cell, terminals):
     terminals.append(("up", ck_x, strap[1], "CK", "li"))
 
 
-def place_core(cell, y, terminals, half_width):
-    """The latch core at height y, its left half mirrored about x = 0."""
-    half = gdstk.Cell("core_half")
+def core_crossing(cell, y):
+    """OB to the left gates on the lower li track, OA to the right on the upper."""
+    for net_x, gate_x, track in ((DRAIN_X, -GATE_X, CROSS_LOW), (-DRAIN_X, GATE_X, CROSS_TOP)):
+        dev.via(cell, net_x, y + track, "li", "m1")
+        dev.wire(cell, "li", net_x, y + track, gate_x, y + track, 0.23)
+
+
+# ----------------------------------------------------------------------------
+# Output block
+# ----------------------------------------------------------------------------
+
+# The second buffer inverter and the NAND SR latch are drawn as one block like
+# the core, with each gate a poly line from its NMOS to its PMOS finger and
+# VSS and VDD on rails along the block.
+OUT_NMOS_Y = 0.5
+Q_JOG      = 1.8     # Q from the NMOS to the PMOS drain, on met1
+SNA_Y      = 2.15    # SNA to the latch gate, on li
+Q_CROSS    = 2.65    # Q to the right gates, on li
+QB_CROSS   = 3.15    # QB to the left gates, on li
+OUT_PMOS_Y = 3.95
+OUT_HALF   = 4.46
+OUT_TOP    = OUT_PMOS_Y + 1.47
+
+
+def output_half(cell, terminals):
+    """Left half of the output block; returns its terminals."""
+    vss_y, vdd_y = OUT_NMOS_Y - 0.3, OUT_PMOS_Y + 0.84 + 0.3
+
+    # NAND and inverter, NMOS below and PMOS above
+    nand_n = dev.mosfet(cell, N, -1.9, OUT_NMOS_Y, 1.68, 0.25, 2, "tt", ["sna", "QB"])
+    nand_p = dev.mosfet(cell, P, -1.9, OUT_PMOS_Y, 1.68, 0.25, 2, "bb", ["sna", "QB"])
+    inv_n = dev.mosfet(cell, N, -3.31, OUT_NMOS_Y, 0.84, 0.25, 1, "t")
+    inv_p = dev.mosfet(cell, P, -3.31, OUT_PMOS_Y, 0.84, 0.25, 1, "b")
+    for finger in inv_n.fingers + nand_n.fingers:
+        dev.rect(cell, dev.POLY, finger - 0.125, inv_n.gates[0][1], finger + 0.125, inv_p.gates[0][1])
+    for mos in (nand_n, nand_p):
+        strap = mos.gates[0][1]
+        dev.rect(cell, dev.NPC, mos.fingers[0] - 0.185, strap - 0.185, mos.fingers[1] + 0.185, strap + 0.185)
+
+    # implants merged across narrow gaps
+    for layer, y0, y1 in ((dev.NSDM, OUT_NMOS_Y, OUT_NMOS_Y + 0.84),
+                          (dev.PSDM, OUT_PMOS_Y, OUT_PMOS_Y + 0.84)):
+        dev.rect(cell, layer, inv_n.box[2], y0 - dev.IMPLANT, nand_n.box[0], y1 + dev.IMPLANT)
+        dev.rect(cell, layer, nand_n.box[2], y0 - dev.IMPLANT, 0.0, y1 + dev.IMPLANT)
+
+    # rails and taps
+    dev.tap(cell, "p", -OUT_HALF, OUT_NMOS_Y, -OUT_HALF + TAP_W, OUT_NMOS_Y + 0.84)
+    dev.tap(cell, "n", -OUT_HALF, OUT_PMOS_Y, -OUT_HALF + TAP_W, OUT_PMOS_Y + 0.84)
+    dev.wire(cell, "m1", -OUT_HALF + 0.13, vss_y, 0.0, vss_y, 0.26)
+    dev.wire(cell, "m1", -OUT_HALF + 0.13, vdd_y, 0.0, vdd_y, 0.26)
+    tap_x = dev.snap(-OUT_HALF + TAP_W / 2)
+    dev.rect(cell, dev.MET1, tap_x - 0.13, vss_y, tap_x + 0.13, OUT_NMOS_Y + 0.3)
+    dev.rect(cell, dev.MET1, tap_x - 0.13, OUT_PMOS_Y + 0.5, tap_x + 0.13, vdd_y)
+    for x, _ in (inv_n.columns[0], nand_n.columns[2]):
+        dev.rect(cell, dev.MET1, x - 0.13, vss_y, x + 0.13, OUT_NMOS_Y + 0.3)
+    for x, _ in (inv_p.columns[0], nand_p.columns[0], nand_p.columns[2]):
+        dev.rect(cell, dev.MET1, x - 0.13, OUT_PMOS_Y + 0.5, x + 0.13, vdd_y)
+
+    # SNA from the inverter to the latch gate
+    sna = inv_n.columns[1][0]
+    dev.rect(cell, dev.MET1, sna - 0.13, OUT_NMOS_Y + 0.7, sna + 0.13, OUT_PMOS_Y + 0.1)
+    dev.via(cell, sna, SNA_Y, "li", "m1")
+    gate = nand_n.fingers[0]
+    dev.wire(cell, "li", sna, SNA_Y, gate, SNA_Y, 0.23)
+    dev.poly_contact(cell, gate, SNA_Y)
+    dev.rect(cell, dev.POLY, gate - 0.165, nand_n.gates[0][1], gate + 0.165, SNA_Y)
+    dev.rect(cell, dev.NPC, gate - 0.185, nand_n.gates[0][1], gate + 0.185, SNA_Y)
+
+    # SA taken outside the inverter, clear of SNA
+    sa_x, strap = -3.2, inv_n.gates[0][1]
+    dev.rect(cell, dev.POLY, sa_x, strap - 0.165, inv_n.fingers[0], strap + 0.165)
+    dev.poly_contact(cell, sa_x, strap)
+    dev.rect(cell, dev.LI, sa_x, strap - 0.115, inv_n.fingers[0], strap + 0.115)
+    dev.rect(cell, dev.NPC, sa_x - 0.185, strap - 0.185, inv_n.fingers[0] + 0.185, strap + 0.185)
+
+    # Q from the NMOS drain over to the PMOS drain
+    low, high = nand_n.columns[0][0], nand_p.columns[1][0]
+    dev.rect(cell, dev.MET1, low - 0.13, OUT_NMOS_Y + 0.7, low + 0.13, Q_JOG + 0.13)
+    dev.wire(cell, "m1", low, Q_JOG, high, Q_JOG, 0.26)
+    dev.rect(cell, dev.MET1, high - 0.13, Q_JOG - 0.13, high + 0.13, OUT_PMOS_Y + 0.1)
+
+    terminals += [
+        ("down", sa_x, strap, "sa", "li"),
+        ("down", tap_x, vss_y, "VSS", "m1"),
+        ("up", tap_x, vdd_y, "VDD", "m1"),
+        ("up", high, nand_p.columns[1][1], "Q", "m1"),
+    ]
+
+
+def output_crossing(cell, y):
+    """Q to the right gates on the lower li track, QB to the left on the upper."""
+    drain, gate = 1.08, 0.765
+    strap = OUT_PMOS_Y - 0.335
+    for net_x, gate_x, track in ((-drain, gate, Q_CROSS), (drain, -gate, QB_CROSS)):
+        dev.via(cell, net_x, y + track, "li", "m1")
+        dev.wire(cell, "li", net_x, y + track, gate_x, y + track, 0.23)
+        dev.poly_contact(cell, gate_x, y + track)
+    dev.rect(cell, dev.NPC, -gate - 0.185, y + QB_CROSS, -gate + 0.185, y + strap)
+    dev.rect(cell, dev.POLY, -gate - 0.165, y + QB_CROSS, -gate + 0.165, y + strap)
+
+
+# ----------------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------------
+
+BLOCKS = {
+    "core":   {"half": CORE_HALF, "top": CORE_TOP, "wells": (False, True),
+               "draw": core_half, "crossing": core_crossing, "well_y": PMOS_Y - 0.4},
+    "output": {"half": OUT_HALF, "top": OUT_TOP, "wells": (False, True),
+               "draw": output_half, "crossing": output_crossing, "well_y": OUT_PMOS_Y - 0.4},
+}
+
+
+def place_block(cell, name, y, terminals, half_width):
+    """A block at height y, its left half mirrored about x = 0.
+
+    The crossing of a cross-coupled pair is the one part that is not
+    mirrored: each net of the pair crosses on its own li track, over the
+    same length as its twin.
+    """
+    block = BLOCKS[name]
+    half = gdstk.Cell(name + "_half")
     local = []
-    core_half(half, local)
+    block["draw"](half, local)
     for polygon in half.polygons:
         for points in (polygon.points, [(-px, py) for px, py in polygon.points]):
             moved = gdstk.Polygon([(px, py + y) for px, py in points],
@@ -219,16 +337,9 @@ def place_core(cell, y, terminals, half_width):
     for direction, x, ty, net, level in local:
         terminals.append((direction, x, dev.snap(ty + y), net, level))
         terminals.append((direction, -x, dev.snap(ty + y), MIRROR.get(net, net), level))
-
-    # The crossing of OA and OB is the one part that is not mirrored: OB
-    # reaches the left gates on the lower li track and OA the right gates on
-    # the upper one, both over the same length.
-    for net_x, gate_x, track in ((DRAIN_X, -GATE_X, CROSS_LOW), (-DRAIN_X, GATE_X, CROSS_TOP)):
-        dev.via(cell, net_x, y + track, "li", "m1")
-        dev.wire(cell, "li", net_x, y + track, gate_x, y + track, 0.23)
-
-    dev.well(cell, -half_width - dev.WELL_OVER, y + PMOS_Y - 0.4,
-             half_width + dev.WELL_OVER, y + CORE_TOP + 0.2)
+    block["crossing"](cell, y)
+    dev.well(cell, -half_width - dev.WELL_OVER, y + block["well_y"],
+             half_width + dev.WELL_OVER, y + block["top"] + 0.2)
 
 
 # ----------------------------------------------------------------------------
@@ -236,30 +347,30 @@ def place_core(cell, y, terminals, half_width):
 # ----------------------------------------------------------------------------
 
 def row_width(items):
-    if items == "core":
-        return 2 * CORE_HALF
+    if isinstance(items, str):
+        return 2 * BLOCKS[items]["half"]
     inner = sum(dev.mos_width(item["l"], len(item["gates"])) for item in items)
     return 2 * TAP_W + (len(items) + 1) * DEVICE_GAP + inner
 
 
 def well_below(row):
-    return False if row == "core" else bool(row[0])
+    return BLOCKS[row]["wells"][0] if isinstance(row, str) else bool(row[0])
 
 
 def well_above(row):
-    return True if row == "core" else bool(row[0])
+    return BLOCKS[row]["wells"][1] if isinstance(row, str) else bool(row[0])
 
 
 def row_height(row):
-    if row == "core":
-        return CORE_TOP
+    if isinstance(row, str):
+        return BLOCKS[row]["top"]
     return max(item["wf"] for item in row[2]) + STRAP_TOP
 
 
 def place_row(cell, row, y, terminals, half_width):
     """Draws one row centred on x = 0 with a tap at each end."""
-    if row == "core":
-        return place_core(cell, y, terminals, half_width)
+    if isinstance(row, str):
+        return place_block(cell, row, y, terminals, half_width)
     well, tap_net, items = row
     height = max(item["wf"] for item in items)
     kind = "n" if well else "p"
@@ -297,7 +408,7 @@ def slots(zone, shields):
     its track with its mirror image, so that the two see the same
     neighbours. A pair that crosses the axis takes two tracks, each between
     two VSS shields (named VSS/1, VSS/2 ...), and both are drawn to the
-    same extent.
+    same extent. Pairs after the latch take their two tracks side by side.
     """
     result, crossing, done = [], [], set()
     for net, xs in zone.items():
@@ -313,11 +424,15 @@ def slots(zone, shields):
             result.append([left, right])
         else:
             crossing.append((left, right))
+    shielded = [pair for pair in crossing if pair[0] not in UNSHIELDED]
     for pair in crossing:
+        if pair[0] in UNSHIELDED:
+            result += [[net] for net in pair]
+    for pair in shielded:
         for net in pair:
             shields.append(f"VSS/{len(shields) + 1}")
             result += [[shields[-1]], [net]]
-    if crossing:
+    if shielded:
         shields.append(f"VSS/{len(shields) + 1}")
         result.append([shields[-1]])
     return result
@@ -405,7 +520,7 @@ def place_trunks(nets, track_y, segments, top, limit):
 
 def kunar_comparator(lib):
     cell = lib.new_cell("kunar_comparator")
-    half_width = max(row_width(row if row == "core" else row[2]) for row in ROWS) / 2
+    half_width = max(row_width(row if isinstance(row, str) else row[2]) for row in ROWS) / 2
 
     # nets of each channel: channel k lies below row k, channel len(ROWS) above the last
     trial = []
