@@ -534,6 +534,13 @@ def kunar_comparator(lib):
             zone = channels[index]["upper"] if direction == "down" else channels[index + 1]["lower"]
             zone.setdefault(net, []).append(x)
 
+    # A net that both rises and drops into one channel takes one track there.
+    merged = set()
+    for index, channel in enumerate(channels):
+        for net in [net for net in channel["upper"] if net in channel["lower"]]:
+            channel["lower"][net] += channel["upper"].pop(net)
+            merged.add((index, net))
+
     # vertical floorplan
     track_y, row_y, shields = {}, [], []
     y = 0.5
@@ -574,7 +581,7 @@ def kunar_comparator(lib):
     segments, spans = [], {}
     for index, direction, x, y, net, level in terminals:
         channel = index if direction == "down" else index + 1
-        zone = "upper" if direction == "down" else "lower"
+        zone = "upper" if direction == "down" and (channel, net) not in merged else "lower"
         key = (channel, zone, net)
         ty = track_y[key]
         dev.via(cell, x, y, level, "m2")
