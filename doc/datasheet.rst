@@ -118,9 +118,9 @@ each stage estimated from ``.noise`` of its OTA in the amplify network plus
 the kT/C of its sampling capacitors. The noise is an estimate, because
 devices make no noise in a transient run. Every comparator offset of the
 model, sub-ADC and flash alike, is drawn with a fixed seed from a Gaussian of
-8.85 mV sigma, that of 30 mismatch samples of the extracted comparator at
+11.77 mV sigma, that of 30 mismatch samples of the extracted comparator at
 ff_hot (``records/comparator_offset.txt``, written by ``make
-comparator-offset-record`` on the tree of commit e5f5371). The rows that are still missed are
+comparator-offset-record`` on the tree of commit 02d30e6). The rows that are still missed are
 listed in ``signoff/pending`` with their figures and are printed in bold in
 the README.
 

@@ -486,9 +486,9 @@ in ``signoff/pending`` with its figure where a row misses.
 - Finding 31 (the stage-2 planted fault must patch the layout once stage 2
   is drawn) and finding 33 (the CI time of an extracted signal path) belong
   to the drawing of stages 2 to 6, which is not done. The comparator is
-  drawn and judged in its own configuration (``records.rst``, section 8),
+  drawn and judged in its own configuration (``records.rst``, section 9),
   but ``signoff/kunar.toml`` does not yet simulate its extraction. Drawn, it
-  decides at 1 mV in 2.87 ns at ss_cold against the 3 ns limit, three times
+  decides at 1 mV in 1.46 ns at ss_cold against the 3 ns limit, 1.7 times
   slower than the schematic, so the flash race rows will need a rerun with
   it.
 - The schematic comparator driven at threshold 0 through 50 ohm, with both

@@ -431,30 +431,49 @@ analog that lists the two cells (9 s of CPU).
 ===================
 
 ``kunar_comparator`` is drawn by ``layout/kunar_comparator.py`` as a mirror
-image about its vertical axis, 19.90 um by 51.50 um (1,025 um2). Its input
+image about its vertical axis, 17.80 um by 34.76 um (619 um2). Its input
 devices form one row of two 1.5 um fingers each, A C B D C A D B with a dummy
-at each end, and every wiring track, drop and trunk of a net is matched by
-that of its twin (``failures/comparator-layout-wiring-balance.rst``). Its
-own configuration, ``signoff/kunar_comparator.toml``, judges DRC, LVS and
-the capacitance extraction, the decision time at 1 mV and the offset sigma.
-The figures below are those of ``signoff sim`` on that configuration, on the
-extracted cell, on the tree of commit e5f5371; the decision time of the
-schematic is that of section 7.
+at each end, below the tail switch's row. Above them the latch, its reset
+switches and the first buffer inverters form one block, NMOS below and PMOS
+above, and the second buffer inverters and the NAND SR latch a second block
+of the same kind. OA and OB stay within the first block on li and met1, and
+each cross-coupled pair crosses the axis on two li tracks of equal length.
+These crossings are the only parts of the cell that are not mirrored
+(``failures/comparator-layout-slow-regeneration.rst``). The rows and blocks
+are joined by met1 tracks and met3 trunks. Every track of a net is matched
+by that of its twin, and pairs that cross the axis ahead of the latch's
+outputs run between VSS shields
+(``failures/comparator-layout-wiring-balance.rst``).
+
+Its own configuration, ``signoff/kunar_comparator.toml``, judges DRC, LVS
+and the capacitance extraction, the decision time at 1 mV and the offset
+sigma. ``signoff run`` with ``--only drc,lvs`` found no DRC error (KLayout
+and Magic) and matched LVS, 5 CPU-seconds. The extraction gives OA and OB
+3.2 fF of wiring each, SA 2.8 fF, SNA 1.7 fF, Q 2.8 fF, DA 10.9 fF and TAIL
+23.1 fF. The figures below are those of ``signoff sim`` on that
+configuration, on the extracted cell, on the tree of commit 02d30e6; the
+decision time of the schematic is that of section 7, and the first drawing's
+figures are those of commit e5f5371.
 
 The following table gives the comparator's figures at each corner.
 
-=======================================  ==========  ==========  ==========  ===============
-Figure                                   tt          ss_cold     ff_hot      limit
-=======================================  ==========  ==========  ==========  ===============
-decision at 1 mV, extracted              1.84 ns     2.87 ns     1.39 ns     at most 3 ns
-decision at 1 mV, schematic              0.59 ns     0.86 ns     0.45 ns
-supply current, extracted                1.27 uA     1.16 uA     1.40 uA
-offset sigma, 30 samples, extracted      8.69 mV     8.60 mV     8.85 mV     at most 15 mV
-offset mean, 30 samples, extracted       -3.12 mV    -3.03 mV    -3.18 mV
-offset without mismatch, extracted       0.04 mV     0.04 mV     0.04 mV
-CPU time, comparator bench               12.9 s      11.7 s      10.8 s
-CPU time, 30 offset samples              535 s       576 s       562 s
-=======================================  ==========  ==========  ==========  ===============
+=========================================  ==========  ==========  ==========  ===============
+Figure                                     tt          ss_cold     ff_hot      limit
+=========================================  ==========  ==========  ==========  ===============
+decision at 1 mV, extracted                1.02 ns     1.46 ns     0.78 ns     at most 3 ns
+decision at 1 mV, schematic                0.59 ns     0.86 ns     0.45 ns
+decision at 1 mV, first drawing            1.84 ns     2.87 ns     1.39 ns
+supply current, extracted                  0.79 uA     0.73 uA     0.86 uA
+offset sigma, 30 samples, extracted                                11.77 mV    at most 15 mV
+offset mean, 30 samples, extracted                                 1.93 mV
+offset without mismatch, extracted                                 0.20 mV
+offset sigma, 30 samples, schematic                                12.44 mV
+offset mean, 30 samples, schematic                                 -2.13 mV
+offset sigma, 30 samples, first drawing    8.69 mV     8.60 mV     8.85 mV
+offset mean, 30 samples, first drawing     -3.12 mV    -3.03 mV    -3.18 mV
+CPU time, comparator bench                 9.7 s       10.0 s      10.9 s
+CPU time, 30 offset samples                                        587 s
+=========================================  ==========  ==========  ==========  ===============
 
 The offset bench (``benches/comparator_offset.sp``) drives the comparator as
 the flash's threshold-0 comparator: residue through 500 ohm, both threshold
@@ -467,16 +486,41 @@ sigma at ff_hot alone, where it is largest. The 15 mV limit is the
 comparator's share of the redundancy, 45 mV as 3 sigma of the 200 mV that a
 sub-ADC threshold may be off.
 
-The drawn comparator decides about three times slower than the schematic,
-mostly in the regeneration of OA and OB, which carry 16.7 fF of wiring each
-with their VSS shields. The decision at ss_cold keeps 0.13 ns of margin.
-The sub-ADC and flash rows of ``signoff/kunar.toml`` still simulate the
-schematic comparator, because that configuration does not yet give the cell
-its layout key.
+The drawn comparator decides 1.7 times slower than the schematic at
+ss_cold, where it keeps 1.54 ns of the 3 ns limit. The waveforms of the
+comparator bench at ss_cold and ff_hot show the input held at -1.00 mV
+through the CK edge, with the kickback (about 0.2 mV through the 50 ohm
+source) arriving only during regeneration. The sub-ADC and flash rows of
+``signoff/kunar.toml`` still simulate the schematic comparator, because
+that configuration does not yet give the cell its layout key.
 
-``make comparator-offset-record`` reran the ff_hot samples and wrote
-``records/comparator_offset.txt`` (sigma 8.85 mV), which the model bench
-reads. With it the model bench (``signoff sim signoff/kunar.toml model
---corner tt``, 259 CPU-seconds for both clocks) read an SNDR of 49.22 dB
-at 5 MS/s and 49.25 dB at 10 MS/s, as with the uniform +/-30 mV offsets
-before (49.22 dB, README).
+The offset sigma of the drawn cell, 11.77 mV, is below the 12.44 mV of its
+schematic on the same bench, corner and seed (``signoff sim --schematic``,
+469 CPU-seconds). A second draw of 30 samples of the extracted cell
+(``--seed 2``, 608 CPU-seconds) read 9.95 mV with a mean of 3.51 mV. The
+first drawing read a lower 8.85 mV. Its heavier OA and OB may account for
+that, because a longer integration ahead of regeneration refers the latch's
+mismatch to the input through more gain, but no run has separated that
+effect from the spread between draws.
+
+The mean offsets over 30 samples are the spread of the draws, not a
+difference between the two sides. The per-sample offsets of the first
+drawing, the present one and the schematic are uncorrelated (correlation
+-0.20 to 0.29 for seed 1), because the kit's mismatch parameters are drawn
+in the order of the devices in each netlist, so each netlist sees its own
+draws. The schematic, which has no drawn sides, read -2.13 mV, the first
+drawing -3.18 mV and the present one 1.93 mV and 3.51 mV (seeds 1 and 2),
+all within two standard errors (sigma over the square root of 30, about
+2 mV) of zero. Without mismatch the offset is 0.20 mV here and 0.04 mV on
+the first drawing, the residue of the one crossing that is not mirrored.
+Pooled over its 60 samples the present drawing's mean is 2.7 mV, 1.9
+standard errors from zero, so these runs cannot exclude a systematic part
+of that size.
+
+``make comparator-offset-record`` wrote ``records/comparator_offset.txt``
+from the 30 ff_hot samples of commit 02d30e6 (sigma 11.77 mV), which the
+model bench reads. With it the model bench (``signoff sim signoff/kunar.toml
+model --corner tt``, 407 CPU-seconds for both clocks) read an SNDR of
+49.28 dB at 5 MS/s and 49.09 dB at 10 MS/s, against 49.22 dB and 49.25 dB
+with the first drawing's record of 8.85 mV. The model bench was not rerun at
+ss_cold or ff_hot.

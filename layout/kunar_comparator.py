@@ -125,7 +125,7 @@ CORE_HALF = 5.66
 
 
 def core_half(cell, terminals):
-    """Left half of the latch core; returns its terminals."""
+    """Left half of the latch core, its terminals added to terminals."""
     # latch NMOS and first inverter NMOS
     na = dev.mosfet(cell, N, -DRAIN_X - 0.19 - 0.53, NMOS_TOP - 1.0, 1.0, 0.15, 1, "t")
     ian = dev.mosfet(cell, N, -4.51, NMOS_TOP - 0.42, 0.42, 0.25, 1, "t")
@@ -230,7 +230,7 @@ OUT_TOP    = OUT_PMOS_Y + 1.47
 
 
 def output_half(cell, terminals):
-    """Left half of the output block; returns its terminals."""
+    """Left half of the output block, its terminals added to terminals."""
     vss_y, vdd_y = OUT_NMOS_Y - 0.3, OUT_PMOS_Y + 0.84 + 0.3
 
     # NAND and inverter, NMOS below and PMOS above

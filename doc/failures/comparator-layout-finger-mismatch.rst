@@ -23,4 +23,4 @@ the latch, reset and buffer devices at the schematic's own widths. The
 30-sample runs of the extracted cell read 10.6 mV to 11.1 mV over the three
 corners with the wide fingers and the wiring not yet balanced, and 8.60 mV
 to 8.85 mV on the finished drawing of commit e5f5371 (``records.rst``,
-section 8).
+section 9).

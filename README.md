@@ -45,12 +45,12 @@ to a transistor run of stages 1 to 3 at the same corner, stage 1 extracted.
 met.
 
 The comparator has since been drawn as well (`layout/kunar_comparator.py`,
-1,025 um2, `doc/kunar_comparator_layout.png`). Its own configuration,
-`signoff/kunar_comparator.toml`, judges DRC, LVS, extraction, the decision
-time at 1 mV and the offset sigma on the extracted cell; it has not yet had
-a whole `signoff run`. The two comparator rows below come from `signoff sim`
-on that configuration on the tree of commit e5f5371 (`doc/records.rst`,
-section 8). `signoff/kunar.toml` does not yet give the comparator its layout
+17.80 by 34.76 um, 619 um2, `doc/kunar_comparator_layout.png`). Its own
+configuration, `signoff/kunar_comparator.toml`, judges DRC, LVS, extraction,
+the decision time at 1 mV and the offset sigma on the extracted cell; it has
+not yet had a whole `signoff run`. The two comparator rows below come from
+`signoff sim` on that configuration on the tree of commit 02d30e6
+(`doc/records.rst`, section 9). `signoff/kunar.toml` does not yet give the comparator its layout
 key, so every other row still simulates the schematic comparator.
 
 Verdicts: `signoff/kunar_mdac1.toml` SIGNOFF PASS (DRC by KLayout and Magic
@@ -101,8 +101,8 @@ The following table gives the worst figure of every row over its corners.
 | Early phase ahead of its late phase | at least 0.3 ns | 0.66 ns | ff_hot | schematic, stage 1 extracted as load |
 | Comparator clock against its early phase | at most 1 ns | 0.19 ns | ss_cold | schematic, stage 1 extracted as load |
 | Amplify window | at least 92 ns | 97.4 ns | ss_cold | schematic, stage 1 extracted as load |
-| Comparator decision at 1 mV overdrive | at most 3 ns | 2.87 ns (0.86 ns on the schematic) | ss_cold | comparator extracted |
-| Comparator offset at threshold 0, sigma of 30 mismatch samples | at most 15 mV | 8.85 mV | ff_hot | comparator extracted |
+| Comparator decision at 1 mV overdrive | at most 3 ns | 1.46 ns (0.86 ns on the schematic) | ss_cold | comparator extracted |
+| Comparator offset at threshold 0, sigma of 30 mismatch samples | at most 15 mV | 11.77 mV | ff_hot | comparator extracted |
 | Logic around the model, failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | 5 and 10 MHz | RTL |
 | Routed logic: violations, setup / hold slack, 5 % derate | 0, at least 0 ns | 0, 27.56 / 0.117 ns | slow / fast Liberty | routed logic |
 | Routed logic power at 5 MHz | at most 0.03 mW | 0.027 mW | typical Liberty | routed logic |
