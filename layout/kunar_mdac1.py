@@ -208,10 +208,21 @@ ARRAYS = {
         (["SN", "SN"],   ["AN", "FN"],   HALF_UNIT),
         (["SN", "SN"],   ["FN", "BN"],   HALF_UNIT),
         (["SP", "SP"],   ["BP", "FP"],   HALF_UNIT),
-        (["CSP", "CSN"], ["CMC", "CMC"], HALF_UNIT),
-        (["RTP", "RTN"], ["RBP", "RBN"], UNIT),
     ],
 }
+
+# Stage 3 draws its CMFB capacitors in an array of their own below the CMFB
+# switch rows. In the signal array their plates reached the switches over
+# met2 trunks 280 um long, side by side with CMC, and the 75 fF on each
+# refresh bottom plate against a 62.5 fF refresh capacitor moved the output
+# common mode by +35 mV (doc/failures/mdac3-layout-cmfb-trunks.rst).
+CMFB_ARRAYS = {
+    "kunar_mdac3": [
+        (["RTP", "RTN"], ["RBP", "RBN"], UNIT),
+        (["CSP", "CSN"], ["CMC", "CMC"], HALF_UNIT),
+    ],
+}
+CMFB_ARRAY_GAP = 3.0
 
 
 def unit(cell, x, y, size=UNIT):
@@ -617,6 +628,10 @@ def draw(name):
     y = place_ota(top, wiring, ota, ports, 12.0, y - 1.0)
     for kind, items in rows[4:]:
         y = device_row(top, wiring, kind, items, 1.0, y - 1.0, CMFB_TRACKS)
+    if name in CMFB_ARRAYS:
+        array = CMFB_ARRAYS[name]
+        widest = max(size for _, _, size in array)
+        capacitor_array(top, wiring, array, 14.0, y - CMFB_ARRAY_GAP - len(array) * PITCH_Y - widest)
     wiring.finish(PORTS)
     return library, ota
 

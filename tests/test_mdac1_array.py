@@ -37,6 +37,10 @@ def sizes(array):
     return found
 
 
+def capacitors(stage):
+    return kunar_mdac1.ARRAYS[stage] + kunar_mdac1.CMFB_ARRAYS.get(stage, [])
+
+
 def centroid(points):
     return (sum(r for r, _ in points) / len(points), sum(c for _, c in points) / len(points))
 
@@ -81,7 +85,7 @@ def test_signal_units_have_one_size(stage):
 
 @pytest.mark.parametrize("stage", STAGES)
 def test_cmfb_units_match_side_to_side(stage):
-    array = kunar_mdac1.ARRAYS[stage]
+    array = capacitors(stage)
     places, found = groups(array), sizes(array)
     for top_p, bottom_p in [("RTP", "RBP"), ("CSP", "CMC")]:
         top_n, bottom_n = top_p[:-1] + "N", bottom_p if bottom_p == "CMC" else bottom_p[:-1] + "N"
@@ -90,7 +94,7 @@ def test_cmfb_units_match_side_to_side(stage):
 
 
 def test_stage3_sizes_follow_the_schematic():
-    found = sizes(kunar_mdac1.ARRAYS["kunar_mdac3"])
+    found = sizes(capacitors("kunar_mdac3"))
     assert found[("SP", "FP")] == found[("CSP", "CMC")] == {kunar_mdac1.HALF_UNIT}
     assert found[("RTP", "RBP")] == {kunar_mdac1.UNIT}
 
@@ -108,3 +112,28 @@ def test_a_moved_stage2_feedback_unit_is_refused():
     places = groups(array)
     centre = signal_centre(places)
     assert centroid(places[("SP", "FP")]) != centre
+
+
+@pytest.mark.parametrize("stage", sorted(kunar_mdac1.CMFB_ARRAYS))
+def test_cmfb_array_is_mirrored(stage):
+    places = groups(kunar_mdac1.CMFB_ARRAYS[stage])
+    columns = len(kunar_mdac1.CMFB_ARRAYS[stage][0][0])
+    for top_p, bottom_p, top_n, bottom_n in [("RTP", "RBP", "RTN", "RBN"), ("CSP", "CMC", "CSN", "CMC")]:
+        p_side = sorted(places[(top_p, bottom_p)])
+        n_side = sorted((row, columns - 1 - column) for row, column in places[(top_n, bottom_n)])
+        assert p_side == n_side
+
+
+def test_stage3_cmfb_units_leave_the_signal_array():
+    nets = {net for tops, bottoms, _ in kunar_mdac1.ARRAYS["kunar_mdac3"] for net in tops + bottoms}
+    assert not nets & {"RTP", "RTN", "RBP", "RBN", "CSP", "CSN", "CMC"}
+
+
+def test_an_unmirrored_cmfb_array_is_refused():
+    array = [(list(tops), list(bottoms), size) for tops, bottoms, size in kunar_mdac1.CMFB_ARRAYS["kunar_mdac3"]]
+    array[0] = (["RTP", "RTP"], ["RBP", "RBP"], array[0][2])
+    array.append((["RTN", "RTN"], ["RBN", "RBN"], array[0][2]))
+    places = groups(array)
+    p_side = sorted(places[("RTP", "RBP")])
+    n_side = sorted((row, 1 - column) for row, column in places[("RTN", "RBN")])
+    assert p_side != n_side
