@@ -182,8 +182,8 @@ END_TAB       = (0.6, 0.8)
 # in stage 3.
 #
 # Stage 2 has the rows of stage 1 with half the columns. Stage 3 draws its
-# signal and sense capacitors as 3.80 um half units and each refresh
-# capacitor as one 5.44 um unit, all on the stage-1 pitch.
+# signal and sense capacitors as 3.80 um half units and its refresh
+# capacitors as 5.44 um units, all on the stage-1 pitch.
 ARRAYS = {
     "kunar_mdac1": [
         (["RTP", "RTP", "RTP", "RTP"], ["RBP", "RBP", "RBP", "RBP"], UNIT),
@@ -215,11 +215,13 @@ ARRAYS = {
 # switch rows. In the signal array their plates reached the switches over
 # met2 trunks 280 um long, side by side with CMC, and the 75 fF on each
 # refresh bottom plate against a 62.5 fF refresh capacitor moved the output
-# common mode by +35 mV (doc/failures/mdac3-layout-cmfb-trunks.rst).
+# common mode by +35 mV (doc/failures/mdac3-layout-cmfb-trunks.rst). The
+# two refresh rows hold the sense row between them.
 CMFB_ARRAYS = {
     "kunar_mdac3": [
         (["RTP", "RTN"], ["RBP", "RBN"], UNIT),
         (["CSP", "CSN"], ["CMC", "CMC"], HALF_UNIT),
+        (["RTP", "RTN"], ["RBP", "RBN"], UNIT),
     ],
 }
 CMFB_ARRAY_GAP = 3.0
@@ -510,6 +512,15 @@ TAP_WIDTH  = 0.6
 CMFB_TRACKS = ["REF", "REFB", "PAR", "PARB", "R1M", "R3M", "VSS", "VDD",
                "RBP", "IB", "RBN", "VCM", "CMC", "RTP", "OUTP", "CSP", "CSN", "OUTN", "RTN"]
 
+# Stage 3 moves IB inside RBP. With the order above, PARB was the nearest
+# full-length clock track to RBP, two tracks away, and its 0.75 fF more
+# than PAR on a 62.5 fF refresh capacitor moved the output common mode by
+# about +12 mV.
+CMFB_ORDER = {
+    "kunar_mdac3": ["REF", "REFB", "PAR", "PARB", "R1M", "R3M", "VSS", "VDD",
+                    "IB", "RBP", "VCM", "RBN", "CMC", "RTP", "OUTP", "CSP", "CSN", "OUTN", "RTN"],
+}
+
 
 # Source and drain tracks of the input switch row, nearest the devices
 # first. The summing nodes take the first tracks, on either side of VCMI,
@@ -627,7 +638,7 @@ def draw(name):
     ota, ports = ota_cell(library, OTAS[name])
     y = place_ota(top, wiring, ota, ports, 12.0, y - 1.0)
     for kind, items in rows[4:]:
-        y = device_row(top, wiring, kind, items, 1.0, y - 1.0, CMFB_TRACKS)
+        y = device_row(top, wiring, kind, items, 1.0, y - 1.0, CMFB_ORDER.get(name, CMFB_TRACKS))
     if name in CMFB_ARRAYS:
         array = CMFB_ARRAYS[name]
         widest = max(size for _, _, size in array)

@@ -131,10 +131,14 @@ XR4N  PARB  PAR   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 ad=0.1
 * sense Cc, half a unit a side
 XCCP  CSP   CMC   sky130_fd_pr__cap_mim_m3_1 w=3.80   l=3.80
 XCCN  CSN   CMC   sky130_fd_pr__cap_mim_m3_1 w=3.80   l=3.80
-* refresh Cr, one unit a side, twice Cc so that a common-mode error left
-* by the preset falls to a third each period
-XCRP  RTP   RBP   sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
-XCRN  RTN   RBN   sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
+* refresh Cr, two units a side. One unit (twice Cc) was enough on the
+* schematic, but the drawn bottom plate carries about 40 fF of wiring and
+* clock coupling, and the output common mode moves by that share of Cr
+* times the offset of CMC from IB (doc/failures/mdac3-layout-cmfb-trunks.rst).
+XCRP1 RTP   RBP   sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
+XCRP2 RTP   RBP   sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
+XCRN1 RTN   RBN   sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
+XCRN2 RTN   RBN   sky130_fd_pr__cap_mim_m3_1 w=5.44   l=5.44
 XK1N  RTP   PAR   OUTP  VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 XK1P  RTP   PARB  OUTP  VDD   sky130_fd_pr__pfet_01v8_lvt w=3      l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58
 XK2N  RBP   PAR   CMC   VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
