@@ -512,13 +512,16 @@ TAP_WIDTH  = 0.6
 CMFB_TRACKS = ["REF", "REFB", "PAR", "PARB", "R1M", "R3M", "VSS", "VDD",
                "RBP", "IB", "RBN", "VCM", "CMC", "RTP", "OUTP", "CSP", "CSN", "OUTN", "RTN"]
 
-# Stage 3 moves IB inside RBP. With the order above, PARB was the nearest
-# full-length clock track to RBP, two tracks away, and its 0.75 fF more
-# than PAR on a 62.5 fF refresh capacitor moved the output common mode by
-# about +12 mV.
+# Stage 3 lays each refresh bottom plate beside the refresh top plate of
+# the other side and CMC, so that it couples to nets that move with it
+# and not to a clock. A clock track beside a bottom plate moves the output
+# common mode by C dV over 2 Cr (0.45 fF from PARB gave about +3 mV), and
+# the clock and bottom-plate tracks run side by side left of the IB and
+# VSS trunks, where those nets have no track between them. The crossing of
+# the sides evens out the short P-side and long N-side tracks.
 CMFB_ORDER = {
-    "kunar_mdac3": ["REF", "REFB", "PAR", "PARB", "R1M", "R3M", "VSS", "VDD",
-                    "IB", "RBP", "VCM", "RBN", "CMC", "RTP", "OUTP", "CSP", "CSN", "OUTN", "RTN"],
+    "kunar_mdac3": ["REF", "REFB", "PAR", "PARB", "R1M", "R3M", "VSS", "VDD", "IB", "VCM",
+                    "RTN", "RBP", "CMC", "RBN", "RTP", "OUTP", "CSP", "CSN", "OUTN"],
 }
 
 
