@@ -79,12 +79,14 @@ XQ4N  CSP   VDD   OUTP  0     sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=
 XQ4P  CSP   LO    OUTP  VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQ5N  CSN   VDD   OUTN  0     sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQ5P  CSN   LO    OUTN  VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCRP  OUTP  CA    sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
-XCRN  OUTN  CA    sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+XCRP1 OUTP  CA    sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+XCRP2 OUTP  CA    sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+XCRN1 OUTN  CA    sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+XCRN2 OUTN  CA    sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 * bench only: the refresh of both Cr averaged over a period, a resistor of
 * 1/(fclk 2 Cr) from the level that the refresh restores
 ESRV  SRV   0     VOL='V(IB) + (V(OUTP) + V(OUTN))/2 - V(VCM)'
-RSRV  SRV   CA    {1/(fclk*125f)}
+RSRV  SRV   CA    {1/(fclk*250f)}
 
 **************************************************************************
 * Next stage in its sampling phase

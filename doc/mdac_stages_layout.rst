@@ -34,10 +34,22 @@ Row    Stage 1 (5.44 um)      Stage 2 (5.44 um)          Stage 3
 1      FP AP BP FP            FP AP                      AN FN (3.80 um)
 2      FN AN BN FN            AN FN                      FN BN (3.80 um)
 3      FN BN AN FN            FN BN                      BP FP (3.80 um)
-4      FP BP AP FP            BP FP                      CMC CMC (3.80 um)
-5      RBN RBN RBN RBN        RBN RBN                    RBP RBN (5.44 um)
+4      FP BP AP FP            BP FP                      (none)
+5      RBN RBN RBN RBN        RBN RBN                    (none)
 6      CMC CMC CMC CMC        CMC CMC                    (none)
 =====  =====================  =========================  ===========================
+
+Stage 3 draws its CMFB capacitors in a second array, with its own ring of
+dummies, below the CMFB switch rows. Its rows are given in the following
+table, from the bottom, in the same way.
+
+=====  ===========================
+Row    Stage 3, CMFB array
+=====  ===========================
+0      RBP RBN (5.44 um)
+1      CMC CMC (3.80 um)
+2      RBP RBN (5.44 um)
+=====  ===========================
 
 2. Matching
 ===========
@@ -49,10 +61,11 @@ common-centroid by themselves but lie point-symmetric about that centre.
 Every unit of a two-column row is an end unit, so the strap ends and end
 tabs of stage 1 fall on Cf and Cs alike. The ratio capacitors of stage 3
 and its sense capacitors are 3.80 um half units, and each refresh
-capacitor is one 5.44 um unit, as in the schematic. The refresh and sense
-capacitors of stage 3 are split P and N in the two top rows, so that no
-split row has a signal row above it. Stage 3 keeps the 5.44 um pitch
-throughout.
+capacitor is two 5.44 um units, as in the schematic. The refresh and sense
+capacitors of stage 3 lie P left and N right in their own array next to
+the CMFB switches, because their bottom plates must carry little wiring
+(``failures/mdac3-layout-cmfb-trunks.rst``). Stage 3 keeps the 5.44 um
+pitch throughout.
 
 The top-plate exit of each signal row passes the first unit of the row
 below, at 0.065 fF in stage 2 (measured by exchanging the columns of one
@@ -105,6 +118,13 @@ the same run (151 devices), and the patched layout against the unpatched schemat
 failed on XCFP1 and XCFN1. The drawing of stage 1 is unchanged: its GDS
 after the change equals the one before in every layer (XOR empty), and
 ``signoff extract signoff/kunar_mdac1.toml kunar_mdac1`` still matches.
+
+With its CMFB array (commit 51b7b60, own OTA3 inside), ``kunar_mdac3``
+is 103.14 um by 336.65 um (34,722 um2, 3,068 um2 more than before the
+array). ``signoff run`` of a copy of ``signoff/kunar_mdac3.toml`` with
+``--only drc,lvs`` passed on it (no DRC violation in KLayout or Magic,
+LVS matched, 9 s of CPU). The GDS of stages 1 and 2 is unchanged by the
+array (XOR empty in every layer).
 
 4. Gain on the extracted stages
 ===============================
