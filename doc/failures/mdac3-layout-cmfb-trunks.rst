@@ -33,7 +33,7 @@ swings by dV between the phases adds about C dV / 2 Cr.
 In the first drawing the CMFB capacitors stood in the top rows of the
 signal array and reached their switches at the bottom of the cell over
 met2 trunks about 280 um long, side by side in the order RTP, CSP, RBP,
-CMC, RBN, CSN, RTN. Each refresh capacitor of stage 3 is a single
+CMC, RBN, CSN, RTN. Each refresh capacitor of stage 3 was then a single
 62.5 fF unit (stage 2 has two, stage 1 four), and each bottom plate
 carried 59 fF to 70 fF of wiring besides the other plate and Cr, about
 the size of Cr itself. The bottom plates were also coupled unevenly to
@@ -53,11 +53,10 @@ commit 705cef4, locate the cause.
 4   no coupling of RBP or RBN to VSS, VDD, IB or VCM    45.4, 41.5, 44.0, 46.1           193 s
 ==  ==================================================  ===============================  =======
 
-The schematics read 17.0, 14.2, 16.3 and 15.3 mV at tt (99 s), so the
-bottom plates alone account for the shift. The other couplings of CMC and
-the sense plates only act through the bottom plates (run 2 keeps the
-bottom plates' own couplings to quiet nets, and run 1 ends at the
-schematic's level).
+The schematics read 17.0, 14.2, 16.3 and 15.3 mV at tt (99 s). Run 1
+ends at that level, so the couplings of the bottom plates account for the
+whole shift. Run 2 takes out the bottom plates' couplings to CMC and the
+sense plates together with the rest of those nets' wiring.
 
 2. Fix
 ------
@@ -71,7 +70,7 @@ every layer).
 1. The CMFB capacitors of stage 3 are drawn in an array of their own,
    with its own ring of dummies, 3 um below the CMFB switch rows
    (``CMFB_ARRAYS`` in ``layout/kunar_mdac1.py``). The trunks of the
-   CMFB plates now run 50 um, not 280 um. Commit 6ec1ed4.
+   refresh plates now run about 75 um, not 280 um. Commit 6ec1ed4.
 2. The bottom-plate tracks in the CMFB rows were moved away from the
    clock tracks (``CMFB_ORDER``). Left of the IB and VSS trunks those
    nets have no track, so RBP lay two track pitches from PARB there.
@@ -100,7 +99,7 @@ Bottom plate to VSS                            12.8, 11.9      9.2, 8.8        1
 Bottom plate to IB                             5.3, 10.1       5.3, 10.1       1.8, 1.8
 Bottom plate to its sense plate                9.7, 10.3       2.0, 1.8        2.4, 3.5
 Clock charge per period, both plates           -1.79 fC        -1.62 fC        -0.25 fC
-Quiet share                                    0.94, 1.12      0.48, 0.67      0.28, 0.33
+Quiet share                                    0.94, 1.12      0.47, 0.64      0.28, 0.33
 =============================================  ==============  ==============  ==============
 
 3. Results
@@ -135,8 +134,8 @@ every code within 0.002 LSB. The miss is listed in ``signoff/pending``.
 The staircase was not run at ss_cold on this drawing.
 
 Stage 3 still reads about 7 mV above the schematic in the staircase at
-tt, and stages 4 to 6 about 5 mV. What is left is the quiet share of the table
-above. A third refresh unit would lower it by less than a third, because
+tt, and stages 4 to 6 about 5 mV. What is left comes from the quiet
+share of the table above. A third refresh unit would lower it by less than a third, because
 each unit row brings its own plate and track wiring.
 
 4. Other rows
@@ -172,6 +171,11 @@ tt        -2.7, -0.9, 22.1, 20.4, 21.7, 21.3       3.9 mV       152 s
 ss_cold   -21.8, -25.6, 11.3, 8.7, 11.0, 8.2      7.2 mV       190 s
 ff_hot    10.6, 16.1, 26.8, 26.7, 26.5, 30.3      4.6 mV       179 s
 ========  ======================================  ===========  =======
+
+wake_cmfb at tt on commit 51b7b60 read every wake-up code exact and at
+most 1.55 mV of common-mode error at the wake-up sample (stage 1, at most
+10 mV), with every CMFB capacitor forced to 0 V and to VDD (544 s of CPU
+for both). It was not run at ss_cold or ff_hot.
 
 benches/ota3_loop.sp loads OTA3 with the two refresh units of each side
 and the refresh resistor of 2 Cr = 250 fF. ``signoff sim
