@@ -182,8 +182,8 @@ END_TAB       = (0.6, 0.8)
 # in stage 3.
 #
 # Stage 2 has the rows of stage 1 with half the columns. Stage 3 draws its
-# signal and sense capacitors as 3.80 um half units and each refresh
-# capacitor as one 5.44 um unit, all on the stage-1 pitch.
+# signal and sense capacitors as 3.80 um half units and its refresh
+# capacitors as 5.44 um units, all on the stage-1 pitch.
 ARRAYS = {
     "kunar_mdac1": [
         (["RTP", "RTP", "RTP", "RTP"], ["RBP", "RBP", "RBP", "RBP"], UNIT),
@@ -208,10 +208,23 @@ ARRAYS = {
         (["SN", "SN"],   ["AN", "FN"],   HALF_UNIT),
         (["SN", "SN"],   ["FN", "BN"],   HALF_UNIT),
         (["SP", "SP"],   ["BP", "FP"],   HALF_UNIT),
+    ],
+}
+
+# Stage 3 draws its CMFB capacitors in an array of their own below the CMFB
+# switch rows. In the signal array their plates reached the switches over
+# met2 trunks 280 um long, side by side with CMC, and the 75 fF on each
+# refresh bottom plate against a 62.5 fF refresh capacitor moved the output
+# common mode by +35 mV (doc/failures/mdac3-layout-cmfb-trunks.rst). The
+# two refresh rows hold the sense row between them.
+CMFB_ARRAYS = {
+    "kunar_mdac3": [
+        (["RTP", "RTN"], ["RBP", "RBN"], UNIT),
         (["CSP", "CSN"], ["CMC", "CMC"], HALF_UNIT),
         (["RTP", "RTN"], ["RBP", "RBN"], UNIT),
     ],
 }
+CMFB_ARRAY_GAP = 3.0
 
 
 def unit(cell, x, y, size=UNIT):
@@ -499,6 +512,18 @@ TAP_WIDTH  = 0.6
 CMFB_TRACKS = ["REF", "REFB", "PAR", "PARB", "R1M", "R3M", "VSS", "VDD",
                "RBP", "IB", "RBN", "VCM", "CMC", "RTP", "OUTP", "CSP", "CSN", "OUTN", "RTN"]
 
+# Stage 3 lays each refresh bottom plate beside the refresh top plate of
+# the other side and CMC, so that it couples to nets that move with it
+# and not to a clock. A clock track beside a bottom plate moves the output
+# common mode by C dV over 2 Cr (0.45 fF from PARB gave about +3 mV), and
+# the clock and bottom-plate tracks run side by side left of the IB and
+# VSS trunks, where those nets have no track between them. The crossing of
+# the sides evens out the short P-side and long N-side tracks.
+CMFB_ORDER = {
+    "kunar_mdac3": ["REF", "REFB", "PAR", "PARB", "R1M", "R3M", "VSS", "VDD", "IB", "VCM",
+                    "RTN", "RBP", "CMC", "RBN", "RTP", "OUTP", "CSP", "CSN", "OUTN"],
+}
+
 
 # Source and drain tracks of the input switch row, nearest the devices
 # first. The summing nodes take the first tracks, on either side of VCMI,
@@ -616,7 +641,11 @@ def draw(name):
     ota, ports = ota_cell(library, OTAS[name])
     y = place_ota(top, wiring, ota, ports, 12.0, y - 1.0)
     for kind, items in rows[4:]:
-        y = device_row(top, wiring, kind, items, 1.0, y - 1.0, CMFB_TRACKS)
+        y = device_row(top, wiring, kind, items, 1.0, y - 1.0, CMFB_ORDER.get(name, CMFB_TRACKS))
+    if name in CMFB_ARRAYS:
+        array = CMFB_ARRAYS[name]
+        widest = max(size for _, _, size in array)
+        capacitor_array(top, wiring, array, 14.0, y - CMFB_ARRAY_GAP - len(array) * PITCH_Y - widest)
     wiring.finish(PORTS)
     return library, ota
 
