@@ -59,12 +59,13 @@ XM3N  OUTN  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8     w=14     l=0.5  nf=4  
 **************************************************************************
 * Compensation
 **************************************************************************
-* 0.1 pF MIM, W = L from 2 fF/um2 with 0.15 um of edge growth
-XCCP  ZP    OUTP  sky130_fd_pr__cap_mim_m3_1 w=6.92   l=6.92
-XCCN  ZN    OUTN  sky130_fd_pr__cap_mim_m3_1 w=6.92   l=6.92
-* nulling resistors, 6.09 kohm at tt, on the kit's 1.41 um model width
-XRZP  D1P   ZP    VSS   sky130_fd_pr__res_high_po   w=1.41   l=25.84
-XRZN  D1N   ZN    VSS   sky130_fd_pr__res_high_po   w=1.41   l=25.84
+* 0.15 pF MIM, as in OTA2. 0.1 pF left 54 to 57 deg against the extracted
+* next stage and the two refresh units a side.
+XCCP  ZP    OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.51   l=8.51
+XCCN  ZN    OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.51   l=8.51
+* nulling resistors, 7.07 kohm at tt, on the kit's 1.41 um model width
+XRZP  D1P   ZP    VSS   sky130_fd_pr__res_high_po   w=1.41   l=30.0
+XRZN  D1N   ZN    VSS   sky130_fd_pr__res_high_po   w=1.41   l=30.0
 
 **************************************************************************
 * Sampling-phase short
