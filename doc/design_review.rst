@@ -295,8 +295,8 @@ and what answers each in this build. Figures name the run that made them.
 
 The converter that met every part of the specification was reviewed again
 from its runs. The following table holds those findings and what answers
-each in this build. Findings 31 and 33 concern the drawing of stages 2 to 6
-and the comparator, which is not done yet (section 6).
+each in this build. Findings 31 and 33 came with the drawing of stages 2 to
+6 and the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -378,6 +378,19 @@ and the comparator, which is not done yet (section 6).
        names the blocks that ran extracted. The README's results table names
        its sources the same way.
      - ``tests/test_datasheet.py``.
+   * - 31
+     - The stage-2 planted fault patched only the schematic, so once stage 2
+       is drawn the model bench would simulate the unpatched extraction, or
+       the patched schematic would no longer match the layout.
+     - high
+     - ``mdac2_feedback_cap.patch`` leaves out XCFP2 and XCFN2 in the
+       schematic without wire loads and draws the same two Cf units with
+       both plates on VSS, like the dummies, so the patched pair still
+       matches in LVS. Both fault entries rebuild the layout
+       (``build = "make layout"``).
+     - The fault mdac2_feedback_cap fails sndr in ``signoff/kunar.toml``, and
+       mdac2_feedback_cap_gain fails stage2_gain_error in
+       ``signoff/kunar_mdac2.toml``, both on the patched extraction.
    * - 32
      - A mend of the race trades against the comparator clock skew and the
        amplify window, which no row judged, and the clock bench's lumped
@@ -389,6 +402,20 @@ and the comparator, which is not done yet (section 6).
      - clock_comparator_skew (at most 1 ns) and clock_amplify_window (at
        least 92 ns) at every corner, beside the gap and lead rows;
        flash_race at the flash's own input common mode and clock load.
+   * - 33
+     - The extracted signal path may overrun the CI budget.
+     - medium
+     - An extracted staircase at tt took 1261 CPU-seconds for its two
+       points against 826 s on the schematics (1.53 times), because Magic
+       gives every finger and dummy its own device and every net its
+       capacitance. The stage gain rows and the comparator rows run in their
+       own configurations, which run beside kunar.toml. The own rows that no
+       corner but one or two sets run there alone, each with its reason and
+       figures in its row; the wake-up rows at tt and ff_hot and the 10 MS/s
+       staircase at tt and ff_hot are make targets (``make
+       wake-cmfb-record``, ``make staircase-10msps-record``) with their
+       figures in ``records.rst``.
+     - The README's run table, from the CI run named there.
    * - 34
      - At 10 MS/s the preset lasts 300 ns, while IB1 needs about 300 ns to
        slew at ss_cold.
@@ -398,7 +425,7 @@ and the comparator, which is not done yet (section 6).
        with 1.7 mV of common-mode error at worst (``records.rst``,
        section 5), so PRE is still timed by the clock alone.
      - make wake-10msps-record; dc_linearity_10msps and wakeup_10msps at
-       every corner.
+       ss_cold, and make staircase-10msps-record at tt and ff_hot.
 
 5. Changes made in the build
 ============================
