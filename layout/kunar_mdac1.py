@@ -181,9 +181,9 @@ END_TAB       = (0.6, 0.8)
 # couple to BN alone, which left the B half's step 0.16 % short against A
 # in stage 3.
 #
-# Stage 2 has the rows of stage 1 with half the columns. Stage 3 draws its
-# signal and sense capacitors as 3.80 um half units and its refresh
-# capacitors as 5.44 um units, all on the stage-1 pitch.
+# Stage 2 has the signal rows of stage 1 with half the columns. Stage 3
+# draws its signal and sense capacitors as 3.80 um half units and its
+# refresh capacitors as 5.44 um units, all on the stage-1 pitch.
 ARRAYS = {
     "kunar_mdac1": [
         (["RTP", "RTP", "RTP", "RTP"], ["RBP", "RBP", "RBP", "RBP"], UNIT),
@@ -195,13 +195,10 @@ ARRAYS = {
         (["CSP", "CSP", "CSN", "CSN"], ["CMC", "CMC", "CMC", "CMC"], UNIT),
     ],
     "kunar_mdac2": [
-        (["RTP", "RTP"], ["RBP", "RBP"], UNIT),
         (["SP", "SP"],   ["FP", "AP"],   UNIT),
         (["SN", "SN"],   ["AN", "FN"],   UNIT),
         (["SN", "SN"],   ["FN", "BN"],   UNIT),
         (["SP", "SP"],   ["BP", "FP"],   UNIT),
-        (["RTN", "RTN"], ["RBN", "RBN"], UNIT),
-        (["CSP", "CSN"], ["CMC", "CMC"], UNIT),
     ],
     "kunar_mdac3": [
         (["SP", "SP"],   ["FP", "AP"],   HALF_UNIT),
@@ -211,13 +208,19 @@ ARRAYS = {
     ],
 }
 
-# Stage 3 draws its CMFB capacitors in an array of their own below the CMFB
-# switch rows. In the signal array their plates reached the switches over
+# Stages 2 and 3 draw their CMFB capacitors in an array of their own below
+# the CMFB switch rows. In the signal array their plates reached the switches over
 # met2 trunks 280 um long, side by side with CMC, and the 75 fF on each
 # refresh bottom plate against a 62.5 fF refresh capacitor moved the output
 # common mode by +35 mV (doc/failures/mdac3-layout-cmfb-trunks.rst). The
-# two refresh rows hold the sense row between them.
+# two refresh rows hold the sense row between them. Stage 2's trunks of the
+# same kind moved its output common mode about +17 mV at tt.
 CMFB_ARRAYS = {
+    "kunar_mdac2": [
+        (["RTP", "RTN"], ["RBP", "RBN"], UNIT),
+        (["CSP", "CSN"], ["CMC", "CMC"], UNIT),
+        (["RTP", "RTN"], ["RBP", "RBN"], UNIT),
+    ],
     "kunar_mdac3": [
         (["RTP", "RTN"], ["RBP", "RBN"], UNIT),
         (["CSP", "CSN"], ["CMC", "CMC"], HALF_UNIT),
@@ -512,7 +515,7 @@ TAP_WIDTH  = 0.6
 CMFB_TRACKS = ["REF", "REFB", "PAR", "PARB", "R1M", "R3M", "VSS", "VDD",
                "RBP", "IB", "RBN", "VCM", "CMC", "RTP", "OUTP", "CSP", "CSN", "OUTN", "RTN"]
 
-# Stage 3 lays each refresh bottom plate beside the refresh top plate of
+# Stages 2 and 3 lay each refresh bottom plate beside the refresh top plate of
 # the other side and CMC, so that it couples to nets that move with it
 # and not to a clock. A clock track beside a bottom plate moves the output
 # common mode by C dV over 2 Cr (0.45 fF from PARB gave about +3 mV), and
@@ -520,8 +523,9 @@ CMFB_TRACKS = ["REF", "REFB", "PAR", "PARB", "R1M", "R3M", "VSS", "VDD",
 # VSS trunks, where those nets have no track between them. The crossing of
 # the sides evens out the short P-side and long N-side tracks.
 CMFB_ORDER = {
-    "kunar_mdac3": ["REF", "REFB", "PAR", "PARB", "R1M", "R3M", "VSS", "VDD", "IB", "VCM",
-                    "RTN", "RBP", "CMC", "RBN", "RTP", "OUTP", "CSP", "CSN", "OUTN"],
+    name: ["REF", "REFB", "PAR", "PARB", "R1M", "R3M", "VSS", "VDD", "IB", "VCM",
+           "RTN", "RBP", "CMC", "RBN", "RTP", "OUTP", "CSP", "CSN", "OUTN"]
+    for name in ("kunar_mdac2", "kunar_mdac3")
 }
 
 

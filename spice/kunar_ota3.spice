@@ -52,20 +52,22 @@ XMSN  VGD   VGD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1      l=2    nf=1  
 * 20 uA a side, eight replica fingers, gm/ID about 15
 XM2P  OUTP  D1P   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8      l=0.5  nf=8  ad=1.16  as=1.16  pd=18.3  ps=18.3
 XM2N  OUTN  D1N   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8      l=0.5  nf=8  ad=1.16  as=1.16  pd=18.3  ps=18.3
-* loads on CMC, four fingers of the bias diode
-XM3P  OUTP  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8     w=14     l=0.5  nf=4  ad=2.03  as=2.03  pd=16.6  ps=16.6
-XM3N  OUTN  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8     w=14     l=0.5  nf=4  ad=2.03  as=2.03  pd=16.6  ps=16.6
+* loads on CMC, four fingers of the bias diode, 7 % narrower, which sets the
+* CMFB's CMC about 7 mV lower and centres stages 3 to 6 on 0.9 V over the
+* corners (+19 to +22 mV at ff_hot and +5 to +8 mV at ss_cold drawn)
+XM3P  OUTP  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8     w=13     l=0.5  nf=4  ad=1.89  as=1.89  pd=15.6  ps=15.6
+XM3N  OUTN  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8     w=13     l=0.5  nf=4  ad=1.89  as=1.89  pd=15.6  ps=15.6
 
 **************************************************************************
 * Compensation
 **************************************************************************
-* 0.15 pF MIM, as in OTA2. 0.1 pF left 54 to 57 deg against the extracted
-* next stage and the two refresh units a side.
-XCCP  ZP    OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.51   l=8.51
-XCCN  ZN    OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.51   l=8.51
-* nulling resistors, 7.07 kohm at tt, on the kit's 1.41 um model width
-XRZP  D1P   ZP    VSS   sky130_fd_pr__res_high_po   w=1.41   l=30.0
-XRZN  D1N   ZN    VSS   sky130_fd_pr__res_high_po   w=1.41   l=30.0
+* 0.125 pF MIM. 0.1 pF left 54 to 57 deg against the extracted next stage
+* and the two refresh units a side, and 0.15 pF slowed the 10 MS/s settling.
+XCCP  ZP    OUTP  sky130_fd_pr__cap_mim_m3_1 w=7.80   l=7.80
+XCCN  ZN    OUTN  sky130_fd_pr__cap_mim_m3_1 w=7.80   l=7.80
+* nulling resistors, 8.01 kohm at tt, on the kit's 1.41 um model width
+XRZP  D1P   ZP    VSS   sky130_fd_pr__res_high_po   w=1.41   l=34.0
+XRZN  D1N   ZN    VSS   sky130_fd_pr__res_high_po   w=1.41   l=34.0
 
 **************************************************************************
 * Sampling-phase short
