@@ -108,7 +108,7 @@ def test_a_shifted_unit_is_refused():
 
 def test_a_moved_stage2_feedback_unit_is_refused():
     array = [(list(tops), list(bottoms), size) for tops, bottoms, size in kunar_mdac1.ARRAYS["kunar_mdac2"]]
-    array[4][1][0], array[4][1][1] = array[4][1][1], array[4][1][0]
+    array[3][1][0], array[3][1][1] = array[3][1][1], array[3][1][0]
     places = groups(array)
     centre = signal_centre(places)
     assert centroid(places[("SP", "FP")]) != centre
