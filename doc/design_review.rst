@@ -486,6 +486,43 @@ not be made otherwise.
   decision. The run takes about 1.5 minutes alone at tt. Stages 4 to 6 take stage 3's figures, because they are the same
   cell on the same load.
 
+- The signal path is drawn: ``kunar_comparator`` (17.80 by 34.76 um),
+  ``kunar_mdac2`` with ``kunar_ota2`` and ``kunar_mdac3`` with ``kunar_ota3``
+  (areas in the datasheet, section 7), by the scripts of stage 1 with a
+  table of sizes for each stage, and by ``layout/kunar_comparator.py``.
+  Each has its own configuration of kind analog
+  (``signoff/kunar_comparator.toml``, ``signoff/kunar_mdac2.toml``,
+  ``signoff/kunar_mdac3.toml``) for DRC, LVS, extraction and its own rows:
+  the comparator's decision time and offset sigma, and the stage gain
+  rows, which moved there from ``signoff/kunar.toml``. In
+  ``signoff/kunar.toml`` every drawn cell has its layout key, and the
+  schematics of stages 2 and 3 lost their estimated wire loads.
+- The first drawing of stage 3 raised the output common mode of stages 3
+  to 6 by 35 mV to 50 mV, because the refresh bottom plates carried about
+  as much wiring as the 62.5 fF refresh capacitor
+  (``failures/mdac3-layout-cmfb-trunks.rst``). The CMFB capacitors of
+  stages 2 and 3 now sit in an array of their own beside the CMFB
+  switches, each stage-3 refresh capacitor has two units, and each bottom
+  plate runs between CMC and the other side's refresh top plate. OTA3's CMC
+  loads are 7 % narrower, which centres stages 3 to 6 (cm_recovery at
+  ff_hot, cm_step 0.3: stages 3 to 6 at 18.7 mV to 22.4 mV, against 26.4 mV
+  to 30.3 mV before; ``signoff sim`` on the tree of commit 4821636).
+- Against the extracted next stage and the doubled refresh units OTA3 kept
+  only 54 to 57 deg of phase margin. Its Miller capacitors are now
+  0.125 pF with 8.01 kohm nulling resistors (61.95 deg at ff_hot, -40 C,
+  63.4 deg at tt and 63.6 deg at ss_cold, extracted).
+- The first comparator drawing decided at 1 mV in 2.87 ns at ss_cold, three
+  times the schematic's, because OA and OB carried 16.7 fF of wiring. The
+  latch is now one compact block about the axis (1.46 ns at ss_cold,
+  ``failures/comparator-layout-slow-regeneration.rst``).
+- The model draws every comparator offset, sub-ADC and flash alike, from a
+  Gaussian with the sigma of 30 mismatch samples of the extracted
+  comparator at ff_hot (``records/comparator_offset.txt``), where it drew
+  them within +/-30 mV before.
+- The own rows that one or two corners set run at those corners only, each
+  with its reason and the figures of the CI run of commit 668c54e in its
+  row (finding 33).
+
 6. Open findings of this build
 ==============================
 
@@ -510,14 +547,17 @@ in ``signoff/pending`` with its figure where a row misses.
   tree of commit fdfdbb1). The model leaves that error out, so its SNDR may
   read high by up to about 0.4 dB if the error is random from sample to
   sample. Its cause is not yet found.
-- Finding 31 (the stage-2 planted fault must patch the layout once stage 2
-  is drawn) and finding 33 (the CI time of an extracted signal path) belong
-  to the drawing of stages 2 to 6, which is not done. The comparator is
-  drawn and judged in its own configuration (``records.rst``, section 9),
-  but ``signoff/kunar.toml`` does not yet simulate its extraction. Drawn, it
-  decides at 1 mV in 1.46 ns at ss_cold against the 3 ns limit, 1.7 times
-  slower than the schematic, so the flash race rows will need a rerun with
-  it.
+- With the signal path extracted, the 10 MS/s staircase at ss_cold reads
+  one code off at every other level in a stage-3 pattern (1.001 LSB,
+  ``failures/stage3-10msps-ss-cold.rst``), where the schematics read every
+  code exactly. Two changes of OTA3's compensation moved no code. The row
+  dc_linearity_10msps is listed in ``signoff/pending``.
+- Some margins are thin on the extracted path: OTA2's first-stage
+  common-mode loop reads 47.3 deg at ff_hot, 85 C (at least 45 deg) and
+  its phase margin 60.4 deg at ff_hot, -40 C (at least 60 deg); OTA3's
+  phase margin reads 61.95 deg at ff_hot, -40 C; and stages 1 and 2 sit
+  25 mV to 27 mV below 0.9 V at ss_cold in the staircase (at most 30 mV),
+  as they nearly did on the schematics.
 - The schematic comparator driven at threshold 0 through 50 ohm, with both
   threshold gates on one node behind 10 ohm and no input isolation, repeated
   a first decision taken at +/-100 mV for inputs within about 16 mV of

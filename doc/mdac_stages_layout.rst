@@ -16,40 +16,41 @@ drawn fingers (``SIZES``). The input gates of stages 2 and 3 are drawn in
 fingers of 3.25 um or less, which LVS merges into the single devices of the
 schematics.
 
-Both stages hold the drawn ``kunar_ota1`` in place of their own OTA until
-``kunar_ota2`` and ``kunar_ota3`` are drawn. ``ota_cell()`` in the script
-returns the OTA cell of a stage and its port list, and is the one line to
-change for the drawn OTAs. For that reason ``signoff/kunar.toml`` still
-simulates the schematics of stages 2 and 3.
+Each stage holds its own OTA, ``kunar_ota2`` or ``kunar_ota3``, drawn by
+``layout/kunar_ota1.py`` from the placement of OTA1, and ``signoff/kunar.toml``
+simulates the extractions of both stages. Sections 3 and 4 were measured
+on earlier drawings, named by commit, with OTA1 in place of the stage's own
+OTA; the figures of the drawing as it stands are those of the sign-off run
+named in the README.
 
 The array rows are given in the following table, from the bottom, as the
 bottom-plate net of each column. The top plate is the summing node of the
 side in the signal rows and RTP, RTN, CSP or CSN of the side elsewhere.
 Stage 1 is listed for comparison.
 
-=====  =====================  =========================  ===========================
-Row    Stage 1 (5.44 um)      Stage 2 (5.44 um)          Stage 3
-=====  =====================  =========================  ===========================
-0      RBP RBP RBP RBP        RBP RBP                    FP AP (3.80 um)
-1      FP AP BP FP            FP AP                      AN FN (3.80 um)
-2      FN AN BN FN            AN FN                      FN BN (3.80 um)
-3      FN BN AN FN            FN BN                      BP FP (3.80 um)
-4      FP BP AP FP            BP FP                      (none)
-5      RBN RBN RBN RBN        RBN RBN                    (none)
-6      CMC CMC CMC CMC        CMC CMC                    (none)
-=====  =====================  =========================  ===========================
+=====  =====================  ===================  ===========================
+Row    Stage 1 (5.44 um)      Stage 2 (5.44 um)    Stage 3
+=====  =====================  ===================  ===========================
+0      RBP RBP RBP RBP        FP AP                FP AP (3.80 um)
+1      FP AP BP FP            AN FN                AN FN (3.80 um)
+2      FN AN BN FN            FN BN                FN BN (3.80 um)
+3      FN BN AN FN            BP FP                BP FP (3.80 um)
+4      FP BP AP FP            (none)               (none)
+5      RBN RBN RBN RBN        (none)               (none)
+6      CMC CMC CMC CMC        (none)               (none)
+=====  =====================  ===================  ===========================
 
-Stage 3 draws its CMFB capacitors in a second array, with its own ring of
-dummies, below the CMFB switch rows. Its rows are given in the following
-table, from the bottom, in the same way.
+Stages 2 and 3 draw their CMFB capacitors in a second array, with its own
+ring of dummies, below the CMFB switch rows. Its rows are given in the
+following table, from the bottom, in the same way.
 
-=====  ===========================
-Row    Stage 3, CMFB array
-=====  ===========================
-0      RBP RBN (5.44 um)
-1      CMC CMC (3.80 um)
-2      RBP RBN (5.44 um)
-=====  ===========================
+=====  =================  ===========================
+Row    Stage 2            Stage 3
+=====  =================  ===========================
+0      RBP RBN (5.44 um)  RBP RBN (5.44 um)
+1      CMC CMC (5.44 um)  CMC CMC (3.80 um)
+2      RBP RBN (5.44 um)  RBP RBN (5.44 um)
+=====  =================  ===========================
 
 2. Matching
 ===========
@@ -62,8 +63,8 @@ Every unit of a two-column row is an end unit, so the strap ends and end
 tabs of stage 1 fall on Cf and Cs alike. The ratio capacitors of stage 3
 and its sense capacitors are 3.80 um half units, and each refresh
 capacitor is two 5.44 um units, as in the schematic. The refresh and sense
-capacitors of stage 3 lie P left and N right in their own array next to
-the CMFB switches, because their bottom plates must carry little wiring
+capacitors of stages 2 and 3 lie P left and N right in their own array next
+to the CMFB switches, because their bottom plates must carry little wiring
 (``failures/mdac3-layout-cmfb-trunks.rst``). Stage 3 keeps the 5.44 um
 pitch throughout.
 

@@ -44,15 +44,6 @@ to a transistor run of stages 1 to 3 at the same corner, stage 1 extracted.
 `doc/crossings.rst` the runs outside CI, and `signoff/pending` what is not
 met.
 
-The comparator has since been drawn as well (`layout/kunar_comparator.py`,
-17.80 by 34.76 um, 619 um2, `doc/kunar_comparator_layout.png`). Its own
-configuration, `signoff/kunar_comparator.toml`, judges DRC, LVS, extraction,
-the decision time at 1 mV and the offset sigma on the extracted cell; it has
-not yet had a whole `signoff run`. The two comparator rows below come from
-`signoff sim` on that configuration on the tree of commit 02d30e6
-(`doc/records.rst`, section 9). `signoff/kunar.toml` does not yet give the comparator its layout
-key, so every other row still simulates the schematic comparator.
-
 Verdicts: `signoff/kunar_mdac1.toml` SIGNOFF PASS (DRC by KLayout and Magic
 with no errors, LVS matched, extraction, the gain row on the extracted
 netlist, and the planted open unit caught by LVS); `signoff/kunar.toml`
@@ -108,11 +99,9 @@ The following table gives the worst figure of every row over its corners.
 | Routed logic power at 5 MHz | at most 0.03 mW | 0.027 mW | typical Liberty | routed logic |
 | Stage-1 gain error in `signoff/kunar_mdac1.toml` | at most 0.4 % | 0.094 % | tt | schematic, stage 1 extracted |
 
-The drawn stage 1 covers 38,245 um2, of which OTA1 4,778 um2
-(`doc/kunar_mdac1_layout.png`, made by `make plot`). Stages 2 and 3 are
-drawn by the same script (37,809 um2 and 36,514 um2, `doc/mdac_stages_layout.rst`)
-with OTA1 in place of their own OTAs, and still run as schematics in
-`signoff/kunar.toml` until OTA2 and OTA3 are drawn. At typical the staircase
+The drawn signal path is described in section 7 of the datasheet, with the
+area of every cell (`doc/layout_area.rst`) and its plots, made by `make
+plot`. At typical the staircase
 codes are 8, 24, 40, ... 248, exactly the code of each input, and the model
 at the same 16 inputs gives the same codes. The model with the tt block
 figures of the tree of commit fdfdbb1 reads no missing code, a worst DNL of
@@ -183,7 +172,7 @@ SystemVerilog, and short gdstk scripts for the drawn MDACs.
 | `model/` | the real-number SystemVerilog model (stages, flash, analog part, top with `kunar_digital`, stimulus bench), built by Verilator |
 | `flow/` | the OpenROAD flow of `kunar_digital` on sky130hd (`config.mk`, `constraint.sdc`) and its script `run.py` |
 | `layout/` | the drawing of `kunar_mdac1`, `kunar_mdac2` and `kunar_mdac3` from one placement and a table per stage (`kunar_mdac1.py`), of `kunar_ota1`, `kunar_ota2` and `kunar_ota3` the same way (`kunar_ota1.py`), the drawing of `kunar_comparator` (`kunar_comparator.py`), the device primitives (`devices.py`), the plot script and the area table (`area.py`) |
-| `benches/` | ngspice decks, one for each bench of `signoff/kunar.toml` and `signoff/kunar_mdac1.toml`, their shared fixtures, and the generated input schedules and shifted-threshold top level (each says so and names its generator) |
+| `benches/` | ngspice decks, one for each bench of the configurations in `signoff/`, their shared fixtures, and the generated input schedules and shifted-threshold top level (each says so and names its generator) |
 | `scripts/` | gm/ID and comparator tables, the input schedules, the measurements that the benches' post scripts print, the model's runner and its block-figure bench (`model_run.py`, `model_bench.py`, `agreement.py`), the logic bench's runner, the gate-level netlist of the logic for the power-down bench, and the datasheet's generator |
 | `tests/` | pytest tests of the measurements and the layout, the benches of the logic (Icarus, the reset test, and Verilator around the model), test cases and planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
