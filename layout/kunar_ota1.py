@@ -45,18 +45,18 @@ PORTS = [
 STAGE_PORTS = {
     "kunar_ota1": PORTS,
     "kunar_ota2": [
-        ("INP",  "m3",  6.130, 70.660),
-        ("INN",  "m3",  2.630, 70.660),
+        ("INP",  "m3",  6.130, 71.160),
+        ("INN",  "m3",  2.630, 71.160),
         ("OUTP", "m3", 19.630,  0.250),
         ("OUTN", "m3", 14.420,  0.250),
-        ("CMC",  "m3", 16.930, 70.660),
+        ("CMC",  "m3", 16.930, 71.160),
         ("VGD",  "m3", 26.250,  0.250),
         ("VGL",  "m3", 10.570,  0.250),
-        ("IB",   "m3",  5.230, 70.660),
+        ("IB",   "m3",  5.230, 71.160),
         ("PS",   "m3",  7.155,  0.250),
-        ("PSB",  "m3", 15.365, 70.660),
-        ("EN",   "m3", 12.290, 70.660),
-        ("VDD",  "m3", 25.370, 70.660),
+        ("PSB",  "m3", 15.365, 71.160),
+        ("EN",   "m3", 12.290, 71.160),
+        ("VDD",  "m3", 25.370, 71.160),
         ("VSS",  "m3",  5.280,  0.250),
     ],
     "kunar_ota3": [
@@ -169,7 +169,7 @@ STAGE_NAMES = ("kunar_ota1", "kunar_ota2", "kunar_ota3")
 #               kunar_ota1                     kunar_ota2                     kunar_ota3
 SIZES = {
     "XM2":      ((2.0,  "AABBBBAA" * 3),       (2.0,  "AABBBBAAAABB"),       (1.0,  "AABBBBAA" * 2)),
-    "XM3":      ((3.5,  "AABBBBAA" * 3),       (3.5,  "AABBBBAAAABB"),       (3.25, "AABBBBAA")),
+    "XM3":      ((3.5,  "AABBBBAA" * 3),       (4.0,  "AABBBBAAAABB"),       (3.25, "AABBBBAA")),
     "XML":      ((1.0,  "AABBBBAA"),           (1.0,  "AABB"),               (1.0,  "S1P VSS S1N")),
     "XMI":      ((6.0,  "AABBBBAA"),           (3.0,  "AABBBBAA"),           (1.5,  "AABBBBAA")),
     "XMC":      ((2.0,  "ABBA"),               (1.0,  "ABBA"),               (1.0,  "AB")),

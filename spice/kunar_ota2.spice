@@ -54,9 +54,11 @@ XMSN  VGD   VGD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1      l=2    nf=1  
 * 30 uA a side, six replica fingers, gm/ID about 15
 XM2P  OUTP  D1P   VSS   VSS   sky130_fd_pr__nfet_01v8     w=12     l=0.5  nf=6  ad=1.74  as=1.74  pd=17.2  ps=17.2
 XM2N  OUTN  D1N   VSS   VSS   sky130_fd_pr__nfet_01v8     w=12     l=0.5  nf=6  ad=1.74  as=1.74  pd=17.2  ps=17.2
-* loads on CMC, six fingers of the bias diode
-XM3P  OUTP  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8     w=21     l=0.5  nf=6  ad=3.05  as=3.05  pd=24.5  ps=24.5
-XM3N  OUTN  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8     w=21     l=0.5  nf=6  ad=3.05  as=3.05  pd=24.5  ps=24.5
+* loads on CMC, six fingers of the bias diode, 14 % wider, which sets the
+* CMFB's CMC higher and centres the drawn stage 2 on 0.9 V over the corners
+* (its CMFB array alone left it 33 mV low at ss_cold in the staircase)
+XM3P  OUTP  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8     w=24     l=0.5  nf=6  ad=3.49  as=3.49  pd=28.0  ps=28.0
+XM3N  OUTN  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8     w=24     l=0.5  nf=6  ad=3.49  as=3.49  pd=28.0  ps=28.0
 
 **************************************************************************
 * Compensation
