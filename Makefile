@@ -210,8 +210,11 @@ check: rtl inputs layout
 signoff: rtl inputs layout
 	$(MAKE) -k -j$(words $(CONFIGS)) $(SIGNOFF_RUNS)
 
+# The converter's configuration takes every core; the drawn cells' own
+# configurations, which start beside it, take two each, so that its long
+# staircases are not starved at the start.
 $(SIGNOFF_RUNS): signoff-%:
-	$(SIGNOFF) run signoff/$*.toml
+	$(SIGNOFF) run signoff/$*.toml $(if $(filter kunar,$*),,-j 2)
 
 # ----------------------------------------------------------------------------
 # Records outside CI

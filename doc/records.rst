@@ -131,7 +131,7 @@ CPU-seconds, most of it the Verilator build.
 ``make model-offset-sweep`` runs ``scripts/model_offset_sweep.py`` on the
 model with the tt block figures of section 3, on the tree of commit fdfdbb1.
 The bound of the comparator offsets (``comparator_offset_v``, since renamed
-``threshold_shift_v`` and drawn on top of the Gaussian offsets of section 8)
+``threshold_shift_v`` and drawn on top of the Gaussian offsets of section 9)
 is stepped from
 0 to 250 mV in 10 mV steps, and at each bound ten seeds (1 to 10) draw the
 two offsets of every stage uniformly within +/-bound and the noise of every

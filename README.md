@@ -28,29 +28,22 @@ netlist that made it) and its curves (the staircase transfer, the model's
 spectrum at 2.4 MHz, SNDR against comparator offset and the stage-1 layout)
 are made by `make datasheet` from a whole sign-off run.
 
-The figures below come from one `.ci/run` in a fresh clone of commit 440ce54,
-with an empty HOME and the stock ngspice 45 build (`signoff run` on both
-configurations). Stage 1 is the only drawn block. In every bench that holds
-it, `kunar_mdac1` runs as its layout extracted by Magic with its
-capacitances, OTA1 inside it, and the loop and operating-point benches run
-`kunar_ota1` extracted the same way. Every other block is a schematic, so
-the Source column says "schematic, stage 1 extracted" for a bench that holds
-stage 1 and "schematic" for one that does not. signoff's own table says "on
-the schematic" for every row of `signoff/kunar.toml`, because the
-configuration is of kind models; the benches' `cells.spice` files show what
-ran. The SNDR rows come from the real-number model with block figures fitted
-to a transistor run of stages 1 to 3 at the same corner, stage 1 extracted.
-`doc/design_review.rst` holds the review findings, `doc/records.rst` and
-`doc/crossings.rst` the runs outside CI, and `signoff/pending` what is not
-met.
+The figures below come from one `.ci/run` in a fresh clone of commit
+@CICOMMIT@, with an empty HOME and the stock ngspice 45 build (`signoff run` on
+the five configurations). The signal path is drawn: the three MDACs with
+their OTAs and the comparator of the six sub-ADCs and the flash. In every
+bench that holds a stage or a comparator, those cells run as their layouts
+extracted by Magic with their capacitances, so the Source column says
+"signal path extracted" there; the bias, the ladder and the clock generator
+are schematics. signoff's own table says "on the schematic" for every row
+of `signoff/kunar.toml`, because the configuration is of kind models; the
+benches' `cells.spice` files show what ran. The SNDR rows come from the
+real-number model with block figures fitted to a transistor run of stages 1
+to 3 at the same corner, extracted. `doc/design_review.rst` holds the review
+findings, `doc/records.rst` and `doc/crossings.rst` the runs outside CI, and
+`signoff/pending` what is not met.
 
-Verdicts: `signoff/kunar_mdac1.toml` SIGNOFF PASS (DRC by KLayout and Magic
-with no errors, LVS matched, extraction, the gain row on the extracted
-netlist, and the planted open unit caught by LVS); `signoff/kunar.toml`
-SIGNOFF OPEN, with two measured misses (the preset rows below), each with
-three recorded attempts, and the planted faults ota1_miller_cap,
-mdac2_feedback_cap (caught by sndr and by stage2_gain_error) and
-correction_carry each caught.
+@VERDICTS@
 
 The following table gives the worst figure of every row over its corners.
 
@@ -201,6 +194,8 @@ OPEN means that everything that failed is on the pending list.
 | `make check` | builds from source, runs the tests, then `signoff run` on every configuration |
 | `make redundancy-record` | the redundancy bench at ss_cold over the 16 staircase inputs and both extremes, both signs (record in `doc/records.rst`, last run when only stages 1 to 4 were moved) |
 | `make wake-10msps-record` | the CMFB wake-up bench at 10 MS/s with RATE high, at ss_cold and ff_hot, every CMFB capacitor forced to 0 V and to VDD (record in `doc/records.rst`) |
+| `make wake-cmfb-record` | the CMFB wake-up bench at 5 MS/s at tt and ff_hot, every CMFB capacitor forced to 0 V and to VDD, the corners that CI leaves out (record in `doc/records.rst`) |
+| `make staircase-10msps-record` | the 10 MS/s staircase with RATE high at tt and ff_hot, the corners that CI leaves out (record in `doc/records.rst`) |
 | `make offset-300` | 300 mismatch samples of `mdac1_offset` at tt, with their statistics (record in `doc/records.rst`) |
 | `make -j5 crossings` | each block's shortest bench at the seven crossings of the ranges (record in `doc/crossings.rst`) |
 | `make model-figures` | the model bench at tt, keeping its block figures in `build/records/model_tt_figures.txt` |
