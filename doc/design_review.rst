@@ -413,8 +413,11 @@ each in this build. Findings 31 and 33 came with the drawing of stages 2 to
        corner but one or two sets run there alone, each with its reason and
        figures in its row; the wake-up rows at tt and ff_hot and the 10 MS/s
        staircase at tt and ff_hot are make targets (``make
-       wake-cmfb-record``, ``make staircase-10msps-record``) with their
-       figures in ``records.rst``.
+       wake-cmfb-record``, ``make staircase-10msps-record``).
+       The drawn cells' configurations take two cores each, and the longest
+       own runs stand first. The CI run of commit 86abf3f took 34.4 minutes
+       and 208 CPU-minutes; that of commit ac669a1, with these changes, 25.4
+       minutes and 170.6 CPU-minutes.
      - The README's run table, from the CI run named there.
    * - 34
      - At 10 MS/s the preset lasts 300 ns, while IB1 needs about 300 ns to
@@ -548,7 +551,8 @@ in ``signoff/pending`` with its figure where a row misses.
   read high by up to about 0.4 dB if the error is random from sample to
   sample. Its cause is not yet found.
 - With the signal path extracted, the 10 MS/s staircase at ss_cold reads
-  one code off at every other level in a stage-3 pattern (1.001 LSB,
+  codes off by one or two in a stage-3 pattern (1.933 LSB in the CI run of
+  commit ac669a1, 1.001 LSB on earlier drawings,
   ``failures/stage3-10msps-ss-cold.rst``), where the schematics read every
   code exactly. Two changes of OTA3's compensation moved no code. The row
   dc_linearity_10msps is listed in ``signoff/pending``.
@@ -556,8 +560,10 @@ in ``signoff/pending`` with its figure where a row misses.
   common-mode loop reads 47.3 deg at ff_hot, 85 C (at least 45 deg) and
   its phase margin 60.4 deg at ff_hot, -40 C (at least 60 deg); OTA3's
   phase margin reads 61.95 deg at ff_hot, -40 C; and stages 1 and 2 sit
-  25 mV to 27 mV below 0.9 V at ss_cold in the staircase (at most 30 mV),
-  as they nearly did on the schematics.
+  25.0 mV and 24.6 mV below 0.9 V at ss_cold in the staircase (at most
+  30 mV, CI run of commit ac669a1). OTA2's CMC loads were widened by 14 %
+  to centre stage 2, whose own CMFB array had left it 32.9 mV low there
+  (CI run of commit 86abf3f).
 - The schematic comparator driven at threshold 0 through 50 ohm, with both
   threshold gates on one node behind 10 ohm and no input isolation, repeated
   a first decision taken at +/-100 mV for inputs within about 16 mV of

@@ -133,8 +133,10 @@ def netlist_cells(spec, bench):
     return sorted(extracted), sorted(schematic)
 
 
-SIGNAL_PATH = {"kunar_comparator", "kunar_ota1", "kunar_mdac1", "kunar_ota2", "kunar_mdac2",
-               "kunar_ota3", "kunar_mdac3"}
+# The OTAs sit inside the MDACs' extractions, so a run's cells.spice names
+# them only where a bench holds an OTA alone.
+SIGNAL_PATH = {"kunar_comparator", "kunar_mdac1", "kunar_mdac2", "kunar_mdac3"}
+OTAS = {"kunar_ota1", "kunar_ota2", "kunar_ota3"}
 
 
 def netlist_text(extracted):
@@ -142,7 +144,7 @@ def netlist_text(extracted):
         return "schematic"
     names = sorted(extracted)
     if SIGNAL_PATH <= set(names):
-        names = ["signal path"] + [name for name in names if name not in SIGNAL_PATH]
+        names = ["signal path"] + [name for name in names if name not in SIGNAL_PATH | OTAS]
     return "schematic, " + " and ".join(names) + " extracted"
 
 

@@ -114,6 +114,6 @@ def test_missing_or_garbled_cells_fail(tmp_path, texts):
 
 
 def test_whole_signal_path_is_named_as_one():
-    cells = sorted(datasheet.SIGNAL_PATH) + ["kunar_bias"]
+    cells = sorted(datasheet.SIGNAL_PATH) + ["kunar_bias", "kunar_ota2"]
     assert datasheet.netlist_text(cells) == "schematic, signal path and kunar_bias extracted"
     assert datasheet.netlist_text(cells[1:]) == "schematic, " + " and ".join(sorted(cells[1:])) + " extracted"

@@ -13,7 +13,7 @@ at 5 MS/s. The schematics read every code exactly (0.001 LSB in the CI run of
 commit 668c54e), and the drawn path reads every code exactly at 10 MS/s
 at tt and ff_hot and at 5 MS/s at every corner.
 
-The following runs were made, each about 560 s of CPU.
+The following runs were made, each about 560 s of CPU alone.
 
 ===========================================================  =====================
 Drawing                                                      Codes at 10 MS/s
@@ -21,6 +21,7 @@ Drawing                                                      Codes at 10 MS/s
 Commit 705cef4, first drawing, OTA3 0.1 pF, one refresh unit  41, 55, 73, ... (1.001 LSB)
 Commit 9ae7fb3, OTA3 0.15 pF, two refresh units               41, 55, 73, ... (1.001 LSB)
 Commit 4821636, OTA3 0.125 pF, CMC loads 7 % narrower         41, 55, 73, ... (1.001 LSB)
+Commit ac669a1 (CI run), OTA2's CMC loads 14 % wider          41, 55, ..., 167, 231, 249 (1.933 LSB)
 ===========================================================  =====================
 
 The Miller capacitor of OTA3 moved no code between 0.1 pF and 0.15 pF, so

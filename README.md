@@ -29,7 +29,7 @@ spectrum at 2.4 MHz, SNDR against comparator offset and the stage-1 layout)
 are made by `make datasheet` from a whole sign-off run.
 
 The figures below come from one `.ci/run` in a fresh clone of commit
-@CICOMMIT@, with an empty HOME and the stock ngspice 45 build (`signoff run` on
+ac669a1, with an empty HOME and the stock ngspice 45 build (`signoff run` on
 the five configurations). The signal path is drawn: the three MDACs with
 their OTAs and the comparator of the six sub-ADCs and the flash. In every
 bench that holds a stage or a comparator, those cells run as their layouts
@@ -43,54 +43,61 @@ to 3 at the same corner, extracted. `doc/design_review.rst` holds the review
 findings, `doc/records.rst` and `doc/crossings.rst` the runs outside CI, and
 `signoff/pending` what is not met.
 
-@VERDICTS@
+Verdicts: `signoff/kunar_mdac1.toml`, `signoff/kunar_mdac2.toml`,
+`signoff/kunar_mdac3.toml` and `signoff/kunar_comparator.toml` SIGNOFF PASS
+(DRC by KLayout and Magic with no errors, LVS matched, extraction, and each
+block's own rows on its extracted netlist; the planted open unit caught by
+LVS, and the planted stage-2 feedback fault by stage2_gain_error);
+`signoff/kunar.toml` SIGNOFF OPEN, with three measured misses (the preset
+rows, each with three recorded attempts, and the 10 MS/s staircase at
+ss_cold, with two), and the planted faults ota1_miller_cap,
+mdac2_feedback_cap (caught by sndr on the patched extraction) and
+correction_carry each caught.
 
 The following table gives the worst figure of every row over its corners.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| SNDR, 2.4 MHz, 5 MS/s | at least 47 dB | 49.15 dB (49.22 dB at tt) | ff_hot | model |
-| SNDR, 2.4 MHz, 10 MS/s (stretch) | at least 47 dB | 49.22 dB | tt | model |
-| Model codes against transistor codes, 16 inputs | at most 1 LSB | 0 LSB | tt | model against schematic, stage 1 extracted |
-| DC linearity, 16-level staircase, end-point line, 5 MS/s | at most 1 LSB | 0.002 LSB, codes exact | ff_hot | schematic, stage 1 extracted |
-| DC linearity, 10 MS/s with RATE high | at most 1 LSB | 0.003 LSB, codes exact | tt | schematic, stage 1 extracted |
-| First sample 1 us after EN against its settled code, 5 and 10 MS/s | at most 1 LSB | 0 LSB | every corner | schematic, stage 1 extracted |
-| First sample at code 3, every CMFB node forced to 0 V or VDD | at most 1 LSB | 0 LSB | every corner | schematic, stage 1 extracted |
-| Power at 5 MS/s, supply and references | at most 2.5 mW | 1.007 mW (0.03 mW of it the logic's allowance) | tt | schematic, stage 1 extracted |
-| Power-down current, clock stopped, logic as kit cells | at most 5 uA | 0.097 uA | ff_hot | schematic, stage 1 extracted |
-| Stage-1 residue gain error (static and settling), full-scale pair, 9 points | at most 0.4 % | 0.195 % | ff_hot, 27 C | schematic, stage 1 extracted |
-| Stage-1 DAC step error across +/-Vref/4, 9 points | at most 0.4 % | 0.068 % | ff_hot, 85 C | schematic, stage 1 extracted |
-| Stage-2 residue error, worse of full-scale pair and DAC step | at most 0.8 % | 0.129 % | ff_hot | schematic |
-| Stage-3 residue error, worse of full-scale pair and DAC step | at most 1.6 % | 0.060 % | ff_hot | schematic |
-| Input-referred offset, 3 sigma of 30 mismatch samples | within +/-12 mV | 10.61 mV | tt | schematic, stage 1 extracted |
-| OTA1 / OTA2 / OTA3 differential phase margin | at least 60 deg | 67.7 / 68.5 / 65.3 deg | ff_hot, -40 C | OTA1 extracted, OTA2 and OTA3 schematic |
-| OTA1 / OTA2 / OTA3 common-mode phase margin | at least 45 deg | 73.6 / 78.2 / 87.1 deg | ff_hot | OTA1 extracted, OTA2 and OTA3 schematic |
-| OTA1 / OTA2 / OTA3 first-stage common-mode loop | at least 45 deg | 46.7 / 54.1 / 66.6 deg | ff_hot, 85 C | OTA1 extracted, OTA2 and OTA3 schematic |
-| Bias current error 500 ns after EN | at most 1 % | 0.68 % | ss_cold, -40 C | schematic, stage 1 extracted |
-| Bias current error 2 us after a 10 us supply ramp | at most 1 % | 0 % | every point | schematic, stage 1 extracted |
-| OTA1 bias current at the end of PRE | at most 1 % | **20.2 %** (miss) | ss_cold, 85 C | schematic, stage 1 extracted |
-| Ladder tap T09 at the end of PRE | at most 10 mV | **49.1 mV** (miss) | ss_cold | schematic, stage 1 extracted |
-| Output common mode of every stage, end of amplify, staircase | at most 30 mV | 27.4 mV | ff_hot | schematic, stage 1 extracted |
-| Output common mode one phase after a forced 0.3 V error | at most 10 mV | 5.1 mV | ff_hot | schematic, stage 1 extracted |
-| Output common mode long after the force, against 0.9 V | at most 30 mV | 25.3 mV | ff_hot | schematic, stage 1 extracted |
-| Output common mode at the wake-up sample | at most 10 mV | 3.0 mV | ss_cold | schematic, stage 1 extracted |
-| Sub-ADC thresholds of six stages moved by up to 150 mV, both signs | at most 1 LSB | 0.003 LSB, codes exact | tt | schematic, stage 1 extracted |
-| Flash misreads, stage-6 residue 60 mV and 150 mV from each threshold | at most 0 | 0 | every corner | schematic, stage 1 extracted |
-| Flash settled ahead of stage 6's output short | at least 0.5 ns | 1.67 ns | ff_hot | schematic, stage 1 extracted |
-| Third harmonic held by the stage-1 array, 2.42 MHz | at most -60 dBc | -66.1 dBc | ss_cold | schematic, stage 1 extracted |
-| OTA1 tail Vsd - Vdsat, nominal / 3 sigma of 30 samples | at least 0.1 V | 0.221 / 0.133 V | ff_hot / ss_cold | schematic, OTA1 extracted |
-| Peak on-resistance of every mid-rail transmission gate | at most 10 kohm | 6.96 kohm | ss_cold | schematic, stage 1 extracted |
-| Stage-1 input gates of one side, peak / peak less lowest | 300 / 200 ohm | 197.5 / 176.8 ohm | ss_cold | schematic, stage 1 extracted |
-| Clock non-overlap gap, shorter / longer | 1 to 4 ns | 1.54 / 2.60 ns | ff_hot / ss_cold | schematic, stage 1 extracted as load |
-| Early phase ahead of its late phase | at least 0.3 ns | 0.66 ns | ff_hot | schematic, stage 1 extracted as load |
-| Comparator clock against its early phase | at most 1 ns | 0.19 ns | ss_cold | schematic, stage 1 extracted as load |
-| Amplify window | at least 92 ns | 97.4 ns | ss_cold | schematic, stage 1 extracted as load |
-| Comparator decision at 1 mV overdrive | at most 3 ns | 1.46 ns (0.86 ns on the schematic) | ss_cold | comparator extracted |
+| SNDR, 2.4 MHz, 5 MS/s | at least 47 dB | 49.14 dB (49.26 dB at tt) | ss_cold | model, block figures from the extracted signal path |
+| SNDR, 2.4 MHz, 10 MS/s (stretch) | at least 47 dB | 49.19 dB | tt | model, block figures from the extracted signal path |
+| Model codes against transistor codes, 16 inputs | at most 1 LSB | 0 LSB | tt | model against the extracted signal path |
+| DC linearity, 16-level staircase, end-point line, 5 MS/s | at most 1 LSB | 0.002 LSB | tt | signal path extracted |
+| DC linearity, 10 MS/s with RATE high | at most 1 LSB | **1.933 LSB** (miss) | ss_cold | signal path extracted |
+| First sample 1 us after EN against its settled code, 5 MS/s | at most 1 LSB | 0 LSB | tt | signal path extracted |
+| First sample 1 us after EN against its settled code, 10 MS/s | at most 1 LSB | 1 LSB | ss_cold | signal path extracted |
+| First sample at code 3, every CMFB node forced to 0 V or VDD | at most 1 LSB | 0 LSB | ss_cold level 0 | signal path extracted |
+| Power at 5 MS/s, supply and references | at most 2.5 mW | 1.087 mW | tt | signal path extracted |
+| Power-down current, clock stopped, logic as kit cells | at most 5 uA | 0.098 uA | ff_hot | signal path extracted |
+| Stage-1 residue gain error (static and settling), full-scale pair, 9 points | at most 0.4 % | 0.162 % | ff_hot, 27 C | signal path extracted |
+| Stage-1 DAC step error across +/-Vref/4, 9 points | at most 0.4 % | 0.071 % | ff_hot, 27 C | signal path extracted |
+| Input-referred offset, 3 sigma of 30 mismatch samples | within +/-12 mV | 9.14 mV | tt | signal path extracted |
+| OTA1 differential phase margin | at least 60 deg | 64.7 deg | ff_hot, -40 C | OTA1 extracted |
+| OTA2 differential phase margin | at least 60 deg | 60.4 deg | ff_hot, -40 C | OTA2 extracted, next stage extracted |
+| OTA3 differential phase margin | at least 60 deg | 62.0 deg | ff_hot, -40 C | OTA3 extracted, next stage extracted |
+| OTA1 / OTA2 / OTA3 first-stage common-mode loop | at least 45 deg | 47.1 / 47.0 / 62.7 deg | ff_hot, 85 C | OTAs extracted |
+| Bias current error 500 ns after EN | at most 1 % | 0.28 % | ss_cold, 27 C | signal path extracted |
+| OTA1 bias current at the end of PRE | at most 1 % | **19.2 %** (miss) | ss_cold, 85 C | signal path extracted |
+| Ladder tap T09 at the end of PRE | at most 10 mV | **78.3 mV** (miss) | ss_cold | signal path extracted |
+| Output common mode of every stage, end of amplify, staircase | at most 30 mV | 25.0 mV | ss_cold | signal path extracted |
+| Output common mode one phase after a forced 0.3 V error | at most 10 mV | 3.3 mV | ff_hot step 0.3 | signal path extracted |
+| Output common mode long after the force, against 0.9 V | at most 30 mV | 22.8 mV | ff_hot step -0.3 | signal path extracted |
+| Output common mode at the wake-up sample | at most 10 mV | 5.7 mV | ss_cold level 1 | signal path extracted |
+| Sub-ADC thresholds of six stages moved by up to 150 mV, both signs | at most 1 LSB | 0.001 LSB | tt shift -1 | signal path extracted |
+| Flash misreads, stage-6 residue 60 mV and 150 mV from each threshold | at most 0 | 0 | ss_cold | signal path extracted |
+| Flash settled ahead of stage 6's output short | at least 0.5 ns | 1.45 ns | ff_hot | signal path extracted |
+| Third harmonic held by the stage-1 array, 2.42 MHz | at most -60 dBc | -64.7 dBc | ss_cold | signal path extracted |
+| Clock non-overlap gap, shorter | at least 1 ns | 1.73 ns | ff_hot | schematic, signal path extracted as load |
+| Clock non-overlap gap, longer | at most 4 ns | 2.68 ns | ss_cold | schematic, signal path extracted as load |
+| Comparator clock against its early phase | at most 1 ns | 0.33 ns | ss_cold | schematic, signal path extracted as load |
+| Amplify window | at least 92 ns | 97.3 ns | ss_cold | schematic, signal path extracted as load |
+| Peak on-resistance of every mid-rail transmission gate | at most 10 kohm | 6.96 kohm | ss_cold | stage 1 extracted |
+| Stage-1 input gates of one side, peak | at most 300 ohm | 197.5 ohm | ss_cold | stage 1 extracted |
+| Comparator decision at 1 mV overdrive | at most 3 ns | 1.46 ns | ss_cold | comparator extracted |
 | Comparator offset at threshold 0, sigma of 30 mismatch samples | at most 15 mV | 11.77 mV | ff_hot | comparator extracted |
-| Logic around the model, failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | 5 and 10 MHz | RTL |
-| Routed logic: violations, setup / hold slack, 5 % derate | 0, at least 0 ns | 0, 27.56 / 0.117 ns | slow / fast Liberty | routed logic |
-| Routed logic power at 5 MHz | at most 0.03 mW | 0.027 mW | typical Liberty | routed logic |
-| Stage-1 gain error in `signoff/kunar_mdac1.toml` | at most 0.4 % | 0.094 % | tt | schematic, stage 1 extracted |
+| Stage-1 gain error in `signoff/kunar_mdac1.toml` | at most 0.4 % | 0.096 % | tt | stage 1 extracted |
+| Stage-2 residue error, worse of full-scale pair and DAC step | at most 0.8 % | 0.231 % | ff_hot | stage 2 extracted |
+| Stage-3 residue error, worse of full-scale pair and DAC step | at most 1.6 % | 0.878 % | ss_cold | stage 3 extracted |
+| Routed logic power at 5 MHz | at most 0.03 mW | 0.027 mW | tt | routed logic |
 
 The drawn signal path is described in section 7 of the datasheet, with the
 area of every cell (`doc/layout_area.rst`) and its plots, made by `make
@@ -105,50 +112,61 @@ ff_hot.
 
 ### Run time
 
-The whole `.ci/run` of commit 440ce54 took 24.0 minutes on this machine's
-eight cores and 161.9 CPU-minutes (`/usr/bin/time` around it). The table
-gives each bench's runs in that CI run. The time of a run is the wall time
-from its command line to its folder's last write, on one core (the flow on
-two) while the machine is loaded; loaded, a run takes about 1.7 to 2 times
-its time alone. The time-out is the bench's `minutes`, which is at least
-twice its longest run there.
+The whole `.ci/run` of commit ac669a1 took 25.4 minutes on this machine's
+eight cores and 170.6 CPU-minutes (`/usr/bin/time` around it), with two
+10 MS/s staircases of `make staircase-10msps-record` running beside it at
+nice 19. The table gives each bench's runs in that CI run. The time of a
+run is the wall time from its command line to its folder's last write, on
+one core (the flow on two) while the machine is loaded; loaded, a run takes
+about 1.5 to 2 times its time alone, and the first runs of each
+configuration, which start together, up to four times. The time-out is the
+bench's `minutes`, which is at least twice its longest run there. The
+extracted signal path makes a staircase about 1.5 times slower than the
+schematics (1261 CPU-seconds against 826 s for the two points at tt), so
+the own rows that one or two corners set run at those corners only, and the
+drawn cells' configurations take two cores each.
 
 | Configuration | Bench | Runs | Minutes, all runs | Longest run | Time-out | Started | Ended |
 |---|---|---|---|---|---|---|---|
-| kunar | adc_dc (5 MS/s, then 10 MS/s with RATE high) | 6 | 42.0 | 7.7 | 40 | 0.2 | 20.7 |
-| kunar | mdac1_gain | 9 | 16.9 | 2.9 | 12 | 0.2 | 4.7 |
-| kunar | pd | 1 | 5.5 | 5.5 | 30 | 0.2 | 5.7 |
-| kunar | mdac1_offset | 30 | 6.7 | 0.3 | 3 | 4.0 | 6.1 |
-| kunar | ota1_loop, ota2_loop, ota3_loop | 27 | 1.2 | 0.1 | 1 | 5.9 | 6.3 |
-| kunar | bias_startup | 9 | 6.9 | 0.9 | 5 | 6.2 | 7.8 |
-| kunar | model | 4 | 7.0 | 1.8 | 10 | 7.0 | 9.4 |
-| kunar | agreement | 1 | 6.1 | 6.1 | 35 | 7.8 | 13.9 |
-| kunar | logic | 1 | 0.1 | 0.1 | 2 | 7.8 | 7.9 |
-| kunar | flow | 1 | 1.7 | 1.7 | 10 | 7.8 | 9.5 |
-| kunar | sampling_hd3 | 1 | 2.1 | 2.1 | 25 | 7.8 | 9.9 |
-| kunar | redundancy | 2 | 8.6 | 4.4 | 20 | 7.9 | 13.0 |
-| kunar | wake_cmfb | 6 | 16.8 | 3.1 | 15 | 8.9 | 14.5 |
-| kunar | cm_recovery | 6 | 9.5 | 1.8 | 12 | 11.9 | 14.7 |
-| kunar | clockgen | 3 | 4.9 | 1.7 | 8 | 14.0 | 15.8 |
-| kunar | comparator | 3 | 0.3 | 0.1 | 1 | 14.5 | 14.8 |
-| kunar | refladder | 3 | 2.2 | 0.8 | 6 | 14.7 | 16.1 |
-| kunar | ota1_op | 63 | 1.9 | under 0.1 | 1 | 15.5 | 16.2 |
-| kunar | switch_ron1, switch_ron2, switch_ron3 | 9 | under 0.1 | under 0.1 | 2 | 16.2 | 16.2 |
-| kunar | mdac2_gain, mdac3_gain | 6 | 5.4 | 1.2 | 5 | 16.2 | 17.8 |
-| kunar | flash_race | 3 | 7.1 | 2.4 | 10 | 17.0 | 19.5 |
-| kunar | faults (mdac2_feedback_cap, mdac2_feedback_cap_gain, ota1_miller_cap, correction_carry) | 16 | 8.1 | 1.9 | | 20.7 | 23.9 |
-| kunar_mdac1 | mdac1_gain | 3 | 6.9 | 2.5 | 12 | 0.2 | 2.6 |
-| | total | 213 | 168 | | | | |
+| kunar | mdac1_gain | 9 | 29.3 | 4.9 | 20 | 0.3 | 8.4 |
+| kunar | adc_dc | 4 | 45.7 | 12.6 | 45 | 0.3 | 22.0 |
+| kunar | pd | 1 | 8.9 | 8.9 | 30 | 0.3 | 9.2 |
+| kunar | mdac1_offset | 30 | 8.4 | 0.4 | 10 | 7.0 | 9.8 |
+| kunar | ota1_loop | 9 | 0.5 | 0.1 | 5 | 9.6 | 9.8 |
+| kunar | ota2_loop | 9 | 0.5 | 0.1 | 5 | 9.8 | 9.9 |
+| kunar | ota3_loop | 9 | 0.5 | 0.1 | 5 | 9.9 | 10.0 |
+| kunar | bias_startup | 9 | 9.9 | 1.3 | 10 | 9.9 | 12.3 |
+| kunar | model | 4 | 9.2 | 2.3 | 15 | 11.1 | 14.4 |
+| kunar | agreement | 1 | 8.4 | 8.4 | 45 | 12.3 | 20.6 |
+| kunar | logic | 1 | 0.1 | 0.1 | 2 | 12.3 | 12.4 |
+| kunar | flow | 1 | 1.8 | 1.8 | 10 | 12.4 | 14.1 |
+| kunar | flash_race | 2 | 6.5 | 3.3 | 20 | 12.9 | 16.6 |
+| kunar | sampling_hd3 | 1 | 2.2 | 2.2 | 25 | 14.1 | 16.4 |
+| kunar | redundancy | 2 | 11.4 | 5.9 | 25 | 14.1 | 20.1 |
+| kunar | wake_cmfb | 2 | 8.5 | 4.2 | 20 | 14.4 | 20.5 |
+| kunar | cm_recovery | 2 | 4.5 | 2.4 | 12 | 16.4 | 18.8 |
+| kunar | clockgen | 2 | 4.5 | 2.3 | 10 | 18.6 | 21.0 |
+| kunar | refladder | 1 | 1.1 | 1.1 | 6 | 18.8 | 19.9 |
+| kunar | ota1_op | 63 | 1.9 | 0.1 | 3 | 19.8 | 20.6 |
+| kunar | switch_ron1 | 3 | under 0.1 | under 0.1 | 2 | 20.5 | 20.6 |
+| kunar | switch_ron2 | 3 | under 0.1 | under 0.1 | 2 | 20.5 | 20.6 |
+| kunar | switch_ron3 | 3 | under 0.1 | under 0.1 | 2 | 20.6 | 20.6 |
+| kunar_mdac1 | mdac1_gain | 3 | 9.8 | 3.8 | 20 | 0.3 | 6.3 |
+| kunar_mdac2 | mdac2_gain | 3 | 8.5 | 3.2 | 15 | 0.3 | 5.6 |
+| kunar_mdac3 | mdac3_gain | 3 | 9.7 | 3.6 | 15 | 0.3 | 6.3 |
+| kunar_comparator | comparator | 3 | 1.3 | 0.5 | 5 | 0.2 | 1.0 |
+| kunar_comparator | comparator_offset | 30 | 16.0 | 0.9 | 5 | 0.7 | 8.9 |
+| kunar | fault correction_carry | 1 | 0.1 | 0.1 | | 22.0 | 22.1 |
+| kunar | fault mdac2_feedback_cap | 3 | 5.0 | 1.8 | | 22.2 | 25.3 |
+| kunar | fault ota1_miller_cap | 9 | 0.6 | 0.1 | | 22.1 | 22.4 |
+| kunar_mdac2 | fault mdac2_feedback_cap_gain | 3 | 4.0 | 1.5 | | 5.7 | 8.2 |
+| | total | 229 | 219 | | | | |
 
 Started and ended are minutes after `.ci/run` began. The run times add to
 more than the CPU time, because a run's wall time under load includes the
-time it waits for a core. The tables (gm/ID and comparator delay) and the
-tests run beside the two sign-off runs, and so do the DRC, LVS and extraction
-of the drawn stage 1. The planted faults run after the rows. The comparator
-bench has since moved to `signoff/kunar_comparator.toml`, where it runs on
-the extracted cell in 10.8 to 12.9 CPU-seconds a corner, beside the offset
-bench's 30 samples at ff_hot (562 CPU-seconds, 19 CPU-seconds a sample);
-neither has been timed in a CI run yet. Longer sweeps
+time it waits for a core. The tables (gm/ID and comparator delay), the
+tests and the five sign-off runs start together. Each configuration's
+planted faults run after its rows. Longer sweeps
 are make targets outside CI: `make crossings` took 54.1 CPU-minutes on the
 tree of commit e7e9b24, `make redundancy-record` 13.3 CPU-minutes on the same
 tree, and `make offset-300` 33 minutes on five cores in an earlier build.
