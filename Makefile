@@ -60,43 +60,41 @@ redundancy-record: rtl inputs
 	$(SIGNOFF) sim signoff/kunar.toml redundancy_full --corner ss_cold --at shift_sign=-1,1 \
 	  | tee build/records/redundancy_ss_cold.log
 
+# A record runs one bench of kunar.toml at each of its corners, keeping the
+# log, the CPU time and the run folder of each under build/records; every
+# corner runs even where one fails. $(1) names the record, $(2) its corners,
+# $(3) the bench with its --at options.
+record = status=0; for corner in $(2); do \
+	  /usr/bin/time -f "cpu_seconds = %U %S" -o build/records/$(1)_$$corner.time \
+	    $(SIGNOFF) sim signoff/kunar.toml $(3) --corner $$corner --out build/records/$(1)_$$corner \
+	    > build/records/$(1)_$$corner.log 2>&1 || status=1; \
+	  cat build/records/$(1)_$$corner.log build/records/$(1)_$$corner.time; \
+	done; exit $$status
+
 # The CMFB wake-up case at 10 MS/s, where PRE lasts three 100 ns periods
 WAKE_10MSPS_CORNERS := ss_cold ff_hot
+WAKE_10MSPS_BENCH   := wake_cmfb --at fclk=10e6 --at rate=1 --at cmfb_level=0,1 -j 2
 
 wake-10msps-record: rtl inputs layout
 	mkdir -p build/records
-	status=0; for corner in $(WAKE_10MSPS_CORNERS); do \
-	  /usr/bin/time -f "cpu_seconds = %U %S" -o build/records/wake_cmfb_10msps_$$corner.time \
-	    $(SIGNOFF) sim signoff/kunar.toml wake_cmfb --corner $$corner --at fclk=10e6 --at rate=1 \
-	    --at cmfb_level=0,1 -j 2 --out build/records/wake_cmfb_10msps_$$corner \
-	    > build/records/wake_cmfb_10msps_$$corner.log 2>&1 || status=1; \
-	  cat build/records/wake_cmfb_10msps_$$corner.log build/records/wake_cmfb_10msps_$$corner.time; \
-	done; exit $$status
+	$(call record,wake_cmfb_10msps,$(WAKE_10MSPS_CORNERS),$(WAKE_10MSPS_BENCH))
 
 # The wake-up rows at 5 MS/s run at ss_cold in CI; this takes the other two
 # corners, both CMFB levels.
 WAKE_CMFB_CORNERS := tt ff_hot
+WAKE_CMFB_BENCH   := wake_cmfb --at cmfb_level=0,1 -j 2
 
 wake-cmfb-record: rtl inputs layout
 	mkdir -p build/records
-	status=0; for corner in $(WAKE_CMFB_CORNERS); do \
-	  /usr/bin/time -f "cpu_seconds = %U %S" -o build/records/wake_cmfb_$$corner.time \
-	    $(SIGNOFF) sim signoff/kunar.toml wake_cmfb --corner $$corner --at cmfb_level=0,1 -j 2 \
-	    --out build/records/wake_cmfb_$$corner > build/records/wake_cmfb_$$corner.log 2>&1 || status=1; \
-	  cat build/records/wake_cmfb_$$corner.log build/records/wake_cmfb_$$corner.time; \
-	done; exit $$status
+	$(call record,wake_cmfb,$(WAKE_CMFB_CORNERS),$(WAKE_CMFB_BENCH))
 
 # The 10 MS/s staircase runs at ss_cold in CI; this takes tt and ff_hot.
 STAIRCASE_10MSPS_CORNERS := tt ff_hot
+STAIRCASE_10MSPS_BENCH   := adc_dc --at fclk=10e6 --at rate=1
 
 staircase-10msps-record: rtl inputs layout
 	mkdir -p build/records
-	status=0; for corner in $(STAIRCASE_10MSPS_CORNERS); do \
-	  /usr/bin/time -f "cpu_seconds = %U %S" -o build/records/adc_dc_10msps_$$corner.time \
-	    $(SIGNOFF) sim signoff/kunar.toml adc_dc --corner $$corner --at fclk=10e6 --at rate=1 \
-	    --out build/records/adc_dc_10msps_$$corner > build/records/adc_dc_10msps_$$corner.log 2>&1 || status=1; \
-	  cat build/records/adc_dc_10msps_$$corner.log build/records/adc_dc_10msps_$$corner.time; \
-	done; exit $$status
+	$(call record,adc_dc_10msps,$(STAIRCASE_10MSPS_CORNERS),$(STAIRCASE_10MSPS_BENCH))
 
 # The model records take the block figures that the model bench fits at tt;
 # FIGURES can name another file, such as tests/cases/model_ideal.txt.
