@@ -413,7 +413,9 @@ each in this build. Findings 31 and 33 came with the drawing of stages 2 to
        corner but one or two sets run there alone, each with its reason and
        figures in its row; the wake-up rows at tt and ff_hot and the 10 MS/s
        staircase at tt and ff_hot are make targets (``make
-       wake-cmfb-record``, ``make staircase-10msps-record``).
+       wake-cmfb-record``, ``make staircase-10msps-record``), whose runs on
+       the tree of commit ac669a1 met both rows (``records.rst``, sections
+       10 and 11).
        The drawn cells' configurations take two cores each, and the longest
        own runs stand first. The CI run of commit 86abf3f took 34.4 minutes
        and 208 CPU-minutes; that of commit ac669a1, with these changes, 25.4

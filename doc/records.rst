@@ -524,3 +524,46 @@ model --corner tt``, 407 CPU-seconds for both clocks) read an SNDR of
 49.28 dB at 5 MS/s and 49.09 dB at 10 MS/s, against 49.22 dB and 49.25 dB
 with the first drawing's record of 8.85 mV. The model bench was not rerun at
 ss_cold or ff_hot.
+
+10. Staircase at 10 MS/s at tt and ff_hot
+=========================================
+
+The rows dc_linearity_10msps and wakeup_10msps run at ss_cold in CI. ``make
+staircase-10msps-record`` runs the same staircase at tt and ff_hot (``signoff
+sim signoff/kunar.toml adc_dc --corner CORNER --at fclk=10e6 --at rate=1``),
+with every stage and comparator extracted, on the tree of commit ac669a1.
+Both runs ran at nice 19 beside the CI run of that commit. The following
+table gives the result.
+
+=======  ====================================  ===============  ==========  ===============================  ========
+Corner   Codes                                 End-point error  Wake error  Common mode, stages 1 to 6 (mV)  CPU time
+=======  ====================================  ===============  ==========  ===============================  ========
+tt       8 24 40 ... 248, every code exact     0.003 LSB        0 LSB       -4.2 10.1 28.3 17.1 19.9 19.7   491 s
+ff_hot   8 24 40 ... 248, every code exact     0.001 LSB        0 LSB       17.1 23.5 26.3 20.1 23.4 24.4   479 s
+=======  ====================================  ===============  ==========  ===============================  ========
+
+At ss_cold the same staircase misses (``signoff/pending``,
+``failures/stage3-10msps-ss-cold.rst``).
+
+11. CMFB wake-up at 5 MS/s at tt and ff_hot
+===========================================
+
+The rows wakeup_negative_full_scale and wake_cmfb_common_mode run at ss_cold
+in CI. ``make wake-cmfb-record`` runs their bench, ``wake_cmfb``, at tt and
+ff_hot with every CMFB capacitor forced to 0 V and to VDD (``signoff sim
+signoff/kunar.toml wake_cmfb --corner CORNER --at cmfb_level=0,1``), every
+stage and comparator extracted, on the tree of commit ac669a1. The
+following table gives the result.
+
+=======  ===========  =========  ============  ==========  =================
+Corner   CMFB start   Wake code  Settled code  Wake error  Common-mode error
+=======  ===========  =========  ============  ==========  =================
+tt       0 V          3          3             0 LSB       0.84 mV
+tt       VDD          3          3             0 LSB       1.48 mV
+ff_hot   0 V          3          3             0 LSB       2.62 mV
+ff_hot   VDD          3          3             0 LSB       2.67 mV
+=======  ===========  =========  ============  ==========  =================
+
+The two runs of a corner ran side by side and took 416 CPU-seconds at tt
+and 420 CPU-seconds at ff_hot. The CI run of commit ac669a1 read 0 LSB and
+at most 5.7 mV at ss_cold.
