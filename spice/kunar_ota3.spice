@@ -61,8 +61,8 @@ XM3N  OUTN  CMC   VDD   VDD   sky130_fd_pr__pfet_01v8     w=13     l=0.5  nf=4  
 **************************************************************************
 * Compensation
 **************************************************************************
-* 0.125 pF MIM. 0.1 pF left 54 to 57 deg against the extracted next stage
-* and the two refresh units a side, and 0.15 pF slowed the 10 MS/s settling.
+* 0.125 pF MIM, 62 deg at worst. 0.1 pF left 54 to 57 deg against the
+* extracted next stage and the two refresh units a side.
 XCCP  ZP    OUTP  sky130_fd_pr__cap_mim_m3_1 w=7.80   l=7.80
 XCCN  ZN    OUTN  sky130_fd_pr__cap_mim_m3_1 w=7.80   l=7.80
 * nulling resistors, 8.01 kohm at tt, on the kit's 1.41 um model width
