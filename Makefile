@@ -121,12 +121,14 @@ model-offset-sweep: $(FIGURES)
 	  > build/records/model_offset_sweep.log; \
 	status=$$?; cat build/records/model_offset_sweep.log; exit $$status
 
-# The datasheet's table and curves come from the spec folder of a whole
-# sign-off run of kunar.toml; RUN names that run in the table.
-RUN ?= the last signoff run of kunar.toml
+# The datasheet's table and curves come from the spec folders of a whole
+# sign-off run of kunar.toml and kunar_mdac1.toml; RUN names that run in the
+# table.
+RUN ?= the last signoff run of kunar.toml and kunar_mdac1.toml
 
 datasheet:
-	$(PYTHON) scripts/datasheet.py build/signoff/kunar/spec --run "$(RUN)"
+	$(PYTHON) scripts/datasheet.py build/signoff/kunar/spec \
+	  --mdac1 build/signoff/kunar_mdac1/spec --run "$(RUN)"
 
 # The model draws every comparator offset from a Gaussian of the sigma that
 # 30 samples of the extracted comparator give here, at ff_hot where the

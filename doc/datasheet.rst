@@ -98,7 +98,7 @@ ss_cold (ss devices, 1.7 V, -40 C, resistors and capacitors high) and ff_hot
 (ff devices, 1.9 V, 85 C, resistors and capacitors low). Min and max are taken
 over those corners and, where a row sweeps temperature, over its
 temperatures. Typ is tt at 27 C, and "--" marks a row that is not run at
-tt. The Source column names the netlist of each row's runs. The signal path
+tt, or a figure withdrawn. The Source column names the netlist of each row's runs. The signal path
 (the three MDACs with their OTAs, and the comparator) is drawn (section 7),
 and a row that holds a stage or a comparator ran its layout extracted with
 its capacitances. The bias, the ladder and the clock generator are
@@ -110,6 +110,14 @@ The following table is generated from one sign-off run, named in its first
 line.
 
 .. include:: datasheet_figures.rst
+
+The stage-1 residue gain error takes its Typ from ``signoff/kunar_mdac1.toml``
+in the same run, which runs the gain bench with the comparator and stage 2
+as schematics. The bench reads its input span 1 ns before the sampling edge
+at nodes that still settle from the sampling network's charge draw, and
+with every drawn cell extracted, as in ``signoff/kunar.toml``, that read
+hides most of the stage's gain error at tt. The row's Min is therefore
+withdrawn, and its Max is the worse of the two configurations.
 
 The SNDR figures come from the model (``model/``), built by Verilator, with
 the stage gains, DAC gains, cubic terms and offsets fitted to residues of a

@@ -431,6 +431,12 @@ each in this build. Findings 31 and 33 came with the drawing of stages 2 to
        section 5), so PRE is still timed by the clock alone.
      - make wake-10msps-record; dc_linearity_10msps and wakeup_10msps at
        ss_cold, and make staircase-10msps-record at tt and ff_hot.
+   * - 35
+     - The datasheet gave the stage-1 gain error as 0.0046 % typical, an
+       unsettled input read.
+     - low
+     - Typ from kunar_mdac1.toml (0.096 %); Min withdrawn.
+     - ``tests/test_datasheet.py``.
 
 5. Changes made in the build
 ============================

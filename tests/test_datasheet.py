@@ -117,3 +117,70 @@ def test_whole_signal_path_is_named_as_one():
     cells = sorted(datasheet.SIGNAL_PATH) + ["kunar_bias", "kunar_ota2"]
     assert datasheet.netlist_text(cells) == "schematic, signal path and kunar_bias extracted"
     assert datasheet.netlist_text(cells[1:]) == "schematic, " + " and ".join(sorted(cells[1:])) + " extracted"
+
+
+# ----------------------------------------------------------------------------
+# A row whose Typ comes from a drawn cell's own configuration
+# ----------------------------------------------------------------------------
+
+GAIN = "   * - Stage-1 residue gain error, full-scale residue"
+GAIN_LIMITS = {"stage1_gain_error": (None, 0.4, "%")}
+GAIN_SOURCES = {"stage1_gain_error": "both"}
+
+
+def gain_values(tmp_path, name, figures, unit="%"):
+    text = HEADER + "".join(f"stage1_gain_error,{where},{value},{unit},schematic\n"
+                            for where, value in figures)
+    (tmp_path / name).mkdir()
+    return datasheet.read_values(write(tmp_path / name, text))
+
+
+def gain_row(tmp_path, here, own, unit="%"):
+    values = gain_values(tmp_path, "kunar", here)
+    own_values = gain_values(tmp_path, "mdac1", own, unit)
+    lines = datasheet.table_lines(values, GAIN_LIMITS, GAIN_SOURCES, "run",
+                                  {"stage1_gain_error": own_values.get("stage1_gain_error")})
+    return lines[lines.index(GAIN):][:8]
+
+
+HERE = [("ss_cold temp=-40", "0.12"), ("tt temp=27", "0.0046"), ("ff_hot temp=85", "0.162")]
+OWN = [("tt", "0.096"), ("ss_cold", "0.05"), ("ff_hot", "0.07")]
+
+
+def test_own_row_takes_typ_from_its_configuration_and_withdraws_min(tmp_path):
+    row = gain_row(tmp_path, HERE, OWN)
+    assert row[1:5] == ["     - --", "     - 0.096", "     - 0.162", "     - %"]
+    assert row[6] == "     - both"
+
+
+@pytest.mark.parametrize("here, own, worst", [
+    (HERE, OWN, "0.162"),
+    ([("tt temp=27", "0.0046"), ("ff_hot temp=85", "0.03")], OWN, "0.096"),
+])
+def test_own_row_max_is_the_worse_of_both_runs(tmp_path, here, own, worst):
+    assert gain_row(tmp_path, here, own)[3] == f"     - {worst}"
+
+
+@pytest.mark.parametrize("own, unit", [([("ss_cold", "0.05")], "%"), (OWN, "dB")])
+def test_own_row_without_tt_or_with_another_unit_fails(tmp_path, own, unit):
+    with pytest.raises(MeasureError):
+        gain_row(tmp_path, HERE, own, unit)
+
+
+def test_own_row_missing_from_its_configuration_fails(tmp_path):
+    values = gain_values(tmp_path, "kunar", HERE)
+    for own in ({}, None):
+        with pytest.raises(MeasureError):
+            datasheet.table_lines(values, GAIN_LIMITS, GAIN_SOURCES, "run", own)
+
+
+def test_own_row_source_names_both_netlists(tmp_path):
+    spec = runs(tmp_path / "kunar", "mdac1_gain", EXTRACTED)
+    own = runs(tmp_path / "mdac1", "mdac1_gain", SCHEMATIC)
+    benches = {"stage1_gain_error": "mdac1_gain"}
+    assert datasheet.source_text("stage1_gain_error", spec, benches,
+                                 {"kunar_mdac1": own}) == \
+        ("Typ from kunar_mdac1.toml, schematic; Max the worse of it and "
+         "schematic, kunar_mdac1 and kunar_ota1 extracted")
+    with pytest.raises(MeasureError):
+        datasheet.source_text("stage1_gain_error", spec, benches, {})

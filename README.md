@@ -219,7 +219,7 @@ OPEN means that everything that failed is on the pending list.
 | `make model-figures` | the model bench at tt, keeping its block figures in `build/records/model_tt_figures.txt` |
 | `make model-linearity` | DNL and INL of every code on the model with those figures (record in `doc/records.rst`) |
 | `make model-offset-sweep` | SNDR and code error of the model against the comparator offsets, 0 to 250 mV, and `doc/model_offset_sweep.png` |
-| `make datasheet RUN=name` | the datasheet's table and curves from `build/signoff/kunar/spec` of a whole sign-off run (needs matplotlib) |
+| `make datasheet RUN=name` | the datasheet's table and curves from `build/signoff/kunar/spec` and `build/signoff/kunar_mdac1/spec` of a whole sign-off run (needs matplotlib) |
 
 `.ci/run` installs make, Python and the Python packages it needs (numpy,
 pytest, gdstk) into a virtual environment, checks that every tool is on the
