@@ -435,7 +435,8 @@ each in this build. Findings 31 and 33 came with the drawing of stages 2 to
      - The datasheet gave the stage-1 gain error as 0.0046 % typical, an
        unsettled input read.
      - low
-     - Typ from kunar_mdac1.toml (0.096 %); Min withdrawn.
+     - Typ from kunar_mdac1.toml (0.096 %, extracted stage 1, CI run of
+       commit ac669a1); Min withdrawn.
      - ``tests/test_datasheet.py``.
 
 5. Changes made in the build
